@@ -1,0 +1,46 @@
+SHELL := /bin/bash
+ROOT := $(abspath .)
+CELLS := tafmon_bias tafmon_divider tafmon_comparator tafmon_delay
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEM_HOME := $(ROOT)/build/xschem-home
+
+.PHONY: all netlists cosim check test trim clean
+
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+# xschem needs a user folder; parallel runs keep their undo in memory
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc Makefile
+	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+# vlnggen names its library after the first .v file, so the wrapper is linked in as one
+build/cosim/tafmon_trim_cosim.so: rtl/tafmon_trim.sv benches/cosim/tafmon_trim_cosim.sv
+	@rm -rf build/cosim && mkdir -p build/cosim
+	ln -s ../../benches/cosim/tafmon_trim_cosim.sv build/cosim/tafmon_trim_cosim.v
+	cd build/cosim && ngspice -b -- /usr/local/share/ngspice/scripts/vlnggen -sv -Wno-fatal \
+	  --top-module tafmon_trim_cosim ../../rtl/tafmon_trim.sv tafmon_trim_cosim.v > vlnggen.log 2>&1
+	@test -s $@ || { echo "vlnggen built no $@ (see build/cosim/vlnggen.log)"; exit 1; }
+
+cosim: build/cosim/tafmon_trim_cosim.so
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+
+test:
+	tclsh tests/test_extract.tcl
+
+check: all test
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run -j $(JOBS) $$config || status=1; \
+	done; exit $$status
+
+trim: all
+	tclsh tester/trim.tcl --process tt

@@ -1,0 +1,31 @@
+* tafmon power-up on a 0 to 1.8 V ramp over 100 us
+
+.include $ROOT/spice/tafmon.spice
+.include $ROOT/benches/harness.sp
+* the ramp's top is the stated 1.8 V at every corner
+vsupply supply 0 dc {vdd} pwl(0 0 100u 1.8 300u 1.8)
+vimon vdd imon dc 0
+
+.control
+tran 20n 300u 0 50n
+let share_ok = v(vdd_ok) / (v(vdd) + 1e-3)
+let share_rst = v(rst_n) / (v(vdd) + 1e-3)
+
+meas tran released when share_rst=0.5 rise=last
+meas tran tripped when share_ok=0.5 rise=last to=released
+let release_us = (released - tripped) * 1e6
+echo "release_us = $&release_us"
+
+* reset is held while rst_n stays under a tenth of the supply, counted from 0.5 V
+let unheld = (v(vdd) lt 0.5) + (v(vdd) ge 0.5) * (share_rst gt 0.1)
+let unheld = unheld * (time lt tripped)
+meas tran held when unheld=0.5 fall=last
+meas tran hold_from_v find v(vdd) at=held
+echo "hold_from_v = $&hold_from_v"
+
+meas tran current_early find i(vimon) at=110u
+meas tran current_final find i(vimon) at=300u
+let ibias_error_pct = 100 * abs(current_early - current_final) / abs(current_final)
+echo "ibias_error_pct = $&ibias_error_pct"
+.endc
+.end

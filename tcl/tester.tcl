@@ -1,0 +1,289 @@
+package require Tcl 8.6
+
+namespace eval tester {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cells {tafmon_bias tafmon_divider tafmon_comparator tafmon_delay}
+    # macro pins that the tester drives, and the logic's pins in the order of
+    # the co-simulation wrapper's vectors (most significant first)
+    variable logic_inputs {clk test_rst_n test_mode rst_n vdd_ok fuse4 fuse3 fuse2 fuse1 fuse0}
+    variable logic_outputs {trim4 trim3 trim2 trim1 trim0 code4 code3 code2 code1 code0 done}
+}
+
+# run set-up
+
+# Where the models and cells come from. Under signoff the header and the
+# cells' netlist are given; by hand the kit's library section is loaded
+# and the cells are the xschem netlists.
+proc tester::setup {args} {
+    variable root
+    variable cells
+    set options [dict merge {-process tt -dir {}} $args]
+    global env
+    if {[info exists env(SIGNOFF_HEADER)]} {
+        foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP SIGNOFF_VDD SIGNOFF_CORNER} {
+            if {![info exists env($name)]} {
+                error "signoff set SIGNOFF_HEADER but not $name"
+            }
+        }
+        set folder $env(SIGNOFF_DIR)
+        set models [list ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""]
+        set corner [dict create name $env(SIGNOFF_CORNER) vdd $env(SIGNOFF_VDD) temp $env(SIGNOFF_TEMP) \
+            seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : {}}]]
+        set init {}
+    } else {
+        set folder [dict get $options -dir]
+        if {$folder eq {}} {
+            set folder [file join $root build tester [dict get $options -process]]
+        }
+        set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+        if {![file isfile $library]} {
+            error "the kit's model library $library is missing"
+        }
+        set models [list ".lib \"$library\" [dict get $options -process]"]
+        foreach cell $cells {
+            set netlist [file join $root build xschem $cell.spice]
+            if {![file isfile $netlist]} {
+                error "$netlist is missing: run make first"
+            }
+            lappend models ".include \"$netlist\""
+        }
+        set corner [dict create name [dict get $options -process] vdd 1.8 temp 27 seed {}]
+        set init [file join $folder .spiceinit]
+    }
+    file mkdir $folder
+    if {$init ne {}} {
+        set channel [open $init w]
+        puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue"
+        puts $channel "setcs sourcepath = ( \$sourcepath '$root' )"
+        close $channel
+        set env(SPICE_USERINIT_DIR) $folder
+    }
+    return [dict create folder $folder models $models corner $corner]
+}
+
+# Runs a deck in batch mode and fails on any error that ngspice reports.
+proc tester::simulate {deck log} {
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        if {![file exists $log]} {
+            error "ngspice did not run: $message"
+        }
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach pattern {
+        {^\s*(Error|ERROR|Fatal|FATAL)\M.*$}
+        {^.*simulation\(s\) aborted.*$}
+        {^.*Timestep too small.*$}
+        {^.*[Cc]ould not find a valid modelname.*$}
+        {^.*no such vector.*$}
+    } {
+        if {[regexp -line $pattern $text line]} {
+            error "ngspice failed on [file tail $deck]: [string trim $line] (see $log)"
+        }
+    }
+    if {![regexp -line {^\s*tester: end\s*$} $text]} {
+        error "ngspice stopped before the end of [file tail $deck] (see $log)"
+    }
+    return $text
+}
+
+# tester program
+
+# A program is a list of {time pin level} events, levels as a share of the
+# supply (0 or 1). Each pin becomes a piecewise-linear pattern with edges
+# of the given rise time.
+proc tester::pattern {program pin edge} {
+    set points {0 0}
+    set level 0
+    set started 0
+    foreach event [lsort -real -index 0 $program] {
+        lassign $event time name value
+        if {$name ne $pin} {
+            continue
+        }
+        if {!$started && $time == 0} {
+            set points [list 0 $value]
+            set level $value
+            set started 1
+            continue
+        }
+        set started 1
+        if {$value != $level} {
+            lappend points $time $level [expr {$time + $edge}] $value
+            set level $value
+        }
+    }
+    return $points
+}
+
+# A free-running clock from start to stop, as pattern points.
+proc tester::clock_pattern {start stop period edge} {
+    set points [list 0 0 $start 0]
+    set half [expr {$period / 2.0}]
+    for {set time $start} {$time + $period <= $stop} {set time [expr {$time + $period}]} {
+        lappend points [expr {$time + $edge}] 1 [expr {$time + $half}] 1 [expr {$time + $half + $edge}] 0 [expr {$time + $period}] 0
+    }
+    return $points
+}
+
+proc tester::pwl {points} {
+    set text {}
+    foreach {time value} $points {
+        append text " [format %.6g $time] [format %.6g $value]"
+    }
+    return "pwl([string trim $text])"
+}
+
+# bench netlist
+
+# The macro with its loads and sources. supply is the pattern of the supply
+# source in volts; pins maps each driven pin to its pattern as a share of
+# the supply. The logic is co-simulated when cosim is set; trim pins are
+# then driven by it while v(trim_select) is high, else by the forced bits.
+proc tester::macro_bench {supply pins cosim {fuse pins}} {
+    variable root
+    variable logic_inputs
+    variable logic_outputs
+    set lines {}
+    lappend lines "xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 test_mode rst_n vdd_ok 0 tafmon"
+    lappend lines "" "* supply and reference"
+    lappend lines "vsupply supply 0 [pwl $supply]"
+    lappend lines "rsupply supply vdd 1"
+    lappend lines "breference reference 0 v = min(v(vdd), 1.0)"
+    lappend lines "rreference reference vref 10k"
+    lappend lines "" "* loads: rst_n's next stage, one flip-flop input and 50 fF on vdd_ok"
+    lappend lines "crst_n rst_n 0 0.5p"
+    lappend lines "cvdd_ok vdd_ok 0 52f"
+
+    lappend lines "" "* tester pins at the supply's level, 1 kohm and 1 ns edges"
+    foreach pin {test_mode test_rst_n clk fuse4 fuse3 fuse2 fuse1 fuse0 force4 force3 force2 force1 force0 trim_select} {
+        if {[dict exists $pins $pin]} {
+            lappend lines "v${pin}_pattern ${pin}_pattern 0 [pwl [dict get $pins $pin]]"
+        } else {
+            lappend lines "v${pin}_pattern ${pin}_pattern 0 dc 0"
+        }
+        lappend lines "b${pin}_drive ${pin}_drive 0 v = v(vdd) * v(${pin}_pattern)"
+        lappend lines "r${pin} ${pin}_drive $pin 1k"
+        lappend lines "c${pin} $pin 0 5f"
+    }
+
+    if {$cosim} {
+        set library [file join $root build cosim tafmon_trim_cosim.so]
+        if {![file isfile $library]} {
+            error "$library is missing: run make first"
+        }
+        lappend lines "" "* trim logic, co-simulated; inputs read as a share of the supply"
+        set digital {}
+        foreach pin $logic_inputs {
+            lappend lines "b${pin}_share ${pin}_share 0 v = v($pin) / max(v(vdd), 0.2)"
+            lappend digital d_$pin
+        }
+        set shares [lmap pin $logic_inputs {string cat $pin _share}]
+        if {$fuse eq "latched"} {
+            # the fuse word is stored from fuse_code when the tester pulses burn
+            set shares [lrange $shares 0 4]
+            set converted [lrange $digital 0 4]
+            lappend lines "vburn_pattern burn_pattern 0 [pwl [expr {[dict exists $pins burn] ? [dict get $pins burn] : {0 0}}]]"
+            lappend lines "aburn \[burn_pattern\] \[d_burn\] logic_input"
+            foreach bit {4 3 2 1 0} {
+                lappend lines "afuse$bit d_code$bit d_burn null null d_fuse$bit null fuse_store"
+            }
+            lappend lines ".model fuse_store d_dff"
+        } else {
+            set converted $digital
+        }
+        lappend lines "alogic_in \[$shares\] \[$converted\] logic_input"
+        lappend lines ".model logic_input adc_bridge in_low=0.5 in_high=0.5"
+        set outputs [lmap pin $logic_outputs {string cat d_ $pin}]
+        lappend lines "alogic \[$digital\] \[$outputs\] trim_logic"
+        lappend lines ".model trim_logic d_cosim simulation=\"$library\""
+        set levels [lmap pin $logic_outputs {string cat logic_ $pin}]
+        lappend lines "alogic_out \[$outputs\] \[$levels\] logic_output"
+        lappend lines ".model logic_output dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n"
+        foreach bit {4 3 2 1 0} {
+            lappend lines "rlogic_trim$bit logic_trim$bit 0 1meg"
+        }
+        set source {v(trim_select_pattern) > 0.5 ? v(logic_trim$bit) : v(force${bit}_pattern)}
+    } else {
+        set source {v(force${bit}_pattern)}
+    }
+    lappend lines "" "* trim pins, from the logic or forced"
+    foreach bit {4 3 2 1 0} {
+        lappend lines "btrim${bit}_drive trim${bit}_drive 0 v = v(vdd) * ([subst $source])"
+        lappend lines "rtrim$bit trim${bit}_drive trim$bit 1k"
+        lappend lines "ctrim$bit trim$bit 0 5f"
+    }
+    return [join $lines \n]
+}
+
+proc tester::write_deck {path title lines} {
+    set channel [open $path w]
+    puts $channel "* $title"
+    puts $channel [join $lines \n]
+    puts $channel ".end"
+    close $channel
+}
+
+# Control lines that force the trim pins to a code, as a .control fragment.
+proc tester::force_code {code} {
+    set lines {}
+    foreach bit {4 3 2 1 0} {
+        lappend lines "alter vforce${bit}_pattern dc = [expr {($code >> $bit) & 1}]"
+    }
+    return $lines
+}
+
+# Control lines that force the trim pins to the code held in vector name.
+proc tester::force_vector {name} {
+    set lines {}
+    foreach bit {4 3 2 1 0} {
+        lappend lines "let force_bit = floor($name / [expr {1 << $bit}]) - 2 * floor($name / [expr {2 << $bit}])"
+        lappend lines "alter vforce${bit}_pattern dc = \$&force_bit"
+    }
+    return $lines
+}
+
+# Control lines that hold the tester's patterns low, so that later runs
+# see the forced code in normal mode.
+proc tester::hold_patterns {pins} {
+    set lines {}
+    foreach pin $pins {
+        lappend lines "alter @v${pin}_pattern\[pwl\] = \[ 0 0 1 0 \]" "alter v${pin}_pattern dc = 0"
+    }
+    return $lines
+}
+
+# Control lines that measure both thresholds at the current code and
+# temperature, and report them on a line of their own.
+proc tester::threshold_lines {name} {
+    return [list \
+        "source benches/thresholds/falling.ngs" \
+        "source benches/thresholds/rising.ngs" \
+        "echo \"tester: $name falling \$falling_v rising \$rising_v\""]
+}
+
+proc tester::falling_lines {name} {
+    return [list \
+        "source benches/thresholds/falling.ngs" \
+        "echo \"tester: $name falling \$falling_v\""]
+}
+
+# Thresholds reported by threshold_lines or falling_lines, as a dict of
+# name to {falling rising}.
+proc tester::reported {text} {
+    set found [dict create]
+    foreach {line name falling rising} [regexp -all -inline -line {^tester: (\S+) falling (\S+)(?: rising (\S+))?$} $text] {
+        foreach value [list $falling {*}[expr {$rising eq {} ? {} : [list $rising]}]] {
+            if {![string is double -strict $value]} {
+                error "threshold '$value' of $name is not a number"
+            }
+        }
+        dict set found $name [list $falling $rising]
+    }
+    return $found
+}
+
+proc tester::figure {name value} {
+    puts "$name = [format %.6g $value]"
+}

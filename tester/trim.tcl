@@ -1,0 +1,192 @@
+#!/usr/bin/env tclsh
+# Production trim of tafmon: the tester's program runs on the macro in
+# ngspice with the trim logic co-simulated, then the found code is applied
+# and the thresholds are measured over temperature.
+#
+#   tclsh tester/trim.tcl [--process tt|ss|ff] [--dir FOLDER]   by hand (make trim)
+#   tclsh tester/trim.tcl --signoff                             as signoff's trim bench
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl extract.tcl]
+source [file join $root tcl trim_figures.tcl]
+source [file join $root tcl tester.tcl]
+
+set target 1.620
+set trim_temperature 27
+set temperatures {-40 27 85}
+# thresholds within this of the target may fall to either side in the search
+set resolution 0.0003
+
+set options [dict create --process tt --dir {}]
+set signoff 0
+for {set index 0} {$index < $argc} {incr index} {
+    set word [lindex $argv $index]
+    switch -- $word {
+        --signoff { set signoff 1 }
+        --process - --dir { dict set options $word [lindex $argv [incr index]] }
+        default {
+            puts stderr "usage: tclsh tester/trim.tcl \[--process tt|ss|ff\] \[--dir FOLDER\] \[--signoff\]"
+            exit 2
+        }
+    }
+}
+if {$signoff && ![info exists env(SIGNOFF_HEADER)]} {
+    puts stderr "trim: --signoff needs the environment that signoff sets"
+    exit 2
+}
+if {!$signoff} {
+    unset -nocomplain env(SIGNOFF_HEADER)
+}
+
+proc fail {message} {
+    puts stderr "trim: $message"
+    exit 1
+}
+
+if {[catch {tester::setup -process [dict get $options --process] -dir [dict get $options --dir]} run]} {
+    fail $run
+}
+set folder [file normalize [dict get $run folder]]
+
+# tester program at 27 C
+# Power up at 1.8 V, enter test mode, settle the supply at the target, then
+# release the logic's reset from the test pin and clock the search.
+set period 1e-6
+set edge 1e-9
+set reset_release 50e-6
+set stop 145e-6
+set supply [list 0 0 20e-6 1.8 40e-6 1.8 41e-6 $target $stop $target]
+set program [list \
+    [list 30e-6 test_mode 1] \
+    [list $reset_release test_rst_n 1] \
+    [list 0 trim_select 1]]
+set pins [dict create]
+foreach pin {test_mode test_rst_n trim_select} {
+    dict set pins $pin [tester::pattern $program $pin $edge]
+}
+dict set pins clk [tester::clock_pattern 45e-6 $stop $period $edge]
+
+set lines [dict get $run models]
+lappend lines ".include \"[file join $root spice tafmon.spice]\"" ".temp $trim_temperature" ""
+lappend lines [tester::macro_bench $supply $pins 1]
+lappend lines "" ".control"
+lappend lines "tran 100n [format %g $stop] 0 100n"
+set outputs [lmap pin $tester::logic_outputs {string cat v(logic_ $pin )}]
+lappend lines "write $folder/search.raw v(vdd) v(vdd_ok) v(test_mode) v(test_rst_n) [join $outputs]"
+lappend lines "let last = length(v(vdd)) - 1"
+lappend lines "let code = 16*v(logic_trim4)\[last\] + 8*v(logic_trim3)\[last\] + 4*v(logic_trim2)\[last\] + 2*v(logic_trim1)\[last\] + v(logic_trim0)\[last\]"
+lappend lines "let code = floor(code + 0.5)"
+lappend lines "set code = \"\$&code\""
+lappend lines {*}[tester::hold_patterns {trim_select test_mode test_rst_n clk}]
+
+# thresholds over temperature at the found code
+foreach temperature $temperatures {
+    lappend lines "option temp=$temperature"
+    lappend lines {*}[tester::force_vector {$code}]
+    lappend lines {*}[tester::threshold_lines trimmed_$temperature]
+}
+
+# codes 0, 16 and 31 and the found code's neighbours at 27 C
+lappend lines "option temp=$trim_temperature"
+foreach fixed {0 16 31} {
+    lappend lines {*}[tester::force_code $fixed]
+    lappend lines {*}[tester::falling_lines code$fixed]
+}
+lappend lines "let neighbour = \$code - 1" "if neighbour < 0" "let neighbour = 0" "end" "set neighbour = \"\$&neighbour\""
+lappend lines {*}[tester::force_vector {$neighbour}]
+lappend lines {*}[tester::falling_lines below]
+lappend lines "let neighbour = \$code + 1" "if neighbour > 31" "let neighbour = 31" "end" "set neighbour = \"\$&neighbour\""
+lappend lines {*}[tester::force_vector {$neighbour}]
+lappend lines {*}[tester::falling_lines above]
+lappend lines "echo tester: end" ".endc"
+
+set deck [file join $folder trim.sp]
+tester::write_deck $deck "tafmon trim at [dict get $run corner name]" $lines
+set started [clock milliseconds]
+if {[catch {tester::simulate $deck [file join $folder trim.log]} text]} {
+    fail $text
+}
+
+# the search
+if {[catch {
+    set search [lindex [extract::read_raw $folder/search.raw] 0]
+    proc final {plot name} {
+        set value [lindex [extract::vector $plot $name] end]
+        if {$value > 0.9} { return 1 }
+        if {$value < 0.1} { return 0 }
+        error "$name ends at $value, neither low nor high"
+    }
+    if {![final $search v(logic_done)]} {
+        error "the search ended without done"
+    }
+    set code 0
+    set fuse 0
+    foreach bit {4 3 2 1 0} {
+        set code [expr {$code | ([final $search v(logic_trim$bit)] << $bit)}]
+        set fuse [expr {$fuse | ([final $search v(logic_code$bit)] << $bit)}]
+    }
+    if {$fuse != ($code ^ 16)} {
+        error "fuse_code $fuse does not match the applied code $code"
+    }
+    set search_us [expr {1e6 * ([extract::crossing [extract::vector $search time] [extract::vector $search v(logic_done)] 0.5 rise] - $reset_release)}]
+} message]} {
+    fail $message
+}
+
+# the thresholds
+if {[catch {
+    set temperatures_seen [lmap {line value} [regexp -all -inline {Doing analysis at TEMP = (\S+)} $text] {expr {double($value)}}]
+    if {[lindex $temperatures_seen 0] != $trim_temperature} {
+        error "the search ran at [lindex $temperatures_seen 0] C, not $trim_temperature C"
+    }
+    foreach temperature $temperatures {
+        if {$temperature ni $temperatures_seen && double($temperature) ni $temperatures_seen} {
+            error "no analysis ran at $temperature C"
+        }
+    }
+    set reported [tester::reported $text]
+    foreach name [concat [lmap temperature $temperatures {string cat trimmed_ $temperature}] code0 code16 code31 below above] {
+        if {![dict exists $reported $name]} {
+            error "no threshold was reported for $name"
+        }
+    }
+    foreach temperature $temperatures {
+        lassign [dict get $reported trimmed_$temperature] fall rise
+        dict set falling $temperature $fall
+        dict set rising $temperature $rise
+    }
+    foreach name {code0 code16 code31 below above} {
+        dict set single $name [lindex [dict get $reported $name] 0]
+    }
+    set neighbours [dict create $code [dict get $falling $trim_temperature]]
+    if {$code > 0} { dict set neighbours [expr {$code - 1}] [dict get $single below] }
+    if {$code < 31} { dict set neighbours [expr {$code + 1}] [dict get $single above] }
+    set code_error [trim_figures::code_error $code $neighbours $target $resolution]
+    set spare [trim_figures::spare_mv [dict get $single code0] [dict get $single code31] $target]
+} message]} {
+    fail $message
+}
+
+# figures
+puts "trim at [dict get $run corner name], sample [dict get $run corner seed], in $folder"
+puts "search: code $code, fuse_code $fuse, done after [format %.1f $search_us] us"
+foreach temperature $temperatures {
+    puts [format "%4d C: falling %.4f V, rising %.4f V, error %+.1f mV" $temperature \
+        [dict get $falling $temperature] [dict get $rising $temperature] \
+        [expr {1000 * ([dict get $falling $temperature] - $target)}]]
+}
+tester::figure code $code
+tester::figure code_error $code_error
+tester::figure search_us $search_us
+tester::figure untrimmed_error_mv [expr {1000 * ([dict get $single code16] - $target)}]
+tester::figure vth_code0_v [dict get $single code0]
+tester::figure vth_code31_v [dict get $single code31]
+foreach temperature $temperatures {
+    tester::figure vth_fall_v [dict get $falling $temperature]
+}
+foreach temperature $temperatures {
+    tester::figure vth_rise_v [dict get $rising $temperature]
+}
+tester::figure trimmed_error_mv [expr {1000 * ([dict get $falling $trim_temperature] - $target)}]
+tester::figure spare_mv $spare
+tester::figure run_s [expr {([clock milliseconds] - $started) / 1000.0}]

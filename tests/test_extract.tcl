@@ -1,0 +1,122 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/tcl/extract.tcl
+source $root/tcl/trim_figures.tcl
+set cases $root/tests/cases
+
+set passed 0
+set failed 0
+set misses {}
+
+proc check {name script expected {tolerance 0}} {
+    global passed failed
+    if {[catch {uplevel 1 $script} result]} {
+        puts "FAIL $name: $result"
+        incr failed
+        return
+    }
+    if {$tolerance == 0 ? $result ne $expected : abs($result - $expected) > $tolerance} {
+        puts "FAIL $name: got $result, expected $expected"
+        incr failed
+        return
+    }
+    puts "pass $name"
+    incr passed
+}
+
+proc check_error {name script pattern} {
+    global passed failed
+    if {![catch {uplevel 1 $script} result]} {
+        puts "FAIL $name: returned $result where an error was expected"
+        incr failed
+    } elseif {![string match -nocase $pattern $result]} {
+        puts "FAIL $name: error '$result' does not match '$pattern'"
+        incr failed
+    } else {
+        puts "pass $name"
+        incr passed
+    }
+}
+
+proc first_plot {path} {
+    return [lindex [extract::read_raw $path] 0]
+}
+
+# known crossing
+foreach kind {rawbin rawtext} {
+    set ramp [first_plot $cases/ramp.$kind]
+    set time [extract::vector $ramp time]
+    set volts [extract::vector $ramp v(a)]
+    check "ramp $kind crosses 1 V at 1 us" {extract::crossing $time $volts 1.0 rise} 1e-6 1e-12
+    check "ramp $kind crosses 0.25 V at 0.25 us" {extract::crossing $time $volts 0.25 rise} 0.25e-6 1e-12
+    check_error "ramp $kind has no falling edge" {extract::crossing $time $volts 1.0 fall} "no fall crossing*"
+    check_error "ramp $kind never reaches -1 V" {extract::crossing $time $volts -1.0 rise} "no rise crossing*"
+}
+
+# rising and falling edges, delays
+set triangle [first_plot $cases/triangle.rawbin]
+set time [extract::vector $triangle time]
+set volts [extract::vector $triangle v(a)]
+check "triangle rises through 0.5 V at 0.5 us" {extract::crossing $time $volts 0.5 rise} 0.5e-6 1e-12
+check "triangle falls through 0.5 V at 3.5 us" {extract::crossing $time $volts 0.5 fall} 3.5e-6 1e-12
+check "triangle falls through 1.5 V at 2.5 us" {extract::crossing $time $volts 1.5 fall} 2.5e-6 1e-12
+check "delay from the 1.9 V rise to the answer" {extract::delay $triangle {v(a) 1.9 rise} {v(b) 0.9 rise}} 0.6e-6 1e-12
+check "delay from the 1.9 V fall to the answer" {extract::delay $triangle {v(a) 1.9 fall} {v(b) 0.9 rise}} 0.4e-6 1e-12
+check_error "answer that arrives late" {extract::delay $triangle {v(a) 1.9 rise} {v(b) 0.9 rise} -before 2.4e-6} "*arrives late*"
+check_error "answer that never arrives" {extract::delay $triangle {v(a) 1.9 rise} {v(b) 0.9 fall}} "no fall crossing*"
+check_error "answer before its trigger is not taken" {extract::delay $triangle {v(a) 0.5 fall} {v(b) 0.9 rise}} "no rise crossing*"
+
+# supply thresholds from DC sweeps
+set down [first_plot $cases/sweep_down.rawbin]
+set up [first_plot $cases/sweep_up.rawtext]
+check "falling trip of the down sweep" {extract::threshold $down v(v-sweep) v(ok) fall} 1.6205 0.0006
+check "rising trip of the up sweep" {extract::threshold $up v(v-sweep) v(ok) rise} 1.6655 0.0006
+check_error "down sweep has no rising trip" {extract::threshold $down v(v-sweep) v(ok) rise} "no rise crossing*"
+check_error "up sweep has no falling trip" {extract::threshold $up v(v-sweep) v(ok) fall} "no fall crossing*"
+check_error "missing vector" {extract::threshold $down v(v-sweep) v(rst_n) fall} "*has no vector v(rst_n)*"
+
+# worst over seeds, in both orders
+check "largest of two seeds" {extract::worst {1 1.612 2 1.631} max} {1.631 2}
+check "largest of two seeds, reversed" {extract::worst {1 1.631 2 1.612} max} {1.631 1}
+check "smallest of two seeds" {extract::worst {1 1.612 2 1.631} min} {1.612 1}
+check "smallest of two seeds, reversed" {extract::worst {1 1.631 2 1.612} min} {1.612 2}
+check "farthest from target" {extract::worst {1 1.612 2 1.625} farthest -target 1.620} {1.612 1}
+check "farthest from target, reversed" {extract::worst {1 1.625 2 1.612} farthest -target 1.620} {1.612 2}
+check_error "seed with no value" {extract::worst {1 1.612 2 {}} max} "seed 2 has no numeric value*"
+
+# trim spare, with a large offset of each sign
+check "spare with +50 mV of offset" {trim_figures::spare_mv 1.609 1.731 1.620} 11.0 1e-9
+check "spare with -50 mV of offset" {trim_figures::spare_mv 1.509 1.631 1.620} 11.0 1e-9
+check "spare when centred" {trim_figures::spare_mv 1.559 1.681 1.620} 61.0 1e-9
+check "spare outside the range is negative" {trim_figures::spare_mv 1.630 1.750 1.620} -10.0 1e-9
+check "found code is the best" {trim_figures::code_error 16 {15 1.6161 16 1.6195 17 1.6234} 1.620 0.0003} 0
+check "found code is one low" {trim_figures::code_error 15 {14 1.6122 15 1.6161 16 1.6195} 1.620 0.0003} 1
+check "found code is one high" {trim_figures::code_error 17 {16 1.6195 17 1.6234 18 1.6273} 1.620 0.0003} -1
+check "code 31 has no neighbour above" {trim_figures::code_error 31 {30 1.6161 31 1.6195} 1.620 0.0003} 0
+check_error "neighbour not measured" {trim_figures::code_error 16 {15 1.6161 16 1.6195} 1.620 0.0003} "*code 17*"
+check_error "spare with ends swapped" {trim_figures::spare_mv 1.731 1.609 1.620} "*code 0*above*code 31*"
+
+# damaged files
+check_error "truncated binary file" {extract::read_raw $cases/truncated.rawbin} "*truncated*"
+check_error "truncated text file" {extract::read_raw $cases/truncated.rawtext} "*truncated*"
+check_error "garbled header" {extract::read_raw $cases/garbled_header.rawtext} "*unreadable header line*"
+check_error "garbled value" {extract::read_raw $cases/garbled_value.rawtext} "*garbled*"
+check_error "missing file" {extract::read_raw $cases/none.rawbin} "*does not exist*"
+
+# a file written by ngspice itself
+set folder [file join $root build tests]
+file mkdir $folder
+set deck [file join $folder rc.sp]
+set channel [open $deck w]
+puts $channel "rc step\nv1 in 0 pwl(0 0 1n 1)\nr1 in out 1k\nc1 out 0 1n\n.control\nset num_threads=1\ntran 10n 5u\nwrite $folder/rc.raw v(out) v(in)\n.endc\n.end"
+close $channel
+check "ngspice RC reaches 1-1/e at one time constant" {
+    exec ngspice -b $deck >& $folder/rc.log
+    set plot [first_plot $folder/rc.raw]
+    expr {[extract::crossing [extract::vector $plot time] [extract::vector $plot v(out)] [expr {1 - exp(-1)}] rise] - 0.5e-9}
+} 1e-6 2e-9
+
+foreach miss $misses {
+    puts "listed miss: $miss"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
