@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval extract {
-    namespace export read_raw vector crossing threshold delay worst
+    namespace export read_raw vector crossing delay worst
 }
 
 # raw files
@@ -182,22 +182,6 @@ proc extract::crossing {xs ys level edge args} {
         return $x
     }
     error "no $edge crossing of $level was found"
-}
-
-# Supply at which a logic output swinging between 0 and the supply changes
-# state, from a DC sweep of the supply. A DC sweep carries the circuit's
-# state from point to point and has no timing lag.
-proc extract::threshold {plot sweep output edge} {
-    set xs [vector $plot $sweep]
-    set ys [vector $plot $output]
-    set relative {}
-    foreach x $xs y $ys {
-        if {$x <= 0} {
-            error "threshold needs a positive supply, and the sweep reaches $x"
-        }
-        lappend relative [expr {$y / $x}]
-    }
-    return [crossing $xs $relative 0.5 $edge]
 }
 
 # Time from an event on one signal to an event on another. Each event is a

@@ -65,14 +65,54 @@ check_error "answer that arrives late" {extract::delay $triangle {v(a) 1.9 rise}
 check_error "answer that never arrives" {extract::delay $triangle {v(a) 1.9 rise} {v(b) 0.9 fall}} "no fall crossing*"
 check_error "answer before its trigger is not taken" {extract::delay $triangle {v(a) 0.5 fall} {v(b) 0.9 rise}} "no rise crossing*"
 
-# supply thresholds from DC sweeps
-set down [first_plot $cases/sweep_down.rawbin]
-set up [first_plot $cases/sweep_up.rawtext]
-check "falling trip of the down sweep" {extract::threshold $down v(v-sweep) v(ok) fall} 1.6205 0.0006
-check "rising trip of the up sweep" {extract::threshold $up v(v-sweep) v(ok) rise} 1.6655 0.0006
-check_error "down sweep has no rising trip" {extract::threshold $down v(v-sweep) v(ok) rise} "no rise crossing*"
-check_error "up sweep has no falling trip" {extract::threshold $up v(v-sweep) v(ok) fall} "no fall crossing*"
-check_error "missing vector" {extract::threshold $down v(v-sweep) v(rst_n) fall} "*has no vector v(rst_n)*"
+# supply thresholds by bisection, on an ideal comparator with a known
+# falling and rising trip and a 1 us lag
+proc threshold_deck {path falling rising} {
+    set channel [open $path w]
+    puts $channel [join [list \
+        "thresholds of an ideal comparator" \
+        "vsupply supply 0 dc 1.8 pwl(0 1.8 1u 1.8)" \
+        "rsupply supply vdd 1" \
+        "vreference vref 0 dc 1.0" \
+        "bshare share 0 v = min(max(v(vdd_ok) / v(vdd), 0), 1)" \
+        "bratio ratio 0 v = 1 / $rising + (1 / $falling - 1 / $rising) * v(share)" \
+        "bdecision decision 0 v = v(vdd) * 0.5 * (1 + tanh(100000 * (v(vdd) * v(ratio) - 1.0)))" \
+        "rlag decision vdd_ok 1meg" \
+        "clag vdd_ok 0 1p" \
+        ".control" \
+        "source benches/thresholds/falling.ngs" \
+        "source benches/thresholds/rising.ngs" \
+        "echo \"result: \$falling_v \$rising_v\"" \
+        ".endc" \
+        ".end"] \n]
+    close $channel
+}
+
+proc run_thresholds {falling rising} {
+    global root
+    set folder [file join $root build tests]
+    file mkdir $folder
+    set channel [open $folder/.spiceinit w]
+    puts $channel "set ngbehavior=hsa\nset num_threads=1\nsetcs sourcepath = ( \$sourcepath '$root' )"
+    close $channel
+    set deck $folder/thresholds_$falling.sp
+    threshold_deck $deck $falling $rising
+    set ::env(SPICE_USERINIT_DIR) $folder
+    catch {exec ngspice -b $deck 2>@1} text
+    if {[regexp -line {^\s*(Error|ERROR)\M.*$} $text line]} {
+        error $line
+    }
+    if {![regexp -line {^result: (\S+) (\S+)$} $text -> low high]} {
+        error "no result line"
+    }
+    return [list $low $high]
+}
+
+set thresholds [run_thresholds 1.620 1.665]
+check "falling threshold found by bisection" {lindex $thresholds 0} 1.620 0.0002
+check "rising threshold found by bisection" {lindex $thresholds 1} 1.665 0.0002
+check_error "threshold above the top level" {run_thresholds 2.05 2.10} "*vdd_ok is low at 1.98 V*"
+check_error "threshold below the bottom level" {run_thresholds 1.40 1.44} "*stays high at 1.45 V, so no falling threshold was found*"
 
 # worst over seeds, in both orders
 check "largest of two seeds" {extract::worst {1 1.612 2 1.631} max} {1.631 2}

@@ -71,24 +71,6 @@ for {set step 0} {$step <= 400} {incr step} {
 }
 write_binary $folder/triangle.rawbin "triangle" "Transient Analysis" {time v(a) v(b)} [list $time $triangle $answer]
 
-# supply sweeps: falling trip at 1.620 V, rising trip at 1.665 V, 1 mV a point
-set down {}
-set ok_down {}
-for {set step 0} {$step <= 480} {incr step} {
-    set supply [expr {1.98 - $step * 0.001}]
-    lappend down $supply
-    lappend ok_down [expr {$supply > 1.6205 ? $supply : 0.0}]
-}
-write_binary $folder/sweep_down.rawbin "supply down" "DC transfer characteristic" {v(v-sweep) v(ok)} [list $down $ok_down]
-set up {}
-set ok_up {}
-for {set step 0} {$step <= 480} {incr step} {
-    set supply [expr {1.50 + $step * 0.001}]
-    lappend up $supply
-    lappend ok_up [expr {$supply > 1.6655 ? $supply : 0.0}]
-}
-write_ascii $folder/sweep_up.rawtext "supply up" "DC transfer characteristic" {v(v-sweep) v(ok)} [list $up $ok_up]
-
 # damaged files: cut short, and with a broken header or value
 set channel [open $folder/ramp.rawbin rb]
 set whole [read $channel]

@@ -1,0 +1,98 @@
+Design failures
+===============
+
+Each failure met while the first cut was built, with its cause and the fix
+that the design or bench now carries. Figures are from schematic runs at tt
+unless a corner is named.
+
+Circuits
+--------
+
+Comparator offset of 3.7 mV
+   The second stage was an lvt 1/0.35 device, whose short-channel threshold
+   put its trip point in the low-gain triode region of the cascode load. A
+   1/1 device trips within 0.1 V of the mirror's diode node, and the
+   systematic offset fell to 0.55 mV.
+
+Comparator offset spread of 2.3 mV sigma
+   With 3/4 pair halves and an 8/10 mirror, the lvt PMOS mirror's mismatch was
+   as large as the pair's. Pair halves of 6/4 and an 8/14 mirror give 1.2 mV
+   sigma over ten seeds.
+
+Comparator resolve time of 2.2 us at tt and 3.2 us at ff_hot
+   An 8/20 mirror loaded the diode node. The 8/14 mirror with the larger pair
+   resolves 0.6 mV in 1.65 us.
+
+Comparator output high at 0.8 V, ss_cold
+   A 1/2 second stage lost to its sink at low supply. The 1/1 device was kept.
+
+Widlar start-up that never let go
+   A weak pull-up that was always on drew 0.5 uA and left the injector half
+   on, which raised the bias to 0.57 uA. A 100 um stack still leaked 22 to
+   85 nA. The start-up now senses the loop through a mirror unit (MP3) against
+   a long NMOS pair (MN3A/B), and leaves about 1 pA at tt.
+
+Widlar start-up that never started at ss, −40 C
+   A start-up that sensed pbias − nbias through two NMOS stayed off, because
+   with the loop off at −40 C pbias sits 0.68 V below vdd. Replaced by the
+   arrangement above.
+
+Delay of 40 us
+   The Schmitt trigger's upper threshold is about 1.13 V, above the estimate.
+   The capacitor went from 63 × 63 to 55 × 55 um (6.1 pF).
+
+Reset left released by a collapse to 0.5 V
+   The Schmitt trigger's PMOS stack and its feedback PMOS balance in
+   subthreshold, and with the collapse guard pulling only ``released_n`` a
+   collapse to 0 V left rst_n floating at 0.21 V. The guard now pulls rst_n
+   itself.
+
+Hysteresis 0.5 mV low at code 16
+   A 2/0.15 hysteresis switch had 489 ohm on. An 8/0.15 switch gives
+   44.8 mV in the divider alone.
+
+Benches and measurements
+------------------------
+
+DC sweeps that lost their state
+   The kit runs in ngspice's HSPICE compatibility mode, in which every point
+   of a DC sweep is a fresh operating point. A falling sweep read 1.658 V and
+   a rising one 1.626 V at code 16, so the hysteresis came out reversed.
+   Thresholds are now found by bisection: the falling one on operating points
+   in test mode, where the divider holds its falling ratio and the macro has
+   one state at every supply, and the rising one on levels held in transient
+   runs that start from the only state at 1.45 V.
+
+Rising trials latched early
+   A fast step of the tap that ends about 2 mV below the trip makes a false
+   pulse on ``ok`` through the input pair's kickback, which the hysteresis
+   switch then latches. Each trial jumps only to 5 mV above the falling
+   threshold and approaches its level over 3 us.
+
+Release read at the start of the ramp
+   At the start of a supply ramp the outputs follow the supply, so the first
+   rise of rst_n came at 0.5 V. The ramp and macro benches take the last
+   release and the last trip before it.
+
+Error lines not seen
+   The tester's log check used ``\b``, which is a backspace in Tcl regular
+   expressions, so ngspice errors passed as a stop before the end of the
+   deck. The check now uses ``\M`` on single lines.
+
+Comparisons read as redirections
+   In ngspice's control language ``<`` and ``>`` inside ``let`` redirect
+   input and output. The ramp bench uses ``lt``, ``ge`` and ``gt``.
+
+A measure at the end of a transient
+   ``meas ... at=`` the stop time is out of interval by rounding, and the run
+   failed. The trials read 0.1 us before the end.
+
+A crossing search that never ended
+   A crossing interpolated just before the ``-after`` time was clamped to it,
+   so a search for the last crossing advanced by 1 ps at a time. Such a
+   crossing is now skipped.
+
+Divider bench loop state lost
+   Vectors made with ``let`` inside an analysis plot vanish at the next
+   analysis, so every ``alter`` failed and all sweeps ran code 0. The loop
+   state is kept in control variables and in the const plot.
