@@ -4,7 +4,7 @@ CELLS := tafmon_bias tafmon_divider tafmon_comparator tafmon_delay
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(ROOT)/build/xschem-home
 
-.PHONY: all netlists cosim check test trim clean
+.PHONY: all netlists cosim check test generated trim clean
 
 all: netlists cosim
 
@@ -33,7 +33,19 @@ cosim: build/cosim/tafmon_trim_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-test:
+# the generated schematics must be what their scripts write now
+generated:
+	@rm -rf build/regen && mkdir -p build/regen
+	@cp xschem/tafmon_divider.tcl build/regen/ && tclsh build/regen/tafmon_divider.tcl
+	@python3 xschem/generate/tafmon_bias.py build/regen
+	@python3 xschem/generate/tafmon_delay.py build/regen
+	@for cell in tafmon_divider tafmon_bias tafmon_delay; do \
+	  for view in sch sym; do \
+	    cmp -s build/regen/$$cell.$$view xschem/$$cell.$$view || { echo "xschem/$$cell.$$view is not what its script writes"; exit 1; }; \
+	  done; \
+	done; echo "generated schematics match their scripts"
+
+test: generated
 	tclsh tests/test_extract.tcl
 
 check: all test

@@ -67,15 +67,17 @@ check_error "answer before its trigger is not taken" {extract::delay $triangle {
 
 # supply thresholds by bisection, on an ideal comparator with a known
 # falling and rising trip and a 1 us lag
-proc threshold_deck {path falling rising} {
+proc threshold_deck {path falling rising bias} {
     set channel [open $path w]
     puts $channel [join [list \
         "thresholds of an ideal comparator" \
         "vsupply supply 0 dc 1.8 pwl(0 1.8 1u 1.8)" \
         "rsupply supply vdd 1" \
         "vreference vref 0 dc 1.0" \
+        ".subckt bias_stand_in" "vbias nbias 0 dc $bias" "rbias nbias 0 1meg" ".ends" "xdut bias_stand_in" \
+        "vtest_mode_pattern test_mode_pattern 0 dc 0" \
         "bshare share 0 v = min(max(v(vdd_ok) / v(vdd), 0), 1)" \
-        "bratio ratio 0 v = 1 / $rising + (1 / $falling - 1 / $rising) * v(share)" \
+        "bratio ratio 0 v = 1 / $rising + (1 / $falling - 1 / $rising) * max(v(share), v(test_mode_pattern))" \
         "bdecision decision 0 v = v(vdd) * 0.5 * (1 + tanh(100000 * (v(vdd) * v(ratio) - 1.0)))" \
         "rlag decision vdd_ok 1meg" \
         "clag vdd_ok 0 1p" \
@@ -88,15 +90,15 @@ proc threshold_deck {path falling rising} {
     close $channel
 }
 
-proc run_thresholds {falling rising} {
+proc run_thresholds {falling rising {bias 0.5}} {
     global root
     set folder [file join $root build tests]
     file mkdir $folder
     set channel [open $folder/.spiceinit w]
     puts $channel "set ngbehavior=hsa\nset num_threads=1\nsetcs sourcepath = ( \$sourcepath '$root' )"
     close $channel
-    set deck $folder/thresholds_$falling.sp
-    threshold_deck $deck $falling $rising
+    set deck $folder/thresholds_${falling}_$bias.sp
+    threshold_deck $deck $falling $rising $bias
     set ::env(SPICE_USERINIT_DIR) $folder
     catch {exec ngspice -b $deck 2>@1} text
     if {[regexp -line {^\s*(Error|ERROR)\M.*$} $text line]} {
@@ -111,7 +113,9 @@ proc run_thresholds {falling rising} {
 set thresholds [run_thresholds 1.620 1.665]
 check "falling threshold found by bisection" {lindex $thresholds 0} 1.620 0.0002
 check "rising threshold found by bisection" {lindex $thresholds 1} 1.665 0.0002
-check_error "threshold above the top level" {run_thresholds 2.05 2.10} "*vdd_ok is low at 1.98 V*"
+set thresholds [run_thresholds 1.620 1.665 0.1]
+check "falling threshold from held levels where operating points fail their checks" {lindex $thresholds 0} 1.620 0.0002
+check_error "threshold above the top level" {run_thresholds 2.05 2.10} "*vdd_ok is low at 1.98 V, so no falling threshold was found*"
 check_error "threshold below the bottom level" {run_thresholds 1.40 1.44} "*stays high at 1.45 V, so no falling threshold was found*"
 
 # worst over seeds, in both orders

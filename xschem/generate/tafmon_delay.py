@@ -52,8 +52,8 @@ s.mos('pfet_01v8', 'MT6', 400, 250, 0.42, 1, 'vss', 'trigger', 'top', 'vdd')
 # output
 s.text('output', 800, 130, 0.3)
 inverter('MO1', 800, 200, 'trigger', 'released_n', 0.42, 0.84)
-inverter('MO2', 1200, 200, 'released_n', 'released', 0.42, 0.84, pmos='pfet_01v8_lvt', lp=0.35,
-         note='lvt: holds reset from 0.7 v at ss, -40 c')
+inverter('MO2', 1200, 200, 'released_n', 'released', 0.42, 0.84, pmos='pfet_01v8_lvt', lp=1,
+         note='lvt: holds reset from 0.7 v at ss, -40 c; long: 0.3 ua less leakage at ff, 85 c')
 inverter('MO3', 1600, 200, 'released', 'rst_n', 1, 2, note='drives 0.5 pf in about 2 ns')
 
 # collapse guard
