@@ -26,6 +26,19 @@ Comparator resolve time of 2.2 us at tt and 3.2 us at ff_hot
 Comparator output high at 0.8 V, ss_cold
    A 1/2 second stage lost to its sink at low supply. The 1/1 device was kept.
 
+Comparator chatter within 1 mV of the trip
+   In the macro, with the input held within about 1 mV of the trip in test
+   mode, ``vdd_ok`` toggled with a period of about 1.5 us and never settled,
+   so the trim search's last decisions depended on the phase of the chatter
+   (one tt sample of ten kept a code 0.46 mV above 1.620 V). The second
+   stage's rail-to-rail swing kicked the shared ``nbias`` by about 7 mV
+   through the 10 um drain overlap of its sink, the tail current followed,
+   and the tail kicked the high-impedance tap through the pair's gate
+   capacitance and the first-stage output through the slow mirror. The sink
+   is now 2/1 and the second stage 1/5, and the ``settle`` bench holds the
+   input 0.5 mV on either side of the trip for 40 us with no change of
+   ``vdd_ok`` at tt, ss_cold and ff_hot.
+
 Widlar start-up that never let go
    A weak pull-up that was always on drew 0.5 uA and left the injector half
    on, which raised the bias to 0.57 uA. A 100 um stack still leaked 22 to
@@ -91,6 +104,14 @@ A crossing search that never ended
    A crossing interpolated just before the ``-after`` time was clamped to it,
    so a search for the last crossing advanced by 1 ps at a time. Such a
    crossing is now skipped.
+
+Operating points that were not states of the circuit
+   At ff, −40 C, one operating point of the falling bisection at 1.64 V
+   ended with the reference at 5 uV and the tap at 0.09 V, a failed
+   operating point that ngspice finished from a transient one, and the
+   bisection read 1.715 V. Every operating point is now checked (reference
+   at 1.000 V, supply at its level, bias running), and one that fails is
+   taken again as a held level in a transient run from 1.98 V.
 
 Divider bench loop state lost
    Vectors made with ``let`` inside an analysis plot vanish at the next

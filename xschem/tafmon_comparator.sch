@@ -21,11 +21,15 @@ stage reads supply low} 330 -300 0 0 0.2 0.2 {}
 T {vref half of the pair, as the tap half} 730 -450 0 0 0.2 0.2 {}
 T {tail, one bias unit, 10/1 as the
 bias block's diode} 530 -130 0 0 0.2 0.2 {}
-T {second stage, 1/1: at twice the
-mirror's current its vsg is within
-0.1 v of the mirror's, and its 1 um2
-gate keeps the first-stage node light} 1130 -760 0 0 0.2 0.2 {}
-T {sink, one bias unit} 1130 -430 0 0 0.2 0.2 {}
+T {second stage, 1/5: at the sink's
+90 na it runs near the mirror's current
+density, so it trips close to the first
+stage's balance point} 1130 -760 0 0 0.2 0.2 {}
+T {sink, a fifth of a bias unit: the
+second stage's swing kicks nbias through
+its drain overlap, and a whole unit moved
+the tail current enough for ok to chatter
+within 1 mv of the trip} 1130 -430 0 0 0.2 0.2 {}
 T {inverter, regular pfet, minimum
 length; ok swings rail to rail} 1530 -760 0 0 0.2 0.2 {}
 T {inverter, drives about 70 fF} 1530 -430 0 0 0.2 0.2 {}
@@ -201,7 +205,7 @@ C {devices/lab_pin.sym} 380 -100 0 0 {name=l34 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -700 0 0 {name=M10
-L=1
+L=5
 W=1
 nf=1
 mult=1
@@ -220,14 +224,14 @@ C {devices/lab_pin.sym} 1020 -670 0 1 {name=l39 sig_type=std_logic lab=second_st
 C {devices/lab_pin.sym} 1020 -700 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=M11
 L=1
-W=10
+W=2
 nf=1
 mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0.029 nrs=0.029
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
