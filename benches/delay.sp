@@ -86,37 +86,55 @@ end
 echo "hold_from_v = $&hold_from_v"
 destroy all
 
-* supply collapse with ok following vdd
+* supply collapse, ok following vdd or low from the fall to 1.1 us after the return
 alterparam tr=10u
 alterparam vtop={vdd}
-alterparam follow=1
 alterparam tc=200u
-foreach low 0.5 0.9 0
-  alterparam vlow=$low
-  reset
-  save v(vdd) v(rst_n) v(xdut.ramp) v(xdut.kill) v(xdut.keep)
-  tran 10n 341.1u uic
-  let share = v(rst_n) / (v(vdd) + 1e-3)
-  let before = fail
-  let during = fail
-  let after = 0
-  meas tran before find share at=199u > /dev/null
-  meas tran during find v(rst_n) at=220u > /dev/null
-  meas tran ramp_low find v(xdut.ramp) at=220u > /dev/null
-  let returned = 1
-  meas tran returned find share at=221.2u > /dev/null
-  meas tran keep_low find v(xdut.keep) at=220u > /dev/null
-  meas tran kill_low find v(xdut.kill) at=220u > /dev/null
-  meas tran after when share=0.5 rise=1 from=221.1u > /dev/null
-  let collapse_delay_us = (after - 221.1u) * 1e6
-  if returned > 0.1
-    let collapse_delay_us = 0
+alterparam t1=20u
+alterparam t2=200.05u
+alterparam t3=222.2u
+alterparam t4=500u
+alterparam t5=500.2u
+foreach follow 1 0
+  alterparam follow=$follow
+  if $follow = 1
+    set lows = ( 0.5 0.9 0 )
+    set okname = "ok high"
+  else
+    set lows = ( 0.5 0.9 )
+    set okname = "ok low"
   end
-  let collapse_rst_n_v = during
-  echo "collapse to $low V: rst_n share before $&before, ramp $&ramp_low V, keep $&keep_low V, kill $&kill_low V, rst_n share after return $&returned"
-  echo "collapse_rst_n_v = $&collapse_rst_n_v"
-  echo "collapse_delay_us = $&collapse_delay_us"
-  destroy all
+  foreach low $lows
+    alterparam vlow=$low
+    reset
+    save v(vdd) v(rst_n) v(xdut.ramp) v(xdut.kill) v(xdut.keep)
+    tran 10n 341.1u uic
+    let share = v(rst_n) / (v(vdd) + 1e-3)
+    let before = fail
+    let during = fail
+    let after = 0
+    meas tran before find share at=199u > /dev/null
+    meas tran during find v(rst_n) at=220u > /dev/null
+    meas tran ramp_low find v(xdut.ramp) at=220u > /dev/null
+    let returned = 1
+    meas tran returned find share at=221.2u > /dev/null
+    meas tran keep_low find v(xdut.keep) at=220u > /dev/null
+    meas tran kill_low find v(xdut.kill) at=220u > /dev/null
+    meas tran after when share=0.5 rise=1 from=221.1u > /dev/null
+    let collapse_delay_us = (after - 221.1u) * 1e6
+    if returned > 0.1
+      let collapse_delay_us = 0
+    end
+    let collapse_rst_n_v = during
+    * reset must stay below a tenth of vdd from 0.9 v on, down and back up, until 10 us after the return
+    let watched = (time >= 200.5u) * (time <= 231.1u) * (v(vdd) >= 0.89)
+    let collapse_return_share = vecmax(watched * share)
+    echo "collapse to $low V, $okname: rst_n share before $&before, ramp $&ramp_low V, keep $&keep_low V, kill $&kill_low V, rst_n share after return $&returned"
+    echo "collapse_rst_n_v = $&collapse_rst_n_v"
+    echo "collapse_return_share = $&collapse_return_share"
+    echo "collapse_delay_us = $&collapse_delay_us"
+    destroy all
+  end
 end
 .endc
 .end

@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# Whole macro with the trim logic co-simulated: power-up, trim in test mode
-# with the code burnt into the fuse word, then brown-out dips and supply
-# collapses, each recovery held to the full delay.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl extract.tcl]

@@ -22,10 +22,12 @@ eased for any of them.
        63 mV, the trimmed threshold reads up to 17 mV low, and the dip steps
        56 to 90 mV below threshold instead of 50.
      - serious
-     - Thresholds come from DC sweeps of the supply, down from 1.98 V and up
-       from 1.45 V in 0.1 mV steps, where continuation keeps the hysteresis
-       state. No ramp is read as a threshold, and a sweep with no crossing
-       fails.
+     - No ramp is read as a threshold. The falling threshold is bisected on
+       operating points in test mode, and the rising one on short transients
+       that approach each level from below and hold it for 8 us. A bisection
+       whose bracket holds no crossing fails. DC sweeps were the first plan,
+       but the kit's ngspice settings solve every sweep point afresh, so a
+       sweep keeps no hysteresis state.
      - Extraction tests (late and missing crossings); ``hyst``, ``dip`` and
        ``trim`` benches.
    * - DR2
@@ -83,10 +85,15 @@ eased for any of them.
        low, and the charging PMOS and its well diode leave about 1 V on the
        delay capacitor, so reset can stay released through the collapse.
      - serious
-     - See the delay block in the datasheet and the failure log; the macro
+     - The delay block has a collapse guard on its own 0.5 pF reservoir.
+       When vdd falls 0.5 V below the reservoir, an lvt PMOS raises ``kill``,
+       which empties the capacitor, sets the discharge latch and pulls
+       ``rst_n`` low without bias. The Schmitt trigger's PMOS pair is lvt, so
+       an empty capacitor holds reset from 0.5 V on the return. The macro
        bench adds fast collapses to 0.9, 0.5 and 0 V.
      - ``macro`` bench, figure ``macro.collapse_missed`` (row
-       ``collapse_recovery`` of the project's configuration).
+       ``collapse_recovery`` of the project's configuration); ``delay`` bench
+       collapses with ``ok`` high and with ``ok`` low.
    * - R2-2
      - The trim and dip rows are binding with the extracted core, but their
        benches simulate the schematic. A layout that slows the comparator from

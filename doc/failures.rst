@@ -60,6 +60,14 @@ Reset left released by a collapse to 0.5 V
    collapse to 0 V left rst_n floating at 0.21 V. The guard now pulls rst_n
    itself.
 
+Reset released for 70 ns on the return from a collapse
+   At ss, −40 C, after a collapse to 0.5 V, rst_n rose for 70 ns at a supply
+   of 1.06 V on the way back up. The standard-vt PMOS pair of the Schmitt
+   trigger could not set the trigger node on an empty capacitor below about
+   1.1 V, and ``ok``, floating at 0.79 V, left the discharge latch unset.
+   The Schmitt PMOS pair is now lvt, the guard's ``kill`` also sets the
+   discharge latch, and the second output inverter has an lvt PMOS.
+
 Hysteresis 0.5 mV low at code 16
    A 2/0.15 hysteresis switch had 489 ohm on. An 8/0.15 switch gives
    44.8 mV in the divider alone.

@@ -1,10 +1,4 @@
 #!/usr/bin/env tclsh
-# Production trim of tafmon: the tester's program runs on the macro in
-# ngspice with the trim logic co-simulated, then the found code is applied
-# and the thresholds are measured over temperature.
-#
-#   tclsh tester/trim.tcl [--process tt|ss|ff] [--dir FOLDER]   by hand (make trim)
-#   tclsh tester/trim.tcl --signoff                             as signoff's trim bench
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl extract.tcl]

@@ -38,12 +38,13 @@ s.mim('CE', 400, -150, 5, 5, 'empty', 'vss', 'hold-off for the ramp tail')
 nand('MR', 800, -200, 'ok', 'empty', 'clear_n', 'clear_mid')
 nand('MQ', 1400, -200, 'ok', 'hold', 'discharge', 'set_mid')
 nand('MH', 2000, -200, 'clear_n', 'discharge', 'hold', 'hold_mid')
-s.mos('nfet_01v8', 'MNH', 2400, -100, 0.42, 0.15, 'hold', 'kill', 'vss', 'vss', 'sets the latch while vdd is down, beats mhp')
+s.mos('nfet_01v8', 'MNH', 2400, -100, 0.42, 0.15, 'hold', 'kill', 'vss', 'vss', 'sets the latch while vdd is down; kill above vdd beats mhpa, mhpb')
 
 # schmitt trigger
 s.text('schmitt trigger', 0, 130, 0.3)
 s.mos('pfet_01v8_lvt', 'MT1', 0, 200, 0.42, 1, 'top', 'ramp', 'vdd', 'vdd', 'long: little crowbar on a slow ramp')
-s.mos('pfet_01v8_lvt', 'MT2', 0, 300, 0.42, 1, 'trigger', 'ramp', 'top', 'vdd', 'lvt: sets trigger on an empty ramp from 0.7 v at ss, -40 c')
+s.mos('pfet_01v8_lvt', 'MT2', 0, 300, 0.42, 1, 'trigger', 'ramp', 'top', 'vdd',
+      'lvt with mt1: an empty ramp sets trigger from 0.5 v at ss, -40 c')
 s.mos('nfet_01v8', 'MT3', 0, 400, 0.42, 1, 'trigger', 'ramp', 'bottom', 'vss')
 s.mos('nfet_01v8', 'MT4', 0, 500, 0.42, 1, 'bottom', 'ramp', 'vss', 'vss')
 s.mos('nfet_01v8', 'MT5', 400, 450, 0.42, 1, 'vdd', 'trigger', 'bottom', 'vss', 'sets the upper threshold, about 1.1 v at tt')
@@ -53,7 +54,7 @@ s.mos('pfet_01v8', 'MT6', 400, 250, 0.42, 1, 'vss', 'trigger', 'top', 'vdd')
 s.text('output', 800, 130, 0.3)
 inverter('MO1', 800, 200, 'trigger', 'released_n', 0.42, 0.84)
 inverter('MO2', 1200, 200, 'released_n', 'released', 0.42, 0.84, pmos='pfet_01v8_lvt', lp=1,
-         note='lvt: holds reset from 0.7 v at ss, -40 c; long: 0.3 ua less leakage at ff, 85 c')
+         note='lvt: reset from 0.75 v at ss, -40 c; long: low leakage')
 inverter('MO3', 1600, 200, 'released', 'rst_n', 1, 2, note='drives 0.5 pf in about 2 ns')
 
 # collapse guard
