@@ -1,5 +1,9 @@
 * tafmon macro with its bench sources and loads; the deck gives vsupply
 
+* Gear integration: trapezoidal rings on the small nodes of the delay's
+* discharge latch at 100 ns steps and once flipped it (failure log).
+.option method=gear
+
 xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 test_mode rst_n vdd_ok imon tafmon
 
 * supply and reference

@@ -125,3 +125,15 @@ Divider bench loop state lost
    Vectors made with ``let`` inside an analysis plot vanish at the next
    analysis, so every ``alter`` failed and all sweeps ran code 0. The loop
    state is kept in control variables and in the const plot.
+
+Reset released 14 us late after a dip
+   In the CI run of the macro bench at tt, one dip to 1.50 V was released
+   47.0 us after the comparator's rise instead of the 32.8 us of power-up,
+   and a rerun of the same deck moved the late release to another dip. The
+   saved latch nodes showed the cause: with trapezoidal integration and
+   100 ns steps, the small ``hold`` and ``discharge`` nodes of the delay's
+   discharge latch rang by ±10 mV, and when ``empty`` fell at about 0.55 V
+   on the capacitor, one 23 ns step landed the latch in its other state and
+   emptied the capacitor again. The same deck with 20 ns steps, or with
+   Gear integration at 100 ns, released every event after 32.8 to 32.9 us.
+   The macro-level benches and the tester now run with Gear integration.

@@ -146,6 +146,9 @@ proc tester::macro_bench {supply pins cosim {fuse pins}} {
     variable logic_inputs
     variable logic_outputs
     set lines {}
+    lappend lines "* Gear integration: trapezoidal rings on the small nodes of the delay's"
+    lappend lines "* discharge latch at 100 ns steps and once flipped it (failure log)."
+    lappend lines ".option method=gear"
     lappend lines "xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 test_mode rst_n vdd_ok 0 tafmon"
     lappend lines "" "* supply and reference"
     lappend lines "vsupply supply 0 [pwl $supply]"
