@@ -56,7 +56,33 @@ The trim logic has the pins clk (1 MHz at most), test_rst_n, test_mode, rst_n, v
 
 ## Results
 
-RESULTS
+All figures below are from the **schematic** (xschem netlists of the four leaves, no layout extracted), made by the CI run of commit a927d87 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, `signoff run signoff/tafmon.toml`, SIGNOFF OPEN). Each row is the worst over the corners tt, ss_cold and ff_hot that the specification names, with ten mismatch samples at each corner for the trim rows; "tt" is the figure at the typical corner. No figure here comes from the real-number model or an extracted layout: neither is built yet. Two rows name the extracted core; they are met on the schematic only.
+
+| row | limit | worst | at | tt | status |
+|---|---|---|---|---|---|
+| vth_trimmed, falling threshold after trim at −40, 27 and 85 C | 1.605 to 1.635 V | 1.6163 V | tt, sample 2 | 1.6163 to 1.6201 V | met on the schematic |
+| vth_trimmed_stretch | 1.610 to 1.630 V | 1.6163 V | tt, sample 2 | 1.6163 to 1.6201 V | met on the schematic |
+| trim_spare, untrimmed threshold inside the trim range | at least 20 mV | 55 mV | tt, sample 2 | 55 to 61.08 mV | met on the schematic |
+| release_window, rising threshold after trim | at most 1.71 V | 1.6648 V | tt, sample 6 | 1.6602 to 1.6648 V | met on the schematic |
+| trim_step | at most 4 mV | 3.941 mV | tt | 3.941 mV | met on the schematic |
+| trim_range, half the span of codes 0 to 31 | at least 60 mV | 61.045 mV | tt | 61.045 mV | met on the schematic |
+| hysteresis at codes 0, 16 and 31 | 30 to 60 mV | 38.64 mV | tt | 38.64 to 51.06 mV | met on the schematic |
+| assert_time, 50 mV below the threshold | at most 5 us | 0.763 us | ss_cold | 0.722 us | met on the schematic |
+| ramp_hold, 0 to 1.8 V in 100 us | at most 0.9 V | 0.500 V | tt | 0.500 V | met on the schematic |
+| ramp_release | 15 to 60 us | 21.5 us (least), 50.8 us (greatest) | ff_hot, ss_cold | 32.8 us | met on the schematic |
+| ramp_bias | at most 5 % | 0.0105 % | ss_cold | 0.0076 % | met on the schematic |
+| iq at 1.8 V, 27 C | at most 16 uA (stretch 8 uA) | 2.857 uA | tt | 2.857 uA | met on the schematic |
+| startup, ramps of 1 us and 10 ms | at most 5 % | 0.0326 % | ss_cold | 0.0233 % | met on the schematic |
+| function_tt, whole macro with the trim logic | 0 missed steps | 0 | tt | 0 | met on the schematic |
+| function | 0 missed steps | 0 | all three | 0 | met on the schematic |
+| trim_code, found code against its neighbours | 0 | 0 | all 30 samples | 0 | met on the schematic |
+| collapse_recovery, collapses to 0.9, 0.5 and 0 V | 0 missed | 0 | all three | 0 | met on the schematic |
+| settle, vdd_ok held 0.5 mV on either side of the trip | 0 changes | 0 | all three | 0 | met on the schematic |
+| model_vth | at most 5 mV | — | — | — | open: the model is not built yet |
+| logic_bench, logic_reset | 0 | — | — | — | open: not built yet |
+| flow_routed, flow_setup, flow_hold | 0 violations, slack at least 0 ns | — | — | — | open: the flow script is not built yet |
+
+The trim search at tt finds codes 13 to 16 over the ten samples, and the untrimmed error at 27 C spans −2.7 to +8.2 mV (same run). The reset delay at tt is 32.8 us (macro bench, same run). The open items stand in signoff/pending, which CI prints.
 
 ## Use
 
