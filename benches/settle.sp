@@ -10,7 +10,7 @@ source benches/thresholds/falling.ngs
 echo "vth_fall_v = $falling_v"
 
 * held 0.5 mV on either side of the trip for 40 us; vdd_ok must settle
-* within 8 us and then stay put
+* within 8 us, stay put and end on the side of its level
 alter vtest_mode_pattern dc = 1
 foreach offset 0.0005 -0.0005
   let level = $falling_v + $offset
@@ -31,6 +31,10 @@ foreach offset 0.0005 -0.0005
     let index = index + 1
   end
   echo "settle_flips = $&changes"
+  * and it must end on the side of its level: high above the trip, low below
+  let final = above[length(above) - 1]
+  let wrong = ($offset gt 0) ne final
+  echo "settle_wrong_side = $&wrong"
   destroy all
 end
 .endc

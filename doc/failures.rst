@@ -2,8 +2,11 @@ Design failures
 ===============
 
 Each failure met while the first cut was built, with its cause and the fix
-that the design or bench now carries. Figures are from schematic runs at tt
-unless a corner is named.
+that the design or bench now carries. Figures are from the schematic, at tt
+unless a corner is named, from runs of the bench of the block named (the
+block benches in benches/, one corner at a time) on the circuit as it stood
+when the failure was met; they were not rerun on the final circuit, whose
+figures are in the README's results.
 
 Circuits
 --------
@@ -127,7 +130,7 @@ Divider bench loop state lost
    state is kept in control variables and in the const plot.
 
 Reset released 14 us late after a dip
-   In the CI run of the macro bench at tt, one dip to 1.50 V was released
+   In the CI run of commit 10a9358, macro bench at tt, one dip to 1.50 V was released
    47.0 us after the comparator's rise instead of the 32.8 us of power-up,
    and a rerun of the same deck moved the late release to another dip. The
    saved latch nodes showed the cause: with trapezoidal integration and

@@ -13,7 +13,8 @@ for i, (n, d) in enumerate(ports):
     s.pin(d, n, -400, -700 + 30 * i)
 
 def nand(prefix, x, y, a, b, out, mid):
-    s.mos('pfet_01v8', prefix + 'PA', x, y, 0.42, 0.15, out, a, 'vdd', 'vdd')
+    s.mos('pfet_01v8', prefix + 'PA', x, y, 0.42, 0.15, out, a, 'vdd', 'vdd',
+          'minimum: each gate drives two gates and its edges are not timed')
     s.mos('pfet_01v8', prefix + 'PB', x + 200, y, 0.42, 0.15, out, b, 'vdd', 'vdd')
     s.mos('nfet_01v8', prefix + 'NA', x, y + 100, 0.42, 0.15, out, a, mid, 'vss')
     s.mos('nfet_01v8', prefix + 'NB', x, y + 200, 0.42, 0.15, mid, b, 'vss', 'vss')
@@ -27,7 +28,7 @@ s.text('charging, half the widlar current', 0, -570, 0.3)
 s.mos('pfet_01v8', 'MPS', 0, -500, 1, 0.15, 'source', 'discharge', 'vdd', 'vdd', 'switch, off while discharging')
 s.mos('pfet_01v8', 'MPC', 0, -400, 5, 2, 'ramp', 'pbias', 'source', 'vdd', 'one bias mirror unit: half the branch current')
 s.mim('CD', 500, -450, CAP_SIDE, CAP_SIDE, 'ramp', 'vss',
-      '%g x %g um, %.1f pf: 30 us at tt on 0.225 ua' % (CAP_SIDE, CAP_SIDE, 2e-3 * CAP_SIDE * CAP_SIDE))
+      '%g x %g um, %.2f pf: 32.8 us at tt on 0.225 ua' % (CAP_SIDE, CAP_SIDE, 2e-3 * CAP_SIDE * CAP_SIDE))
 s.mos('nfet_01v8', 'MND', 1000, -450, 1, 0.5, 'ramp', 'discharge', 'vss', 'vss', 'empties the ramp in about 70 ns')
 
 # discharge latch
@@ -45,14 +46,14 @@ s.text('schmitt trigger', 0, 130, 0.3)
 s.mos('pfet_01v8_lvt', 'MT1', 0, 200, 0.42, 1, 'top', 'ramp', 'vdd', 'vdd', 'long: little crowbar on a slow ramp')
 s.mos('pfet_01v8_lvt', 'MT2', 0, 300, 0.42, 1, 'trigger', 'ramp', 'top', 'vdd',
       'lvt with mt1: an empty ramp sets trigger from 0.5 v at ss, -40 c')
-s.mos('nfet_01v8', 'MT3', 0, 400, 0.42, 1, 'trigger', 'ramp', 'bottom', 'vss')
+s.mos('nfet_01v8', 'MT3', 0, 400, 0.42, 1, 'trigger', 'ramp', 'bottom', 'vss', 'long like mt1, mt2: little crowbar')
 s.mos('nfet_01v8', 'MT4', 0, 500, 0.42, 1, 'bottom', 'ramp', 'vss', 'vss')
 s.mos('nfet_01v8', 'MT5', 400, 450, 0.42, 1, 'vdd', 'trigger', 'bottom', 'vss', 'sets the upper threshold, about 1.1 v at tt')
-s.mos('pfet_01v8', 'MT6', 400, 250, 0.42, 1, 'vss', 'trigger', 'top', 'vdd')
+s.mos('pfet_01v8', 'MT6', 400, 250, 0.42, 1, 'vss', 'trigger', 'top', 'vdd', 'sets the lower threshold on a falling ramp')
 
 # output
 s.text('output', 800, 130, 0.3)
-inverter('MO1', 800, 200, 'trigger', 'released_n', 0.42, 0.84)
+inverter('MO1', 800, 200, 'trigger', 'released_n', 0.42, 0.84, note='p twice n: trips near mid-supply')
 inverter('MO2', 1200, 200, 'released_n', 'released', 0.42, 0.84, pmos='pfet_01v8_lvt', lp=1,
          note='lvt: reset from 0.75 v at ss, -40 c; long: low leakage')
 inverter('MO3', 1600, 200, 'released', 'rst_n', 1, 2, note='drives 0.5 pf in about 2 ns')

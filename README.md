@@ -2,7 +2,7 @@
 
 tafmon is a brown-out and power-on-reset hard macro for the 1.8 V domain of a SKY130 image-sensor readout chip. It compares a trimmed fraction of its own supply with the chip's 1.000 V reference, holds `rst_n` low while the supply is below a falling threshold of 1.620 V, and releases it a fixed delay after the supply has risen past the threshold plus its hysteresis.
 
-A 5-bit code moves the threshold in steps of 3.94 mV. On the tester, a successive-approximation search in the trim logic finds the code at 27 C with the supply held at 1.620 V, and the code is kept in fuses.
+A 5-bit code moves the threshold in steps of 3.941 mV (schematic, CI run of a927d87; see Results). On the tester, a successive-approximation search in the trim logic finds the code at 27 C with the supply held at 1.620 V, and the code is kept in fuses.
 
 ```
  vref (1.000 V, 10 kohm) ────────────────────────┐
@@ -33,7 +33,7 @@ A 5-bit code moves the threshold in steps of 3.94 mV. On the tester, a successiv
 | tafmon_bias | xschem/tafmon_bias.sch | Self-biased Widlar pair in weak inversion: M1 one unit of nfet_01v8 10/1, M2 eight units, Rs of 8 × 58/1 um res_high_po (153 kohm), 1:1 pfet_01v8 mirror, start-up branch and a 1:1 copy on `imon` |
 | tafmon_divider | xschem/tafmon_divider.sch | 1.2 Mohm res_high_po string of 1 um pieces, 31 graded segments, a 5-level transmission-gate tree with lvt PMOS, and a 50 kohm hysteresis segment shorted while neither `ok` nor `test_mode` is high |
 | tafmon_comparator | xschem/tafmon_comparator.sch | nfet_01v8_lvt pair (two 6/4 halves a side) with an nbias tail, pfet_01v8_lvt self-cascoded mirror load, lvt common-source second stage with an nbias sink, and an inverter |
-| tafmon_delay | xschem/tafmon_delay.sch | Half the Widlar current into a 6.1 pF cap_mim_m3_1, a latched discharge that holds until the capacitor is empty, a CMOS Schmitt trigger, output inverters, and a collapse guard that runs from its own reservoir |
+| tafmon_delay | xschem/tafmon_delay.sch | Half the Widlar current into a 55 × 55 um (6.05 pF) cap_mim_m3_1, a latched discharge that holds until the capacitor is empty, a CMOS Schmitt trigger, output inverters, and a collapse guard that runs from its own reservoir |
 | tafmon | spice/tafmon.spice | The four leaves with the estimated wire loads between them |
 | tafmon_trim | rtl/tafmon_trim.sv | Successive-approximation search, two-flop synchroniser on `vdd_ok`, 16 cycles a bit, fuse map |
 
