@@ -2,7 +2,7 @@
 
 tafmon is a brown-out and power-on-reset hard macro for the 1.8 V domain of a SKY130 image-sensor readout chip. It compares a trimmed fraction of its own supply with the chip's 1.000 V reference, holds `rst_n` low while the supply is below a falling threshold of 1.620 V, and releases it a fixed delay after the supply has risen past the threshold plus its hysteresis.
 
-A 5-bit code moves the threshold in steps of 3.941 mV (schematic, CI run of a927d87; see Results). On the tester, a successive-approximation search in the trim logic finds the code at 27 C with the supply held at 1.620 V, and the code is kept in fuses.
+A 5-bit code moves the threshold in steps of 3.941 mV (schematic, CI run of 141cddb; see Results). On the tester, a successive-approximation search in the trim logic finds the code at 27 C with the supply held at 1.620 V, and the code is kept in fuses.
 
 ```
  vref (1.000 V, 10 kohm) ────────────────────────┐
@@ -56,7 +56,7 @@ The trim logic has the pins clk (1 MHz at most), test_rst_n, test_mode, rst_n, v
 
 ## Results
 
-All figures below are from the **schematic** (xschem netlists of the four leaves, no layout extracted), made by the CI run of commit a927d87 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, `signoff run signoff/tafmon.toml`, SIGNOFF OPEN). Each row is the worst over the corners tt, ss_cold and ff_hot that the specification names, with ten mismatch samples at each corner for the trim rows; "tt" is the figure at the typical corner. No figure here comes from the real-number model or an extracted layout: neither is built yet. Two rows name the extracted core; they are met on the schematic only.
+All figures below are from the **schematic** (xschem netlists of the four leaves, no layout extracted), made by the CI run of commit 141cddb (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, the same figures as the run of a927d87, `signoff run signoff/tafmon.toml`, SIGNOFF OPEN). Each row is the worst over the corners tt, ss_cold and ff_hot that the specification names, with ten mismatch samples at each corner for the trim rows; "tt" is the figure at the typical corner. No figure here comes from the real-number model or an extracted layout: neither is built yet. Two rows name the extracted core; they are met on the schematic only.
 
 | row | limit | worst | at | tt | status |
 |---|---|---|---|---|---|
@@ -78,6 +78,7 @@ All figures below are from the **schematic** (xschem netlists of the four leaves
 | trim_code, found code against its neighbours | 0 | 0 | all 30 samples | 0 | met on the schematic |
 | collapse_recovery, collapses to 0.9, 0.5 and 0 V | 0 missed | 0 | all three | 0 | met on the schematic |
 | settle, vdd_ok held 0.5 mV on either side of the trip | 0 changes | 0 | all three | 0 | met on the schematic |
+| settle_side, the side vdd_ok ends on at those two levels | 0 wrong | 0 | all three | 0 | met on the schematic |
 | model_vth | at most 5 mV | — | — | — | open: the model is not built yet |
 | logic_bench, logic_reset | 0 | — | — | — | open: not built yet |
 | flow_routed, flow_setup, flow_hold | 0 violations, slack at least 0 ns | — | — | — | open: the flow script is not built yet |
