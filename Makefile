@@ -4,7 +4,7 @@ CELLS := tafmon_bias tafmon_divider tafmon_comparator tafmon_delay
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(ROOT)/build/xschem-home
 
-.PHONY: all netlists cosim check test generated trim clean
+.PHONY: all netlists cosim layout check test generated trim clean
 
 all: netlists cosim
 
@@ -19,6 +19,18 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc Makefile
 
 clean:
 	rm -rf build
+
+# the drawn core, one GDS a cell
+LAYOUT_CELLS := tafmon_comparator tafmon_bias
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/core.tcl layout/%.tcl
+	@mkdir -p build/layout
+	CORE_CELLS=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/$*.log 2>&1 \
+	  || { echo "magic failed on $* (see build/layout/$*.log)"; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
 # vlnggen names its library after the first .v file, so the wrapper is linked in as one
 build/cosim/tafmon_trim_cosim.so: rtl/tafmon_trim.sv benches/cosim/tafmon_trim_cosim.sv

@@ -1,0 +1,33 @@
+# Draws the core cells of tafmon and writes one GDS a cell.
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+# Each cell's drawing is in layout/CELL.tcl as the procedure draw_CELL.
+# CORE_CELLS and CORE_OUT in the environment narrow the cells and move the output.
+
+set here [file dirname [file normalize [info script]]]
+set cells {tafmon_comparator tafmon_bias}
+if {[info exists env(CORE_CELLS)] && $env(CORE_CELLS) ne {}} {
+    set cells $env(CORE_CELLS)
+}
+set out [file join [file dirname $here] build layout]
+if {[info exists env(CORE_OUT)] && $env(CORE_OUT) ne {}} {
+    set out [file normalize $env(CORE_OUT)]
+}
+file mkdir $out
+
+if {[catch {
+    # magic writes the cells' .mag files into the working folder
+    cd $out
+    foreach cell $cells {
+        source [file join $here $cell.tcl]
+        load $cell -force
+        draw_$cell
+        select top cell
+        writeall force
+        gds write [file join $out $cell.gds]
+        puts "core: wrote [file join $out $cell.gds]"
+    }
+} message]} {
+    puts stderr "core: $message"
+    exit 1
+}
+quit -noprompt
