@@ -140,3 +140,26 @@ Reset released 14 us late after a dip
    emptied the capacitor again. The same deck with 20 ns steps, or with
    Gear integration at 100 ns, released every event after 32.8 to 32.9 us.
    The macro-level benches and the tester now run with Gear integration.
+
+   The review of that circuit checked the artefact at tt (macro bench, three
+   dips): trapezoidal integration at 5 ns steps released after 32.84, 32.88
+   and 32.88 us, and Gear at 100 ns after 32.79, 32.84 and 32.83 us, with a
+   latch ripple of 0.11 mV and 15 uV. The ``trapezoid`` bench keeps one small
+   step trapezoidal run of a 1 us dip among the benches (row
+   ``trapezoid_release``).
+
+Logic outputs lost on a second transient
+   The macro bench ran the search and the events as two transients of one
+   ngspice run. The co-simulated logic keeps its state across analyses, and
+   d_cosim sends only outputs that change, so in the second transient every
+   trim pin read low and the macro ran code 0. The search and the events are
+   now two ngspice runs, the events with the found code on the fuse pins.
+
+Output scheduled with impossible delay
+   Every run with the co-simulated logic printed ``output scheduled with
+   impossible delay (-2e-12)`` once. d_cosim schedules an output at its
+   delay less the time since the logic's own time, and the logic's time-zero
+   outputs reach the analog side at the first step, 1.002 ns, which gives
+   −2 ps. ngspice replaces it by 1 ps. The warning is harmless at time zero,
+   so the tester accepts it only in the first 10 ns of a run and fails the
+   run on any other d_cosim message.

@@ -82,6 +82,18 @@ proc tester::simulate {deck log} {
             error "ngspice failed on [file tail $deck]: [string trim $line] (see $log)"
         }
     }
+    # d_cosim hands the logic's time-zero outputs over at the first step past
+    # its 1 ns delay, 2 ps late, and warns; any later warning is a real one
+    foreach {line late} [regexp -all -inline -line {^.*impossible delay \(\S+\) at (\S+)/.*$} $text] {
+        if {![string is double -strict $late] || $late > 10e-9} {
+            error "ngspice failed on [file tail $deck]: [string trim $line] (see $log)"
+        }
+    }
+    foreach {line message} [regexp -all -inline -line {^.*Message: (.*)$} $text] {
+        if {![string match "WARNING: output scheduled with impossible delay*" $message]} {
+            error "ngspice failed on [file tail $deck]: [string trim $line] (see $log)"
+        }
+    }
     if {![regexp -line {^\s*tester: end\s*$} $text]} {
         error "ngspice stopped before the end of [file tail $deck] (see $log)"
     }
@@ -141,7 +153,7 @@ proc tester::pwl {points} {
 # source in volts; pins maps each driven pin to its pattern as a share of
 # the supply. The logic is co-simulated when cosim is set; trim pins are
 # then driven by it while v(trim_select) is high, else by the forced bits.
-proc tester::macro_bench {supply pins cosim {fuse pins}} {
+proc tester::macro_bench {supply pins cosim} {
     variable root
     variable logic_inputs
     variable logic_outputs
@@ -183,20 +195,7 @@ proc tester::macro_bench {supply pins cosim {fuse pins}} {
             lappend digital d_$pin
         }
         set shares [lmap pin $logic_inputs {string cat $pin _share}]
-        if {$fuse eq "latched"} {
-            # the fuse word is stored from fuse_code when the tester pulses burn
-            set shares [lrange $shares 0 4]
-            set converted [lrange $digital 0 4]
-            lappend lines "vburn_pattern burn_pattern 0 [pwl [expr {[dict exists $pins burn] ? [dict get $pins burn] : {0 0}}]]"
-            lappend lines "aburn \[burn_pattern\] \[d_burn\] logic_input"
-            foreach bit {4 3 2 1 0} {
-                lappend lines "afuse$bit d_code$bit d_burn null null d_fuse$bit null fuse_store"
-            }
-            lappend lines ".model fuse_store d_dff"
-        } else {
-            set converted $digital
-        }
-        lappend lines "alogic_in \[$shares\] \[$converted\] logic_input"
+        lappend lines "alogic_in \[$shares\] \[$digital\] logic_input"
         lappend lines ".model logic_input adc_bridge in_low=0.5 in_high=0.5"
         set outputs [lmap pin $logic_outputs {string cat d_ $pin}]
         lappend lines "alogic \[$digital\] \[$outputs\] trim_logic"

@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tcl/extract.tcl
 source $root/tcl/trim_figures.tcl
+source $root/tcl/events.tcl
 set cases $root/tests/cases
 
 set passed 0
@@ -138,6 +139,28 @@ check "found code is one high" {trim_figures::code_error 17 {16 1.6195 17 1.6234
 check "code 31 has no neighbour above" {trim_figures::code_error 31 {30 1.6161 31 1.6195} 1.620 0.0003} 0
 check_error "neighbour not measured" {trim_figures::code_error 16 {15 1.6161 16 1.6195} 1.620 0.0003} "*code 17*"
 check_error "spare with ends swapped" {trim_figures::spare_mv 1.731 1.609 1.620} "*code 0*above*code 31*"
+
+# macro events on a synthetic run with a full delay of 30 us
+set events_plot [first_plot $cases/macro_events.rawbin]
+set times [extract::vector $events_plot time]
+set supply [extract::vector $events_plot v(vdd)]
+set ok [events::share [extract::vector $events_plot v(vdd_ok)] $supply]
+set reset [events::share [extract::vector $events_plot v(rst_n)] $supply]
+proc dip {start hold} {
+    set back [expr {$start + 0.2e-6 + $hold}]
+    return [dict create name dip start $start back $back end [expr {$start + 60e-6}] level 1.5 hold $hold collapse 0]
+}
+check "dip that asserts and waits the full delay" {lindex [events::judge $times $ok $reset [dip 20e-6 20e-6] 30e-6] 0} 1
+check "dip to 1.50 V for 20 us that trips nothing is a miss" {lindex [events::judge $times $ok $reset [dip 80e-6 20e-6] 30e-6] 0} 0
+check "dip released 10 us after the comparator is a miss" {lindex [events::judge $times $ok $reset [dip 140e-6 20e-6] 30e-6] 0} 0
+check "0.3 us dip that trips nothing passes" {lindex [events::judge $times $ok $reset [dip 200e-6 0.3e-6] 30e-6] 0} 1
+check "0.3 us dip that trips the comparator but not reset is a miss" {lindex [events::judge $times $ok $reset [dip 260e-6 0.3e-6] 30e-6] 0} 0
+check "dip judged with no full delay is a miss" {lindex [events::judge $times $ok $reset [dip 20e-6 20e-6] {}] 0} 0
+check "dip judged against a full delay twice as long is a miss" {lindex [events::judge $times $ok $reset [dip 20e-6 20e-6] 60e-6] 0} 0
+check "dip of 1 us to 1.50 V must assert" {events::must_assert 1.50 1e-6 0} 1
+check "dip of 0.3 us to 1.50 V need not" {events::must_assert 1.50 0.3e-6 0} 0
+check "dip to 1.56 V need not" {events::must_assert 1.56 20e-6 0} 0
+check "collapse must assert" {events::must_assert 0.9 0.3e-6 1} 1
 
 # damaged files
 check_error "truncated binary file" {extract::read_raw $cases/truncated.rawbin} "*truncated*"

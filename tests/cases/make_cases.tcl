@@ -71,6 +71,56 @@ for {set step 0} {$step <= 400} {incr step} {
 }
 write_binary $folder/triangle.rawbin "triangle" "Transient Analysis" {time v(a) v(b)} [list $time $triangle $answer]
 
+# macro events: five dips of 1.8 V to 1.5 V in slots of 60 us from 20 us, with
+# a full delay of 30 us. The first asserts and waits the full delay, the
+# second trips nothing, the third is released 10 us after the comparator, the
+# fourth (0.3 us) trips nothing, and the fifth (0.3 us) trips the comparator
+# but not reset.
+proc pwl_at {points moment} {
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        if {$moment >= $t0 && $moment <= $t1} {
+            return [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($moment - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $points end]
+}
+
+proc edges {high moments} {
+    set points [list 0 $high]
+    set level $high
+    foreach moment $moments {
+        set next [expr {$level == 0 ? $high : 0}]
+        lappend points [expr {$moment * 1e-6}] $level [expr {($moment + 0.01) * 1e-6}] $next
+        set level $next
+    }
+    return [concat $points [list 330e-6 $level]]
+}
+
+set supply {0 1.8}
+foreach {start hold} {20 20 80 20 140 20 200 0.3 260 0.3} {
+    set down [expr {$start + 0.1}]
+    set up [expr {$down + $hold}]
+    lappend supply [expr {$start * 1e-6}] 1.8 [expr {$down * 1e-6}] 1.5 [expr {$up * 1e-6}] 1.5 [expr {($up + 0.1) * 1e-6}] 1.8
+}
+lappend supply 330e-6 1.8
+set ok [edges 1.8 {20.6 40.7 140.6 160.7 260.5 260.9}]
+set reset [edges 1.8 {20.8 70.7 140.8 170.7}]
+set moments {}
+for {set step 0} {$step <= 660} {incr step} {
+    lappend moments [expr {$step * 5e-7}]
+}
+foreach points [list $supply $ok $reset] {
+    foreach {moment value} $points {
+        lappend moments $moment [expr {$moment + 1e-12}]
+    }
+}
+set time [lsort -real -unique [lmap moment $moments {expr {$moment <= 330e-6 ? $moment : 330e-6}}]]
+set columns [list $time]
+foreach points [list $supply $ok $reset] {
+    lappend columns [lmap moment $time {pwl_at $points $moment}]
+}
+write_binary $folder/macro_events.rawbin "macro events" "Transient Analysis" {time v(vdd) v(vdd_ok) v(rst_n)} $columns
+
 # damaged files: cut short, and with a broken header or value
 set channel [open $folder/ramp.rawbin rb]
 set whole [read $channel]
