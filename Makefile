@@ -4,7 +4,7 @@ CELLS := tafmon_bias tafmon_divider tafmon_comparator tafmon_delay
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(ROOT)/build/xschem-home
 
-.PHONY: all netlists cosim layout check test generated trim clean
+.PHONY: all netlists cosim layout check test generated trim clean crossings mismatch
 
 all: netlists cosim
 
@@ -68,3 +68,22 @@ check: all test
 
 trim: all
 	tclsh tester/trim.tcl --process tt
+
+# runs outside CI, reports committed in runs/
+CROSSING_RUNS = $(shell tclsh sweeps/crossings.tcl list)
+MISMATCH_RUNS = $(shell tclsh sweeps/mismatch.tcl list)
+
+# one thread a run: make -j8 crossings
+crossings: all
+	@rm -rf build/crossings
+	@$(MAKE) --no-print-directory $(CROSSING_RUNS:%=build/crossings/%/status)
+	tclsh sweeps/crossings.tcl report
+
+build/crossings/%/status:
+	tclsh sweeps/crossings.tcl run $*
+
+# each run takes every core for its samples, so the runs go one by one
+mismatch: all
+	@rm -rf build/mismatch
+	@for run in $(MISMATCH_RUNS); do JOBS=$(JOBS) tclsh sweeps/mismatch.tcl run $$run; done
+	tclsh sweeps/mismatch.tcl report

@@ -19,6 +19,10 @@ foreach offset 0.0005 -0.0005
   set top = "$&top"
   alter @vsupply[pwl] = [ 0 $top 2e-6 $top 4e-6 $level 44e-6 $level ]
   tran 100n 44e-6 0 100n
+  source benches/thresholds/check_start.ngs
+  if start_share < 0.5
+    echo "Error: vdd_ok is low at $top V, 40 mV above the trip, at the start"
+  end
   let above = v(vdd_ok) / v(vdd) gt 0.5
   let changes = 0
   let index = 1

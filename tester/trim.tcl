@@ -73,16 +73,18 @@ lappend lines "let code = floor(code + 0.5)"
 lappend lines "set code = \"\$&code\""
 lappend lines {*}[tester::hold_patterns {trim_select test_mode test_rst_n clk}]
 
-# thresholds over temperature at the found code
+# thresholds over temperature at the found code and at code 16
 foreach temperature $temperatures {
     lappend lines "option temp=$temperature"
     lappend lines {*}[tester::force_vector {$code}]
     lappend lines {*}[tester::threshold_lines trimmed_$temperature]
+    lappend lines {*}[tester::force_code 16]
+    lappend lines {*}[tester::falling_lines untrimmed_$temperature]
 }
 
-# codes 0, 16 and 31 and the found code's neighbours at 27 C
+# codes 0 and 31 and the found code's neighbours at 27 C
 lappend lines "option temp=$trim_temperature"
-foreach fixed {0 16 31} {
+foreach fixed {0 31} {
     lappend lines {*}[tester::force_code $fixed]
     lappend lines {*}[tester::falling_lines code$fixed]
 }
@@ -139,7 +141,9 @@ if {[catch {
         }
     }
     set reported [tester::reported $text]
-    foreach name [concat [lmap temperature $temperatures {string cat trimmed_ $temperature}] code0 code16 code31 below above] {
+    set names [concat [lmap temperature $temperatures {string cat trimmed_ $temperature}] \
+        [lmap temperature $temperatures {string cat untrimmed_ $temperature}] code0 code31 below above]
+    foreach name $names {
         if {![dict exists $reported $name]} {
             error "no threshold was reported for $name"
         }
@@ -148,8 +152,9 @@ if {[catch {
         lassign [dict get $reported trimmed_$temperature] fall rise
         dict set falling $temperature $fall
         dict set rising $temperature $rise
+        dict set untrimmed $temperature [lindex [dict get $reported untrimmed_$temperature] 0]
     }
-    foreach name {code0 code16 code31 below above} {
+    foreach name {code0 code31 below above} {
         dict set single $name [lindex [dict get $reported $name] 0]
     }
     set neighbours [dict create $code [dict get $falling $trim_temperature]]
@@ -165,14 +170,14 @@ if {[catch {
 puts "trim at [dict get $run corner name], sample [dict get $run corner seed], in $folder"
 puts "search: code $code, fuse_code $fuse, done after [format %.1f $search_us] us"
 foreach temperature $temperatures {
-    puts [format "%4d C: falling %.4f V, rising %.4f V, error %+.1f mV" $temperature \
+    puts [format "%4d C: falling %.4f V, rising %.4f V, error %+.1f mV, untrimmed %+.1f mV" $temperature \
         [dict get $falling $temperature] [dict get $rising $temperature] \
-        [expr {1000 * ([dict get $falling $temperature] - $target)}]]
+        [expr {1000 * ([dict get $falling $temperature] - $target)}] \
+        [expr {1000 * ([dict get $untrimmed $temperature] - $target)}]]
 }
 tester::figure code $code
 tester::figure code_error $code_error
 tester::figure search_us $search_us
-tester::figure untrimmed_error_mv [expr {1000 * ([dict get $single code16] - $target)}]
 tester::figure vth_code0_v [dict get $single code0]
 tester::figure vth_code31_v [dict get $single code31]
 foreach temperature $temperatures {
@@ -181,6 +186,11 @@ foreach temperature $temperatures {
 foreach temperature $temperatures {
     tester::figure vth_rise_v [dict get $rising $temperature]
 }
-tester::figure trimmed_error_mv [expr {1000 * ([dict get $falling $trim_temperature] - $target)}]
+foreach temperature $temperatures {
+    tester::figure untrimmed_error_mv [expr {1000 * ([dict get $untrimmed $temperature] - $target)}]
+}
+foreach temperature $temperatures {
+    tester::figure trimmed_error_mv [expr {1000 * ([dict get $falling $temperature] - $target)}]
+}
 tester::figure spare_mv $spare
 tester::figure run_s [expr {([clock milliseconds] - $started) / 1000.0}]
