@@ -67,15 +67,16 @@ check_error "answer that never arrives" {extract::delay $triangle {v(a) 1.9 rise
 check_error "answer before its trigger is not taken" {extract::delay $triangle {v(a) 0.5 fall} {v(b) 0.9 rise}} "no rise crossing*"
 
 # supply thresholds by bisection, on an ideal comparator with a known
-# falling and rising trip and a 1 us lag
-proc threshold_deck {path falling rising bias} {
+# falling and rising trip and a 1 us lag; a low bias stands for an operating
+# point that failed, and the transient runs bring it up by 0.5 us
+proc threshold_deck {path falling rising bias after} {
     set channel [open $path w]
     puts $channel [join [list \
         "thresholds of an ideal comparator" \
         "vsupply supply 0 dc 1.8 pwl(0 1.8 1u 1.8)" \
         "rsupply supply vdd 1" \
         "vreference vref 0 dc 1.0" \
-        ".subckt bias_stand_in" "vbias nbias 0 dc $bias" "rbias nbias 0 1meg" ".ends" "xdut bias_stand_in" \
+        ".subckt bias_stand_in" "vbias nbias 0 dc $bias pwl(0 $bias 0.5u $after)" "rbias nbias 0 1meg" ".ends" "xdut bias_stand_in" \
         "vtest_mode_pattern test_mode_pattern 0 dc 0" \
         "bshare share 0 v = min(max(v(vdd_ok) / v(vdd), 0), 1)" \
         "bratio ratio 0 v = 1 / $rising + (1 / $falling - 1 / $rising) * max(v(share), v(test_mode_pattern))" \
@@ -91,15 +92,15 @@ proc threshold_deck {path falling rising bias} {
     close $channel
 }
 
-proc run_thresholds {falling rising {bias 0.5}} {
+proc run_thresholds {falling rising {bias 0.5} {after 0.5}} {
     global root
     set folder [file join $root build tests]
     file mkdir $folder
     set channel [open $folder/.spiceinit w]
     puts $channel "set ngbehavior=hsa\nset num_threads=1\nsetcs sourcepath = ( \$sourcepath '$root' )"
     close $channel
-    set deck $folder/thresholds_${falling}_$bias.sp
-    threshold_deck $deck $falling $rising $bias
+    set deck $folder/thresholds_${falling}_${bias}_$after.sp
+    threshold_deck $deck $falling $rising $bias $after
     set ::env(SPICE_USERINIT_DIR) $folder
     catch {exec ngspice -b $deck 2>@1} text
     if {[regexp -line {^\s*(Error|ERROR)\M.*$} $text line]} {
@@ -116,6 +117,7 @@ check "falling threshold found by bisection" {lindex $thresholds 0} 1.620 0.0002
 check "rising threshold found by bisection" {lindex $thresholds 1} 1.665 0.0002
 set thresholds [run_thresholds 1.620 1.665 0.1]
 check "falling threshold from held levels where operating points fail their checks" {lindex $thresholds 0} 1.620 0.0002
+check_error "held level whose bias stays dead" {run_thresholds 1.620 1.665 0.1 0.1} "*nbias is at 0.1 V at the start of a trial*"
 check_error "threshold above the top level" {run_thresholds 2.05 2.10} "*vdd_ok is low at 1.98 V, so no falling threshold was found*"
 check_error "threshold below the bottom level" {run_thresholds 1.40 1.44} "*stays high at 1.45 V, so no falling threshold was found*"
 
