@@ -1,9 +1,5 @@
-# Draws the core cells of tafmon and writes one GDS a cell.
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-# Each cell's drawing is in layout/CELL.tcl as the procedure draw_CELL.
-# CORE_CELLS and CORE_OUT in the environment narrow the cells and move the output.
-
 set here [file dirname [file normalize [info script]]]
+# each cell is drawn by draw_CELL from layout/CELL.tcl
 set cells {tafmon_comparator tafmon_bias}
 if {[info exists env(CORE_CELLS)] && $env(CORE_CELLS) ne {}} {
     set cells $env(CORE_CELLS)
