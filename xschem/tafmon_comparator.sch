@@ -4,47 +4,120 @@ K {}
 V {}
 S {}
 E {}
-T {mirror, 8/14: 112 um2 a side, since the
-lvt pfet matches half as well as the pair
-for its area; a larger mirror slows the
-diode node, already about 0.75 pF} 330 -760 0 0 0.2 0.2 {}
-T {self-cascode, 4/1: 7 times the mirror's
+T {mirror 8/14: 112 um2 a side, because the
+lvt pfet matches about half as well as the
+pair for its area; more area would slow
+the diode node, already about 0.75 pF} 80 -940 0 0 0.2 0.2 {}
+T {self-cascode 4/1: seven times the mirror's
 w/l, so with its gate on the diode node it
-holds the mirror at 0.12 to 0.17 v of vsd
-over corners; this is the cascode bias,
-with no current branch of its own} 330 -610 0 0 0.2 0.2 {}
-T {tap half of the pair, 6/4, two halves
-for the 2 x 2 centroid: 48 um2 a side for
-offset, w/l 3 a side for weak inversion} 330 -450 0 0 0.2 0.2 {}
-T {tap on the diode side, so a starved
-stage reads supply low} 330 -300 0 0 0.2 0.2 {}
-T {vref half of the pair, as the tap half} 730 -450 0 0 0.2 0.2 {}
-T {tail, one bias unit, 10/1 as the
-bias block's diode} 530 -130 0 0 0.2 0.2 {}
-T {second stage, 1/5: at the sink's
-90 na it runs near the mirror's current
-density, so it trips close to the first
-stage's balance point} 1130 -760 0 0 0.2 0.2 {}
-T {sink, a fifth of a bias unit: the
+holds the mirror at 0.12 to 0.17 V of vsd
+over corners, with no bias branch of its own} 80 -780 0 0 0.2 0.2 {}
+T {tap half, 6/4 twice for the 2 x 2 centroid:
+48 um2 a side for offset, w/l 3 a side for
+weak inversion; the tap drives the diode
+side, so a starved stage reads supply low} 80 -640 0 0 0.2 0.2 {}
+T {vref half, sized as the tap half} 740 -405 0 0 0.2 0.2 {}
+T {tail 10/1, one bias unit,
+as the bias block's diode} 720 -270 0 0 0.2 0.2 {}
+T {second stage 1/5: at the sink's 90 nA
+it runs near the mirror's current density,
+so it trips close to the first stage's
+balance point} 1250 -970 0 0 0.2 0.2 {}
+T {sink 2/1, a fifth of a bias unit: the
 second stage's swing kicks nbias through
-its drain overlap, and a whole unit moved
+the drain overlap, and a whole unit moved
 the tail current enough for ok to chatter
-within 1 mv of the trip} 1130 -430 0 0 0.2 0.2 {}
-T {inverter, regular pfet, minimum
-length; ok swings rail to rail} 1530 -760 0 0 0.2 0.2 {}
-T {inverter, drives about 70 fF} 1530 -430 0 0 0.2 0.2 {}
-T {wire estimates at 0.2 fF/um:
-diode 40 um, first stage 30 um,
-tail 20 um, second stage 10 um} 1830 -760 0 0 0.2 0.2 {}
-C {devices/iopin.sym} 40 -960 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} 40 -920 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} 40 -880 0 0 {name=p3 lab=tap}
-C {devices/ipin.sym} 40 -840 0 0 {name=p4 lab=vref}
-C {devices/ipin.sym} 40 -800 0 0 {name=p5 lab=nbias}
-C {devices/opin.sym} 40 -760 0 0 {name=p6 lab=ok}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -700 0 0 {name=M6
+within 1 mV of the trip} 1320 -270 0 0 0.2 0.2 {}
+T {inverter, regular devices at minimum
+length, drives about 70 fF rail to rail} 1740 -760 0 0 0.2 0.2 {}
+N 100 -1000 420 -1000 {lab=vdd}
+N 420 -1000 820 -1000 {lab=vdd}
+N 820 -1000 1220 -1000 {lab=vdd}
+N 1220 -1000 1720 -1000 {lab=vdd}
+N 420 -1000 420 -910 {lab=vdd}
+N 820 -1000 820 -910 {lab=vdd}
+N 1220 -1000 1220 -830 {lab=vdd}
+N 1720 -1000 1720 -650 {lab=vdd}
+N 420 -850 420 -750 {lab=diode_mid}
+N 820 -850 820 -750 {lab=out_mid}
+N 460 -880 620 -880 {lab=diode}
+N 620 -880 780 -880 {lab=diode}
+N 620 -880 620 -720 {lab=diode}
+N 460 -720 620 -720 {lab=diode}
+N 620 -720 780 -720 {lab=diode}
+N 460 -720 460 -660 {lab=diode}
+N 460 -660 420 -660 {lab=diode}
+N 420 -690 420 -660 {lab=diode}
+N 420 -660 420 -580 {lab=diode}
+N 320 -580 420 -580 {lab=diode}
+N 420 -580 520 -580 {lab=diode}
+N 320 -580 320 -510 {lab=diode}
+N 520 -580 520 -510 {lab=diode}
+N 820 -690 820 -580 {lab=first_stage}
+N 720 -580 820 -580 {lab=first_stage}
+N 820 -580 920 -580 {lab=first_stage}
+N 720 -580 720 -510 {lab=first_stage}
+N 920 -580 920 -510 {lab=first_stage}
+N 920 -580 1120 -580 {lab=first_stage}
+N 1120 -580 1120 -800 {lab=first_stage}
+N 1120 -800 1180 -800 {lab=first_stage}
+N 320 -450 320 -420 {lab=tail}
+N 520 -450 520 -420 {lab=tail}
+N 720 -450 720 -420 {lab=tail}
+N 920 -450 920 -420 {lab=tail}
+N 320 -420 520 -420 {lab=tail}
+N 520 -420 620 -420 {lab=tail}
+N 620 -420 720 -420 {lab=tail}
+N 720 -420 920 -420 {lab=tail}
+N 620 -420 620 -250 {lab=tail}
+N 100 -480 240 -480 {lab=tap}
+N 240 -480 280 -480 {lab=tap}
+N 240 -480 240 -360 {lab=tap}
+N 240 -360 560 -360 {lab=tap}
+N 560 -360 560 -480 {lab=tap}
+N 100 -300 680 -300 {lab=vref}
+N 680 -300 680 -480 {lab=vref}
+N 680 -300 980 -300 {lab=vref}
+N 980 -300 980 -480 {lab=vref}
+N 980 -480 960 -480 {lab=vref}
+N 100 -220 500 -220 {lab=nbias}
+N 500 -220 580 -220 {lab=nbias}
+N 500 -220 500 -120 {lab=nbias}
+N 500 -120 1140 -120 {lab=nbias}
+N 1140 -120 1140 -220 {lab=nbias}
+N 1140 -220 1180 -220 {lab=nbias}
+N 1220 -770 1220 -500 {lab=second_stage}
+N 1220 -500 1220 -250 {lab=second_stage}
+N 1220 -500 1640 -500 {lab=second_stage}
+N 1680 -620 1640 -620 {lab=second_stage}
+N 1640 -620 1640 -500 {lab=second_stage}
+N 1640 -500 1640 -380 {lab=second_stage}
+N 1640 -380 1680 -380 {lab=second_stage}
+N 1720 -590 1720 -500 {lab=ok}
+N 1720 -500 1720 -410 {lab=ok}
+N 1720 -500 1880 -500 {lab=ok}
+N 100 0 620 0 {lab=vss}
+N 620 0 1220 0 {lab=vss}
+N 1220 0 1720 0 {lab=vss}
+N 620 -190 620 0 {lab=vss}
+N 1220 -190 1220 0 {lab=vss}
+N 1720 -350 1720 0 {lab=vss}
+C {devices/iopin.sym} 100 -1000 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} 100 0 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} 100 -480 0 0 {name=p3 lab=tap}
+C {devices/ipin.sym} 100 -300 0 0 {name=p4 lab=vref}
+C {devices/ipin.sym} 100 -220 0 0 {name=p5 lab=nbias}
+C {devices/opin.sym} 1880 -500 0 0 {name=p6 lab=ok}
+C {devices/lab_wire.sym} 420 -800 0 0 {name=l1 sig_type=std_logic lab=diode_mid}
+C {devices/lab_wire.sym} 820 -800 0 0 {name=l2 sig_type=std_logic lab=out_mid}
+C {devices/lab_wire.sym} 540 -880 0 0 {name=l3 sig_type=std_logic lab=diode}
+C {devices/lab_wire.sym} 1020 -580 0 0 {name=l4 sig_type=std_logic lab=first_stage}
+C {devices/lab_wire.sym} 420 -420 0 0 {name=l5 sig_type=std_logic lab=tail}
+C {devices/lab_wire.sym} 1440 -500 0 0 {name=l6 sig_type=std_logic lab=second_stage}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 440 -880 0 1 {name=M6
 L=14
 W=8
+body=vdd
 nf=1
 mult=1
 ad=2.32
@@ -56,67 +129,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -730 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 180 -700 0 0 {name=l2 sig_type=std_logic lab=diode}
-C {devices/lab_pin.sym} 220 -670 0 1 {name=l3 sig_type=std_logic lab=diode_mid}
-C {devices/lab_pin.sym} 220 -700 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -560 0 0 {name=M7
-L=1
-W=4
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0.0725 nrs=0.0725
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 -590 0 1 {name=l5 sig_type=std_logic lab=diode_mid}
-C {devices/lab_pin.sym} 180 -560 0 0 {name=l6 sig_type=std_logic lab=diode}
-C {devices/lab_pin.sym} 220 -530 0 1 {name=l7 sig_type=std_logic lab=diode}
-C {devices/lab_pin.sym} 220 -560 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -400 0 0 {name=M1
-L=4
-W=6
-nf=1
-mult=1
-ad=1.74
-pd=12.58
-as=1.74
-ps=12.58
-nrd=0.0483 nrs=0.0483
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 -430 0 1 {name=l9 sig_type=std_logic lab=diode}
-C {devices/lab_pin.sym} 180 -400 0 0 {name=l10 sig_type=std_logic lab=tap}
-C {devices/lab_pin.sym} 220 -370 0 1 {name=l11 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 220 -400 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -260 0 0 {name=M2
-L=4
-W=6
-nf=1
-mult=1
-ad=1.74
-pd=12.58
-as=1.74
-ps=12.58
-nrd=0.0483 nrs=0.0483
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 -290 0 1 {name=l13 sig_type=std_logic lab=diode}
-C {devices/lab_pin.sym} 180 -260 0 0 {name=l14 sig_type=std_logic lab=tap}
-C {devices/lab_pin.sym} 220 -230 0 1 {name=l15 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 220 -260 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -700 0 0 {name=M8
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 800 -880 0 0 {name=M8
 L=14
 W=8
+body=vdd
 nf=1
 mult=1
 ad=2.32
@@ -128,13 +144,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -730 0 1 {name=l17 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 580 -700 0 0 {name=l18 sig_type=std_logic lab=diode}
-C {devices/lab_pin.sym} 620 -670 0 1 {name=l19 sig_type=std_logic lab=out_mid}
-C {devices/lab_pin.sym} 620 -700 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -560 0 0 {name=M9
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 440 -720 0 1 {name=M7
 L=1
 W=4
+body=vdd
 nf=1
 mult=1
 ad=1.16
@@ -146,13 +159,25 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -590 0 1 {name=l21 sig_type=std_logic lab=out_mid}
-C {devices/lab_pin.sym} 580 -560 0 0 {name=l22 sig_type=std_logic lab=diode}
-C {devices/lab_pin.sym} 620 -530 0 1 {name=l23 sig_type=std_logic lab=first_stage}
-C {devices/lab_pin.sym} 620 -560 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -400 0 0 {name=M3
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 800 -720 0 0 {name=M9
+L=1
+W=4
+body=vdd
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 300 -480 0 0 {name=M1
 L=4
 W=6
+body=vss
 nf=1
 mult=1
 ad=1.74
@@ -164,13 +189,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -430 0 1 {name=l25 sig_type=std_logic lab=first_stage}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=l26 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 620 -370 0 1 {name=l27 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 620 -400 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -260 0 0 {name=M4
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 540 -480 0 1 {name=M2
 L=4
 W=6
+body=vss
 nf=1
 mult=1
 ad=1.74
@@ -182,13 +204,40 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -290 0 1 {name=l29 sig_type=std_logic lab=first_stage}
-C {devices/lab_pin.sym} 580 -260 0 0 {name=l30 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 620 -230 0 1 {name=l31 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 620 -260 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M5
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 700 -480 0 0 {name=M3
+L=4
+W=6
+body=vss
+nf=1
+mult=1
+ad=1.74
+pd=12.58
+as=1.74
+ps=12.58
+nrd=0.0483 nrs=0.0483
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 940 -480 0 1 {name=M4
+L=4
+W=6
+body=vss
+nf=1
+mult=1
+ad=1.74
+pd=12.58
+as=1.74
+ps=12.58
+nrd=0.0483 nrs=0.0483
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 -220 0 0 {name=M5
 L=1
 W=10
+body=vss
 nf=1
 mult=1
 ad=2.9
@@ -200,13 +249,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -130 0 1 {name=l33 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 380 -100 0 0 {name=l34 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 420 -70 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 -100 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -700 0 0 {name=M10
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1200 -800 0 0 {name=M10
 L=5
 W=1
+body=vdd
 nf=1
 mult=1
 ad=0.29
@@ -218,13 +264,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -730 0 1 {name=l37 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 980 -700 0 0 {name=l38 sig_type=std_logic lab=first_stage}
-C {devices/lab_pin.sym} 1020 -670 0 1 {name=l39 sig_type=std_logic lab=second_stage}
-C {devices/lab_pin.sym} 1020 -700 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=M11
+C {sky130_fd_pr/nfet3_01v8.sym} 1200 -220 0 0 {name=M11
 L=1
 W=2
+body=vss
 nf=1
 mult=1
 ad=0.58
@@ -236,13 +279,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -430 0 1 {name=l41 sig_type=std_logic lab=second_stage}
-C {devices/lab_pin.sym} 980 -400 0 0 {name=l42 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1020 -370 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 -400 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -700 0 0 {name=M13
+C {sky130_fd_pr/pfet3_01v8.sym} 1700 -620 0 0 {name=M13
 L=0.15
 W=1
+body=vdd
 nf=1
 mult=1
 ad=0.29
@@ -254,13 +294,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -730 0 1 {name=l45 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1380 -700 0 0 {name=l46 sig_type=std_logic lab=second_stage}
-C {devices/lab_pin.sym} 1420 -670 0 1 {name=l47 sig_type=std_logic lab=ok}
-C {devices/lab_pin.sym} 1420 -700 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=M12
+C {sky130_fd_pr/nfet3_01v8.sym} 1700 -380 0 0 {name=M12
 L=0.15
 W=0.42
+body=vss
 nf=1
 mult=1
 ad=0.1218
@@ -272,35 +309,3 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -430 0 1 {name=l49 sig_type=std_logic lab=ok}
-C {devices/lab_pin.sym} 1380 -400 0 0 {name=l50 sig_type=std_logic lab=second_stage}
-C {devices/lab_pin.sym} 1420 -370 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1420 -400 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1860 -600 0 0 {name=C1
-m=1
-value=8f
-footprint=1206
-device="wire estimate"}
-C {devices/lab_pin.sym} 1860 -630 0 1 {name=l53 sig_type=std_logic lab=diode}
-C {devices/lab_pin.sym} 1860 -570 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1960 -600 0 0 {name=C2
-m=1
-value=6f
-footprint=1206
-device="wire estimate"}
-C {devices/lab_pin.sym} 1960 -630 0 1 {name=l55 sig_type=std_logic lab=first_stage}
-C {devices/lab_pin.sym} 1960 -570 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1860 -460 0 0 {name=C3
-m=1
-value=4f
-footprint=1206
-device="wire estimate"}
-C {devices/lab_pin.sym} 1860 -490 0 1 {name=l57 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1860 -430 0 1 {name=l58 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1960 -460 0 0 {name=C4
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {devices/lab_pin.sym} 1960 -490 0 1 {name=l59 sig_type=std_logic lab=second_stage}
-C {devices/lab_pin.sym} 1960 -430 0 1 {name=l60 sig_type=std_logic lab=vss}
