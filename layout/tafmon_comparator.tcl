@@ -52,7 +52,7 @@ proc draw_tafmon_comparator {} {
         set bottom 7.04
         set top 16.04
         set middle [expr {($bottom + $top) / 2}]
-        set order {top {dummy_tl M1 M3 dummy_tr} bottom {dummy_bl M4 M2 dummy_br}}
+        set order {top {dummy_top_left M1 M3 dummy_top_right} bottom {dummy_bottom_left M4 M2 dummy_bottom_right}}
         foreach {row names} $order {
             foreach name $names k {0 1 2 3} {
                 device $name nfet_01v8_lvt 6 4 [expr {4.5 + $k * $pitch}] [set $row]
@@ -98,14 +98,14 @@ proc draw_tafmon_comparator {} {
         set source -2.145
         set drain 2.145
         set diode_x 25.6
-        set first_x 26.6
+        set first_stage_x 26.6
         set tail_x 27.555
         foreach {y net x1 x2} [list \
                 [expr {$top + 1.8}] diode $a1 {} \
-                $top first $a2 {} \
+                $top first_stage $a2 {} \
                 [expr {$top - 1.8}] tail $a1 $a2 \
                 [expr {$bottom + 1.8}] tail $a1 $a2 \
-                $bottom first $a1 {} \
+                $bottom first_stage $a1 {} \
                 [expr {$bottom - 1.8}] diode $a2 {}] {
             set offset [expr {$net eq "tail" ? $source : $drain}]
             set start [expr {$x1 + $offset}]
