@@ -11,9 +11,14 @@ if {[info exists env(CORE_OUT)] && $env(CORE_OUT) ne {}} {
 file mkdir $out
 
 if {[catch {
-    # magic writes the cells' .mag files into the working folder
-    cd $out
+    # Magic saves each cell and its PCells as .mag files in the working
+    # folder and loads an old one over a new drawing, so every cell is drawn
+    # in an empty folder of its own.
     foreach cell $cells {
+        set work [file join $out $cell.work]
+        file delete -force $work
+        file mkdir $work
+        cd $work
         source [file join $here $cell.tcl]
         load $cell -force
         draw_$cell
