@@ -11,8 +11,8 @@ its current holds sense at vdd
 once the loop runs} -560 -590 0 0 0.2 0.2 {}
 T {0.42/10 twice, gates on pbias:
 they pull sense down while pbias
-sits near vdd and carry only
-nanoamps once it falls} -560 -490 0 0 0.2 0.2 {}
+sits near vdd, and carry 1 to 60 na
+once it falls} -560 -490 0 0 0.2 0.2 {}
 T {10/1 diode, as m1: it gives the
 stack the source voltage that nbias
 gave it, and sends the stack's
@@ -29,8 +29,9 @@ beside m1 for the 3 x 3 array} 290 -285 0 0 0.2 0.2 {}
 T {unit 10/1: ic near 0.1, copied by
 the comparator's tail and sinks} 600 -200 0 0 0.2 0.2 {}
 T {rs, 8 x 82.3/1.41 res_high_po_1p41,
-154 kohm: 0.45 ua at tt. straight
-pieces of one length, joined in metal} 330 -60 0 0 0.2 0.2 {}
+about 154 kohm for 0.45 ua at tt,
+straight pieces of one length
+joined in metal} 330 -60 0 0 0.2 0.2 {}
 T {one unit, 1:1} 860 -175 0 0 0.2 0.2 {}
 N -480 -720 -350 -720 {lab=vdd}
 N -350 -720 -320 -720 {lab=vdd}
