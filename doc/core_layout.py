@@ -34,6 +34,8 @@ merged = os.path.join(root, "build", "layout", "tafmon_core.gds")
 layout.write(merged)
 
 view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
 view.load_layout(merged, True)
 view.load_layer_props(layers)
 view.max_hier()
