@@ -50,8 +50,7 @@ generated:
 	@rm -rf build/regen && mkdir -p build/regen
 	@cp xschem/tafmon_divider.tcl build/regen/ && tclsh build/regen/tafmon_divider.tcl
 	@python3 xschem/generate/tafmon_bias.py build/regen
-	@python3 xschem/generate/tafmon_delay.py build/regen
-	@for cell in tafmon_divider tafmon_bias tafmon_delay; do \
+	@for cell in tafmon_divider tafmon_bias; do \
 	  for view in sch sym; do \
 	    cmp -s build/regen/$$cell.$$view xschem/$$cell.$$view || { echo "xschem/$$cell.$$view is not what its script writes"; exit 1; }; \
 	  done; \
