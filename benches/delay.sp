@@ -14,7 +14,7 @@ bok okdrive 0 v = v(vdd) * ({follow} + (1 - {follow}) * v(okpwl))
 rok okdrive ok 1k
 
 xbias vdd_bias 0 nbias pbias 0 tafmon_bias
-xdut vdd 0 ok pbias rst_n tafmon_delay
+xdut vdd 0 ok nbias pbias rst_n tafmon_delay
 
 * comparator tail and sinks on nbias, wire on both bias nets
 vload load 0 {vdd}

@@ -5,10 +5,10 @@
 xbias vdd vss nbias pbias imon tafmon_bias
 xdivider vdd vss trim0 trim1 trim2 trim3 trim4 vdd_ok test_mode tap tafmon_divider
 xcomparator vdd vss tap vref nbias vdd_ok tafmon_comparator
-xdelay vdd vss vdd_ok pbias rst_n tafmon_delay
+xdelay vdd vss vdd_ok nbias pbias rst_n tafmon_delay
 
 * estimated wire loads, 0.2 fF/um over the floorplan's routes
-cwire_nbias nbias vss 30f
+cwire_nbias nbias vss 54f
 cwire_pbias pbias vss 24f
 cwire_tap tap vss 12f
 cwire_vref vref vss 20f

@@ -8,6 +8,7 @@ T {charging, half the widlar current} 0 -240 0 0 0.3 0.3 {}
 T {discharge latch, cleared once the ramp is empty} 420 -240 0 0 0.3 0.3 {}
 T {schmitt trigger} 2060 -240 0 0 0.3 0.3 {}
 T {output} 2420 -240 0 0 0.3 0.3 {}
+T {bias-loss detector, needs no bias current} -100 1020 0 0 0.3 0.3 {}
 T {collapse guard, runs from its own reservoir} 440 1020 0 0 0.3 0.3 {}
 T {mps 1/0.15: switch,
 off while discharging} 60 -180 0 0 0.2 0.2 {}
@@ -39,6 +40,8 @@ T {ce 5 x 5 um: hold-off
 for the ramp tail} 420 800 0 0 0.2 0.2 {}
 T {mnh 0.42/0.15: kill above vdd
 beats mhpa and mhpb} 1700 730 0 0 0.2 0.2 {}
+T {mnlh 0.42/0.15: sets the latch
+while the bias is lost} 1700 800 0 0 0.2 0.2 {}
 T {mt3, mt4 0.42/1: long like mt1, mt2} 2060 730 0 0 0.2 0.2 {}
 T {mt5 0.42/1: sets the upper
 threshold, about 1.1 v at tt} 2060 780 0 0 0.2 0.2 {}
@@ -46,6 +49,16 @@ T {mt6 0.42/1: sets the lower
 threshold on a falling ramp} 2060 850 0 0 0.2 0.2 {}
 T {mny 1/0.15: beats mo3p at 0.9 v
 while vdd is down} 2700 730 0 0 0.2 0.2 {}
+T {mnlr 1/0.15: asserts reset once
+the bias is lost, beats mo3p} 2700 800 0 0 0.2 0.2 {}
+T {mpl lvt 0.42/20, gate on pbias:
+a quarter to a third of mnl's
+current while the bias runs, and
+about 30 na at 0.9 v, ss, -40 c
+once it has gone} 260 1140 0 0 0.2 0.2 {}
+T {mnl 10/1 on nbias: one bias
+unit, like the bias block's diode} 260 1380 0 0 0.2 0.2 {}
+T {c4: nbias wire, 40 um} -90 1530 0 0 0.2 0.2 {}
 T {mpk 0.42/20: weak, so keep
 lags a fast fall of vdd} 560 1115 0 0 0.2 0.2 {}
 T {ck 16 x 16 um: holds
@@ -198,10 +211,16 @@ N 1660 180 1660 90 {}
 N 1660 90 1160 90 {}
 N 1660 180 1760 180 {}
 N 1760 180 1760 320 {}
+N 1760 180 1860 180 {}
+N 1860 180 1860 320 {}
 N 1760 380 1760 700 {}
 N 1760 350 1780 350 {}
 N 1780 350 1780 700 {}
+N 1860 380 1860 700 {}
+N 1860 350 1880 350 {}
+N 1880 350 1880 700 {}
 N 1700 350 1720 350 {}
+N 1800 350 1820 350 {}
 N 2120 0 2120 120 {}
 N 2120 180 2120 200 {}
 N 2120 200 2120 220 {}
@@ -279,12 +298,32 @@ N 2760 430 2760 700 {}
 N 2760 400 2780 400 {}
 N 2780 400 2780 700 {}
 N 2760 320 2860 320 {}
-N 2860 320 3040 320 {}
+N 2860 320 2960 320 {}
+N 2960 320 3040 320 {}
 N 2860 320 2860 420 {}
+N 2960 320 2960 420 {}
 N 2860 480 2860 700 {}
 N 2860 450 2880 450 {}
 N 2880 450 2880 700 {}
+N 2960 480 2960 700 {}
+N 2960 450 2980 450 {}
+N 2980 450 2980 700 {}
 N 2800 450 2820 450 {}
+N 2900 450 2920 450 {}
+N 120 1100 120 1170 {}
+N 120 1200 140 1200 {}
+N 140 1200 140 1100 {}
+N 120 1230 120 1300 {}
+N 120 1300 120 1370 {}
+N 120 1300 240 1300 {}
+N 40 1200 80 1200 {}
+N 120 1430 120 1600 {}
+N 120 1400 140 1400 {}
+N 140 1400 140 1600 {}
+N -100 1400 0 1400 {}
+N 0 1400 80 1400 {}
+N 0 1400 0 1430 {}
+N 0 1490 0 1600 {}
 N 520 1100 520 1170 {}
 N 520 1230 520 1280 {}
 N 520 1200 540 1200 {}
@@ -320,6 +359,7 @@ N 1160 1500 1160 1600 {}
 C {devices/iopin.sym} -100 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -100 700 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -100 620 0 0 {name=p3 lab=ok}
+C {devices/ipin.sym} -100 1400 0 0 {name=p4 lab=nbias}
 C {devices/ipin.sym} -100 200 0 0 {name=p5 lab=pbias}
 C {devices/opin.sym} 3040 320 0 0 {name=p6 lab=rst_n}
 C {devices/lab_pin.sym} -100 1100 0 0 {name=l1 sig_type=std_logic lab=vdd}
@@ -334,12 +374,16 @@ C {devices/lab_wire.sym} 1120 400 0 0 {name=l9 sig_type=std_logic lab=set_mid}
 C {devices/lab_wire.sym} 1660 180 0 0 {name=l10 sig_type=std_logic lab=hold}
 C {devices/lab_wire.sym} 1520 400 0 0 {name=l11 sig_type=std_logic lab=hold_mid}
 C {devices/lab_pin.sym} 1700 350 0 0 {name=l12 sig_type=std_logic lab=kill}
+C {devices/lab_pin.sym} 1800 350 0 0 {name=l13 sig_type=std_logic lab=lost}
 C {devices/lab_wire.sym} 2120 200 0 0 {name=l14 sig_type=std_logic lab=top}
 C {devices/lab_wire.sym} 2240 320 0 0 {name=l15 sig_type=std_logic lab=trigger}
 C {devices/lab_wire.sym} 2120 450 0 0 {name=l16 sig_type=std_logic lab=bottom}
 C {devices/lab_wire.sym} 2480 320 0 0 {name=l17 sig_type=std_logic lab=released_n}
 C {devices/lab_wire.sym} 2620 320 0 0 {name=l18 sig_type=std_logic lab=released}
 C {devices/lab_pin.sym} 2800 450 0 0 {name=l19 sig_type=std_logic lab=kill}
+C {devices/lab_pin.sym} 2900 450 0 0 {name=l20 sig_type=std_logic lab=lost}
+C {devices/lab_pin.sym} 240 1300 0 1 {name=l21 sig_type=std_logic lab=lost}
+C {devices/lab_pin.sym} 40 1200 0 0 {name=l22 sig_type=std_logic lab=pbias}
 C {devices/lab_wire.sym} 620 1280 0 0 {name=l23 sig_type=std_logic lab=keep}
 C {devices/lab_pin.sym} 460 1450 0 0 {name=l24 sig_type=std_logic lab=kill}
 C {devices/lab_pin.sym} 1140 1400 0 1 {name=l25 sig_type=std_logic lab=ramp}
@@ -600,6 +644,20 @@ nrs=0.6905
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 350 0 0 {name=MNLH
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 150 0 0 {name=MT1
 L=1
 W=0.42
@@ -782,6 +840,49 @@ nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 450 0 0 {name=MNLR
+L=0.15
+W=1
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1200 0 0 {name=MPL
+L=20
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=MNL
+L=1
+W=10
+nf=1
+mult=1
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+nrd=0.029
+nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/capa.sym} 0 1460 0 0 {name=C4 m=1 value=8f}
 C {sky130_fd_pr/pfet_01v8.sym} 500 1200 0 0 {name=MPK
 L=20
 W=0.42

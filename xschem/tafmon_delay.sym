@@ -7,24 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -60 60 -60 {}
-L 4 -60 60 60 60 {}
-L 4 -60 -60 -60 60 {}
-L 4 60 -60 60 60 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=vdd dir=inout}
-L 7 -80 -40 -60 -40 {}
-T {vdd} -55 -46 0 0 0.2 0.2 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=vss dir=inout}
-L 7 -80 -20 -60 -20 {}
-T {vss} -55 -26 0 0 0.2 0.2 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=ok dir=in}
-L 7 -80 0 -60 0 {}
-T {ok} -55 -6 0 0 0.2 0.2 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=pbias dir=in}
-L 7 -80 20 -60 20 {}
-T {pbias} -55 14 0 0 0.2 0.2 {}
-B 5 77.5 37.5 82.5 42.5 {name=rst_n dir=out}
-L 7 60 40 80 40 {}
-T {rst_n} 55 34 0 1 0.2 0.2 {}
-T {@symname} 0 -90 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 65 0 0 0.2 0.2 {hcenter=true}
+L 4 -60 -70 60 -70 {}
+L 4 -60 70 60 70 {}
+L 4 -60 -70 -60 70 {}
+L 4 60 -70 60 70 {}
+B 5 -82.5 -52.5 -77.5 -47.5 {name=vdd dir=inout}
+L 7 -80 -50 -60 -50 {}
+T {vdd} -55 -56 0 0 0.2 0.2 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=vss dir=inout}
+L 7 -80 -30 -60 -30 {}
+T {vss} -55 -36 0 0 0.2 0.2 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=ok dir=in}
+L 7 -80 -10 -60 -10 {}
+T {ok} -55 -16 0 0 0.2 0.2 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=nbias dir=in}
+L 7 -80 10 -60 10 {}
+T {nbias} -55 4 0 0 0.2 0.2 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=pbias dir=in}
+L 7 -80 30 -60 30 {}
+T {pbias} -55 24 0 0 0.2 0.2 {}
+B 5 77.5 47.5 82.5 52.5 {name=rst_n dir=out}
+L 7 60 50 80 50 {}
+T {rst_n} 55 44 0 1 0.2 0.2 {}
+T {@symname} 0 -100 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 75 0 0 0.2 0.2 {hcenter=true}
