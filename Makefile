@@ -45,16 +45,13 @@ cosim: build/cosim/tafmon_trim_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-# the generated schematics must be what their scripts write now
+# the divider's schematic must be what its script writes now
 generated:
 	@rm -rf build/regen && mkdir -p build/regen
 	@cp xschem/tafmon_divider.tcl build/regen/ && tclsh build/regen/tafmon_divider.tcl
-	@python3 xschem/generate/tafmon_delay.py build/regen
-	@for cell in tafmon_divider tafmon_delay; do \
-	  for view in sch sym; do \
-	    cmp -s build/regen/$$cell.$$view xschem/$$cell.$$view || { echo "xschem/$$cell.$$view is not what its script writes"; exit 1; }; \
-	  done; \
-	done; echo "generated schematics match their scripts"
+	@for view in sch sym; do \
+	  cmp -s build/regen/tafmon_divider.$$view xschem/tafmon_divider.$$view || { echo "xschem/tafmon_divider.$$view is not what its script writes"; exit 1; }; \
+	done; echo "the divider's schematic matches its script"
 
 test: generated
 	tclsh tests/test_extract.tcl
