@@ -16,11 +16,11 @@ rok okdrive ok 1k
 xbias vdd_bias 0 nbias pbias 0 tafmon_bias
 xdut vdd 0 ok nbias pbias rst_n tafmon_delay
 
-* comparator tail and sinks on nbias, wire on both bias nets
-vload load 0 {vdd}
-xn1 load nbias 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xn2 load nbias 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xn3 load nbias 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* comparator tail and sinks on nbias, fed from the bias's own supply as
+* they are in the macro, and wire on both bias nets
+xn1 vdd_bias nbias 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn2 vdd_bias nbias 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn3 vdd_bias nbias 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 cnbias nbias 0 20f
 cpbias pbias 0 20f
 crst rst_n 0 0.5p
