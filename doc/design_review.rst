@@ -4,8 +4,9 @@ Design review
 The plan of tafmon was reviewed before any circuit was designed, by reviewers
 who had only the requirements and the plan. Each finding below was worked
 through a concrete case, and the plan carries its fix. A second reading of the
-plan later added the cases R2-1 to R2-3. No limit of the specification was
-eased for any of them.
+plan later added the cases R2-1 to R2-3, and a review of the whole circuit on
+the schematic (CI run of 141cddb) added R3-1 to R3-8. No limit of the
+specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +113,82 @@ eased for any of them.
      - ``trim.spare_mv`` is min(1.620 V − Vth(0), Vth(31) − 1.620 V) on each
        sample.
      - Extraction tests with 50 mV of offset of each sign; ``trim`` bench.
+   * - R3-1
+     - At ss, −40 C, code 16, released at 1.71 V, a fall to 0.9 V in 0.4 to
+       1.2 us, held 20 us, left ``rst_n`` released. The bias is lost near
+       1.35 V, before the comparator (0.75 us at 50 mV of overdrive) has
+       tripped, so ``vdd_ok`` froze high, and the collapse guard's ``keep``
+       followed any fall slower than about 2 V/us.
+     - serious
+     - A bias-loss detector in the delay block: one bias unit on ``nbias``
+       sinks against an lvt pull-up gated by ``pbias``. When the bias
+       collapses the pull-up wins, and the node ``lost`` sets the discharge
+       latch and pulls ``rst_n`` low without help from the bias. It costs
+       about 0.15 uA.
+     - ``brownout`` bench, falls of 0.1 to 10 us to 1.5, 0.9, 0.5 and 0 V
+       (row ``brownout`` at every corner); fault ``brownout_detector``.
+   * - R3-2
+     - The macro bench read an event as good when neither ``vdd_ok`` nor
+       ``rst_n`` fell, so a comparator that never trips passed the 20 us dip
+       to 1.50 V.
+     - serious
+     - Each event's level and length decide whether it must assert (a level
+       at least 50 mV below the lowest trimmed threshold, 1.605 V, held at
+       least 1 us, or a collapse). The 20, 3 and 1 us dips must assert and
+       then release after the full delay.
+     - Extraction tests on a synthetic raw file with a silent 20 us dip, an
+       early release and a short unasserted trip, each of which must count a
+       miss; ``macro`` bench (rows ``function_tt`` and ``function``).
+   * - R3-3
+     - The schematics were netlists drawn as labelled pins, typed out by a
+       small schematic writer, so the pair, mirrors and latch could not be
+       seen.
+     - serious
+     - The comparator, bias and delay are drawn by hand with wires, in
+       signal-flow order with the size notes beside the devices. The writer
+       is gone. Only the divider's regular string and tap tree keep a script.
+       The estimated wire loads inside the two drawn cells are gone, because
+       their extracted netlists carry the real capacitance.
+     - Sorted device comparisons of the old and new netlists (equal apart
+       from the R3-1 and R3-4 changes and the removed loads); LVS of the
+       drawn cells.
+   * - R3-4
+     - The start-up branch leaked 9.45 nA into ``nbias`` at ff_hot, raising
+       the Widlar current by 2.2 %, and no row would see a start-up that stays
+       on.
+     - minor
+     - The start-up stack returns through a 10/1 diode of its own to vss
+       instead of into ``nbias``. The injector's current after settling is
+       about 2 pA at every corner.
+     - ``startup`` bench, row ``startup_leak`` (at most 10 nA, every corner).
+   * - R3-5
+     - The macro bench trimmed at the corner's temperature, so at ss_cold the
+       search ran at −40 C.
+     - minor
+     - The search runs at 27 C in its own ngspice run, and the events ride at
+       the corner's temperature with the found code on the fuse pins.
+     - ``macro`` bench, which fails unless the logs show the search at 27 C
+       and the events at the corner's temperature.
+   * - R3-6
+     - The threshold's noise was not stated, although a hand estimate gave
+       0.1 to 0.2 mV rms at the supply against the 0.3 mV resolution of the
+       trim figures.
+     - minor
+     - ``.noise`` of the divider and comparator at the trip, referred to the
+       supply. The kit's res_high_po is noisy in ngspice, and KLU has no noise
+       analysis, so the bench uses the sparse solver.
+     - ``noise`` bench; figures in the README.
+   * - R3-7
+     - The start-up and bias benches hung the bias's loads on an ideal source
+       at the corner's supply while the bias's own supply ramped from 0 V.
+     - minor
+     - The loads hang on the ramping supply in the bias, start-up and delay
+       benches.
+     - ``bias``, ``startup`` and ``delay`` benches.
+   * - R3-8
+     - The latch flip under trapezoidal integration at 100 ns had been judged
+       a numerical artefact without a record.
+     - minor
+     - The check is recorded in the failure log, and one small-step
+       trapezoidal run of a dip stays among the benches.
+     - ``trapezoid`` bench, row ``trapezoid_release``.

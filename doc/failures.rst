@@ -75,6 +75,31 @@ Hysteresis 0.5 mV low at code 16
    A 2/0.15 hysteresis switch had 489 ohm on. An 8/0.15 switch gives
    44.8 mV in the divider alone.
 
+Bias-loss detector that fired above the threshold
+   The first detector sensed the voltage on ``pbias`` with an NMOS. At ss,
+   −40 C, ``pbias`` is only 0.585 V at 1.71 V, so it fired at 1.575 to
+   1.67 V, and while it fought the output stage it drew 44 uA. The detector
+   now compares currents: one bias unit on ``nbias`` against an lvt pull-up
+   gated by ``pbias`` (delay bench and brownout bench, ss_cold).
+
+Bias-loss pull-up that died with the bias
+   Regular-vt pull-ups, whether a ``pbias`` mirror or a long device with its
+   gate at vss, gave only picoamps at 0.9 V, ss, −40 C, and left ``lost``
+   partly charged on falls of 0.4 to 1 us. The lvt 0.42/20 pull-up gated by
+   ``pbias`` keeps about 30 nA there (brownout bench, ss_cold).
+
+Start-up current into nbias
+   The start-up stack ended on ``nbias``, so its 9.45 nA at ff_hot flowed
+   through M1 and raised the Widlar current by 2.2 %. The stack now returns
+   through a 10/1 diode of its own, and the Widlar current at ff_hot fell by
+   1.9 % (bias bench).
+
+Start-up that stalled with a narrow diode
+   With a return diode of 2/1 or narrower, or stack devices of 0.42/15,
+   ``sense`` stayed high for more than 5 us after a 1 us ramp at ss_cold,
+   because the diode raised the stack's source and starved its pull-down.
+   The diode is as wide as M1 (startup bench).
+
 Benches and measurements
 ------------------------
 
@@ -163,3 +188,20 @@ Output scheduled with impossible delay
    −2 ps. ngspice replaces it by 1 ps. The warning is harmless at time zero,
    so the tester accepts it only in the first 10 ns of a run and fails the
    run on any other d_cosim message.
+
+Layout
+------
+
+Old shapes in a new drawing
+   ``layout/core.tcl`` loaded the ``.mag`` that the previous run had left in
+   its folder and drew over it, so shapes taken out of the script stayed in
+   the GDS. They showed up as metal spacing errors in the bias and, in the
+   comparator's planted fault, as a short between ``tap`` and ``vref`` in
+   place of the planted strap. Each cell is now drawn in an empty folder of
+   its own.
+
+Straps placed from guessed offsets
+   The first strap on a 5/2 pfet with its gate contact at the bottom came
+   0.12 um from the diffusion strips. The offsets in the bias script are
+   measured from the drawn PCell: strips at ±2.5 um and the gate pad at
+   −2.935 to −2.705 um about the diffusion's centre.

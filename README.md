@@ -15,7 +15,7 @@ A 5-bit code moves the threshold in steps of 3.941 mV (schematic, CI run of 141c
  │ weak inv.│   │ 5-bit TG tap │     │ casc. load   │  │  │ Schmitt,  │   │
  │ start-up │   │ hyst. tap    │◄─┐  │ 2nd stage    │  │  │ discharge │   │
  └─┬──┬──┬──┘   └──▲───────────┘  │  └──▲───────────┘  │  └──▲────────┘   │
-   │  │  │         │ trim[4:0]    └─────┼──────────────┤     │ pbias      │
+   │  │  │         │ trim[4:0]    └─────┼──────────────┤     │ p/nbias    │
    │  │  └─ imon   │ test_mode          │ nbias        └─────┼────────────┴─► vdd_ok
    │  └────────────┼────────────────────┘                    │
    └───────────────┼─────────────────────────────────────────┘
@@ -30,14 +30,18 @@ A 5-bit code moves the threshold in steps of 3.941 mV (schematic, CI run of 141c
 
 | block | file | circuit |
 |---|---|---|
-| tafmon_bias | xschem/tafmon_bias.sch | Self-biased Widlar pair in weak inversion: M1 one unit of nfet_01v8 10/1, M2 eight units, Rs of 8 × 58/1 um res_high_po (153 kohm), 1:1 pfet_01v8 mirror, start-up branch and a 1:1 copy on `imon` |
+| tafmon_bias | xschem/tafmon_bias.sch, layout/tafmon_bias.tcl | Self-biased Widlar pair in weak inversion: M1 one unit of nfet_01v8 10/1, M2 eight units, Rs of 8 × 82.3 um res_high_po_1p41 pieces (154 kohm), 1:1 pfet_01v8 mirror, a start-up branch that returns through its own diode, and a 1:1 copy on `imon`. Drawn with the nine Widlar units in a 3 × 3 array round M1 inside a ring of dummies, and the mirror row interdigitated |
 | tafmon_divider | xschem/tafmon_divider.sch | 1.2 Mohm res_high_po string of 1 um pieces, 31 graded segments, a 5-level transmission-gate tree with lvt PMOS, and a 50 kohm hysteresis segment shorted while neither `ok` nor `test_mode` is high |
-| tafmon_comparator | xschem/tafmon_comparator.sch | nfet_01v8_lvt pair (two 6/4 halves a side) with an nbias tail, pfet_01v8_lvt self-cascoded mirror load, lvt common-source second stage with an nbias sink, and an inverter |
-| tafmon_delay | xschem/tafmon_delay.sch | Half the Widlar current into a 55 × 55 um (6.05 pF) cap_mim_m3_1, a latched discharge that holds until the capacitor is empty, a CMOS Schmitt trigger, output inverters, and a collapse guard that runs from its own reservoir |
-| tafmon | spice/tafmon.spice | The four leaves with the estimated wire loads between them |
+| tafmon_comparator | xschem/tafmon_comparator.sch, layout/tafmon_comparator.tcl | nfet_01v8_lvt pair (two 6/4 halves a side) with an nbias tail, pfet_01v8_lvt self-cascoded mirror load, lvt common-source second stage with an nbias sink, and an inverter. Drawn with the pair's halves in a 2 × 2 common centroid with dummies at the row ends inside a guard ring |
+| tafmon_delay | xschem/tafmon_delay.sch | Half the Widlar current into a 55 × 55 um (6.05 pF) cap_mim_m3_1, a latched discharge that holds until the capacitor is empty, a CMOS Schmitt trigger, output inverters, a collapse guard that runs from its own reservoir, and a bias-loss detector (one bias unit against an lvt pull-up gated by `pbias`) that sets the discharge and pulls `rst_n` low once the bias is gone |
+| tafmon | spice/tafmon.spice | The four leaves with the estimated wire loads of the routes between them |
 | tafmon_trim | rtl/tafmon_trim.sv | Successive-approximation search, two-flop synchroniser on `vdd_ok`, 16 cycles a bit, fuse map |
 
-The divider schematic is typed out by xschem/tafmon_divider.tcl, and the bias and delay schematics by the scripts in xschem/generate/. The comparator schematic is drawn by hand.
+The divider's regular string and tap tree are typed out by xschem/tafmon_divider.tcl; the other three schematics are drawn by hand. The comparator and the bias are drawn in Magic by layout/core.tcl, which `make` runs, and every bench that includes them simulates their extracted netlists.
+
+![Core layout: comparator (left) and Widlar bias (right)](doc/core_layout.png)
+
+The picture is drawn from the GDS of `make layout` by doc/core_layout.py. The comparator is 44.0 × 37.2 um (1654 um²) and the bias 6019 um² (signoff run of signoff/core.toml).
 
 ## Pins
 
@@ -93,7 +97,7 @@ The trim search at tt finds codes 13 to 16 over the ten samples, and the untrimm
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification over corners and mismatch. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending. It also needs ngspice 45 with d_cosim, xschem, Verilator, tclsh 8.6 and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages and checks for the rest.
+The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification over corners and mismatch. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending. It also needs ngspice 45 with d_cosim, xschem, Verilator, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, for the layout picture only), tclsh 8.6 and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages and checks for the rest.
 
 ## Layout of the repository
 
@@ -104,7 +108,10 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 | rtl/ | the trim logic |
 | benches/ | ngspice decks, the threshold scripts they share, the macro bench and the co-simulation wrapper |
 | tester/ | the tester procedure |
+| layout/ | the Magic scripts of the drawn core |
+| sweeps/ | the crossing and mismatch sweeps, run outside CI |
+| runs/ | the sweeps' reports, generated |
 | tcl/ | raw-file reading, crossing and delay extraction, trim figures and the tester's deck writer |
 | tests/ | tests of the extraction, with the inputs they use in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | the design review and the failure log |
+| doc/ | the design review, the failure log and the core layout's picture with its script |
