@@ -100,6 +100,26 @@ Start-up that stalled with a narrow diode
    because the diode raised the stack's source and starved its pull-down.
    The diode is as wide as M1 (startup bench).
 
+Start-up of 10 us at fs, −40 C
+   At the crossing fs, −40 C, 1.71 V (``make crossings``, bias drawn and
+   extracted), the Widlar current was still 84 % low 10 us after a 1 us
+   ramp. During the ramp ``pbias`` sits at only 0.85 V, so the 0.42/10 + 10
+   stack pulled ``sense`` down to just 0.8 V and the 0.42/1 injector gave
+   about 20 nA into ``nbias``. A wider injector made it worse, because its
+   gate coupled ``sense`` up with the ramp. Stack pieces of 0.42/5 start the
+   loop within 2 us there, and the injector's current after settling is
+   unchanged (startup bench at fs_cold, ss_cold, sf_cold and ff_hot).
+
+Reset only half asserted after a loss of bias at fs, −40 C
+   At the same crossing a fall to 0.9 V in 1 us raised ``lost`` within
+   0.5 us, but ``rst_n`` stayed at 0.56 to 0.65 of the supply for 5 us: the
+   1/0.15 pull-down on ``rst_n`` fought the output stage, and the discharge
+   latch, set through a 0.42/0.15 PMOS at 0.9 V on slow PMOS, emptied the
+   capacitor only when the comparator tripped. A 1/0.5 device on ``lost``
+   now empties the capacitor directly, as the collapse guard's does, so the
+   output stage itself asserts reset (brownout bench at fs_cold, ss_cold and
+   ff_hot).
+
 Benches and measurements
 ------------------------
 

@@ -216,14 +216,15 @@ proc draw_tafmon_bias {} {
         via1 [expr {$side_x + 0.645}] $yc(1)
         hwire metal2 [expr {$side_x + 0.645}] 64.6 $yc(1)
 
-        # start-up stack: 0.42/10 twice, gates on pbias
-        set stack_x 57.5
+        # start-up stack: 0.42/5 twice, gates on pbias, left ends at 52.5
+        set stack_length 5
+        set stack_x [expr {52.5 + $stack_length / 2.0}]
         set stack_a_y 30.0
         set stack_b_y 33.0
-        device MN3A nfet_01v8 0.42 10 $stack_x $stack_a_y topc 1 botc 0
-        device MN3B nfet_01v8 0.42 10 $stack_x $stack_b_y topc 1 botc 0
-        set stack_left [expr {$stack_x - 5.145}]
-        set stack_right [expr {$stack_x + 5.145}]
+        device MN3A nfet_01v8 0.42 $stack_length $stack_x $stack_a_y topc 1 botc 0
+        device MN3B nfet_01v8 0.42 $stack_length $stack_x $stack_b_y topc 1 botc 0
+        set stack_left [expr {$stack_x - $stack_length / 2.0 - 0.145}]
+        set stack_right [expr {$stack_x + $stack_length / 2.0 + 0.145}]
         hwire metal1 $stack_right 63.3 $stack_a_y
         hwire metal1 $stack_right 63.3 $stack_b_y
         vwire metal1 63.3 $stack_a_y $stack_b_y

@@ -9,10 +9,11 @@ T {monitor copy} 860 -210 0 0 0.3 0.3 {}
 T {mirror unit 5/2, as the core's:
 its current holds sense at vdd
 once the loop runs} -560 -590 0 0 0.2 0.2 {}
-T {0.42/10 twice, gates on pbias:
-they pull sense down while pbias
-sits near vdd, and carry 1 to 60 na
-once it falls} -560 -490 0 0 0.2 0.2 {}
+T {0.42/5 twice, gates on pbias:
+they pull sense down while the loop
+is off, even with pbias at 0.85 v
+(fs, -40 c), and carry little once
+the mirror holds sense high} -560 -490 0 0 0.2 0.2 {}
 T {10/1 diode, as m1: it gives the
 stack the source voltage that nbias
 gave it, and sends the stack's
@@ -174,7 +175,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -300 -420 0 1 {name=MN3A
-L=10
+L=5
 W=0.42
 nf=1
 mult=1
@@ -189,7 +190,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -300 -300 0 1 {name=MN3B
-L=10
+L=5
 W=0.42
 nf=1
 mult=1

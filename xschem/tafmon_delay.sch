@@ -71,10 +71,14 @@ T {mnk 0.42/10: weak
 pull-down, loses to mpd} 815 1520 0 0 0.2 0.2 {}
 T {mnx 1/0.5: empties the
 ramp without bias} 1180 1545 0 0 0.2 0.2 {}
+T {mnlx 1/0.5: empties the ramp
+once the bias is lost, so the
+output does not fight mnlr
+at 0.9 v} 1500 1420 0 0 0.2 0.2 {}
 N -100 0 3000 0 {}
 N -100 700 3000 700 {}
 N -100 1100 1300 1100 {}
-N -100 1600 1300 1600 {}
+N -100 1600 1500 1600 {}
 N 120 0 120 70 {}
 N 120 130 120 150 {}
 N 120 150 120 170 {}
@@ -356,6 +360,11 @@ N 1140 1470 1140 1400 {}
 N 1140 1530 1140 1600 {}
 N 1140 1500 1160 1500 {}
 N 1160 1500 1160 1600 {}
+N 1460 1470 1460 1400 {}
+N 1460 1530 1460 1600 {}
+N 1460 1500 1480 1500 {}
+N 1480 1500 1480 1600 {}
+N 1400 1500 1420 1500 {}
 C {devices/iopin.sym} -100 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -100 700 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -100 620 0 0 {name=p3 lab=ok}
@@ -387,6 +396,8 @@ C {devices/lab_pin.sym} 40 1200 0 0 {name=l22 sig_type=std_logic lab=pbias}
 C {devices/lab_wire.sym} 620 1280 0 0 {name=l23 sig_type=std_logic lab=keep}
 C {devices/lab_pin.sym} 460 1450 0 0 {name=l24 sig_type=std_logic lab=kill}
 C {devices/lab_pin.sym} 1140 1400 0 1 {name=l25 sig_type=std_logic lab=ramp}
+C {devices/lab_pin.sym} 1460 1400 0 1 {name=l40 sig_type=std_logic lab=ramp}
+C {devices/lab_pin.sym} 1400 1500 0 0 {name=l41 sig_type=std_logic lab=lost}
 C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MPS
 L=0.15
 W=1
@@ -923,6 +934,20 @@ pd=1.42
 ps=1.42
 nrd=0.6905
 nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1500 0 0 {name=MNLX
+L=0.5
+W=1
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29
+nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
