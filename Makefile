@@ -71,7 +71,7 @@ MISMATCH_RUNS = $(shell tclsh sweeps/mismatch.tcl list)
 
 # one thread a run: make -j8 crossings
 crossings: all
-	@rm -rf build/crossings
+	@tclsh sweeps/crossings.tcl start
 	@$(MAKE) --no-print-directory $(CROSSING_RUNS:%=build/crossings/%/status)
 	tclsh sweeps/crossings.tcl report
 
@@ -80,6 +80,6 @@ build/crossings/%/status:
 
 # each run takes every core for its samples, so the runs go one by one
 mismatch: all
-	@rm -rf build/mismatch
+	@tclsh sweeps/mismatch.tcl start
 	@for run in $(MISMATCH_RUNS); do JOBS=$(JOBS) tclsh sweeps/mismatch.tcl run $$run; done
 	tclsh sweeps/mismatch.tcl report
