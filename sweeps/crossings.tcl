@@ -137,7 +137,7 @@ switch -- $mode {
         exit [expr {$misses ne {}}]
     }
     default {
-        puts stderr "usage: tclsh sweeps/crossings.tcl list | run CROSSING/BENCH | report"
+        puts stderr "usage: tclsh sweeps/crossings.tcl start | list | run CROSSING/BENCH | report"
         exit 2
     }
 }

@@ -166,7 +166,7 @@ switch -- $mode {
         exit [expr {$problems ne {}}]
     }
     default {
-        puts stderr "usage: tclsh sweeps/mismatch.tcl list | run CORNER/BENCH | report"
+        puts stderr "usage: tclsh sweeps/mismatch.tcl start | list | run CORNER/BENCH | report"
         exit 2
     }
 }
