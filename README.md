@@ -91,9 +91,11 @@ The trim search at tt finds codes 13 to 16 over the ten samples, and the untrimm
 
 ## Use
 
-`make trim` runs the tester procedure at the typical corner: it powers the macro, enters test mode, resets the logic from the test pin, holds vdd at 1.620 V at 27 C, clocks the search with the logic co-simulated in ngspice through d_cosim and Verilator, reads `fuse_code`, applies the code, and measures the trimmed falling and rising thresholds at −40, 27 and 85 C. `tclsh tester/trim.tcl --process ss` runs it on another process corner.
+`make trim` runs the tester procedure at the typical corner: it powers the macro, enters test mode, resets the logic from the test pin, holds vdd at 1.620 V at 27 C, clocks the search with the logic co-simulated in ngspice through d_cosim and Verilator, reads `fuse_code`, applies the code, and measures the trimmed falling and rising thresholds at −40, 27 and 85 C, and the untrimmed one (code 16) at the same temperatures. `tclsh tester/trim.tcl --process ss` runs it on another process corner.
 
-`make check` is the test command. It builds the xschem netlists and the co-simulation library, runs the extraction tests (closing on a line `N passed, N failed`), and runs `signoff run` on each configuration in signoff/.
+`make check` is the test command. It builds the xschem netlists, the co-simulation library and the core's GDS (`make layout`), runs the extraction tests (closing on a line `N passed, N failed`), and runs `signoff run` on each configuration in signoff/: signoff/tafmon.toml for the whole macro, with the comparator and bias extracted, and signoff/core.toml for the drawn core alone.
+
+Two sweeps run outside CI and write reports that are committed: `make -j8 crossings` runs the short benches at the crossings of the specification's ranges that the sign-off corners leave out (runs/crossings.md, with the extra corners in sweeps/crossings.toml), and `make mismatch` runs 30 mismatch samples of the trim, comparator and divider benches at each sign-off corner (runs/mismatch.md).
 
 ## Tools
 
