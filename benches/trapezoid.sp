@@ -14,9 +14,11 @@ tran 5n 200u 0 5n
 let share_ok = v(vdd_ok) / (v(vdd) + 1e-3)
 let share_rst = v(rst_n) / (v(vdd) + 1e-3)
 
-* full delay on power-up
-meas tran tripped when share_ok=0.5 rise=1
-meas tran released when share_rst=0.5 rise=1
+* full delay on power-up; early in the ramp the outputs follow the supply,
+* so the release is the last before the dip and the trip the last before it
+meas tran released when share_rst=0.5 rise=last to=99u
+let release_time = released
+meas tran tripped when share_ok=0.5 rise=last to=$&release_time
 let full_us = (released - tripped) * 1e6
 echo "full_delay_us = $&full_us"
 

@@ -209,6 +209,22 @@ Output scheduled with impossible delay
    so the tester accepts it only in the first 10 ns of a run and fails the
    run on any other d_cosim message.
 
+Logic ahead of the analog time
+   In the CI run of fdc1f2f the macro bench at ss_cold and ff_hot stopped on
+   the d_cosim message ``XSPICE time is behind vtime``, with the logic
+   59 ps ahead of ngspice. The logic cannot step back when ngspice rejects a
+   step and backs up, so it keeps the time of the rejected step. The tester
+   now accepts the message when the logic is less than the 1 ns output delay
+   ahead, which against the 1 us clock changes no decision, and fails on
+   anything more (extraction tests with 59 ps and 10 ns).
+
+Power-up delay read from an early trip
+   In the same run the trapezoid bench read a power-up delay of 43.9 us at
+   tt instead of 32.9 us, so the release ratio came out at 0.75. Early in the
+   supply ramp ``vdd_ok`` follows the supply, and the bench took that first
+   rise as the trip. It now takes the last release before the dip and the
+   last trip before that release, as the ramp bench does.
+
 Layout
 ------
 

@@ -71,6 +71,13 @@ proc tester::simulate {deck log} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
+    tester::judge_log $text [file tail $deck] $log
+    return $text
+}
+
+# Fails on an ngspice error or a d_cosim message in a run's log, with two
+# exceptions that are understood (failure log).
+proc tester::judge_log {text deck log} {
     foreach pattern {
         {^\s*(Error|ERROR|Fatal|FATAL)\M.*$}
         {^.*simulation\(s\) aborted.*$}
@@ -79,25 +86,38 @@ proc tester::simulate {deck log} {
         {^.*no such vector.*$}
     } {
         if {[regexp -line $pattern $text line]} {
-            error "ngspice failed on [file tail $deck]: [string trim $line] (see $log)"
+            error "ngspice failed on $deck: [string trim $line] (see $log)"
         }
     }
+
     # d_cosim hands the logic's time-zero outputs over at the first step past
     # its 1 ns delay, 2 ps late, and warns; any later warning is a real one
     foreach {line late} [regexp -all -inline -line {^.*impossible delay \(\S+\) at (\S+)/.*$} $text] {
         if {![string is double -strict $late] || $late > 10e-9} {
-            error "ngspice failed on [file tail $deck]: [string trim $line] (see $log)"
+            error "ngspice failed on $deck: [string trim $line] (see $log)"
         }
     }
+
+    # The logic cannot step back when ngspice rejects a step, so it can run
+    # ahead of the accepted time (59 ps seen at ss_cold). Ahead by less than
+    # the 1 ns output delay that d_cosim gives the logic, against a 1 us
+    # clock, it changes no decision; more is a real loss of step.
+    set behind {XSPICE time is behind vtime:\s*\nXSPICE\s+(\S+)\s*\nCosim\s+(\S+)}
+    foreach {block analog logic} [regexp -all -inline $behind $text] {
+        if {![string is double -strict $analog] || ![string is double -strict $logic] || $logic - $analog > 1e-9} {
+            error "ngspice failed on $deck: the logic ran ahead of the analog time, [string map {\n { }} [string trim $block]] (see $log)"
+        }
+    }
+
     foreach {line message} [regexp -all -inline -line {^.*Message: (.*)$} $text] {
-        if {![string match "WARNING: output scheduled with impossible delay*" $message]} {
-            error "ngspice failed on [file tail $deck]: [string trim $line] (see $log)"
+        if {![string match "WARNING: output scheduled with impossible delay*" $message]
+            && ![string match "XSPICE time is behind vtime:*" $message]} {
+            error "ngspice failed on $deck: [string trim $line] (see $log)"
         }
     }
     if {![regexp -line {^\s*tester: end\s*$} $text]} {
-        error "ngspice stopped before the end of [file tail $deck] (see $log)"
+        error "ngspice stopped before the end of $deck (see $log)"
     }
-    return $text
 }
 
 # tester program

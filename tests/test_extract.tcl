@@ -2,6 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tcl/extract.tcl
 source $root/tcl/trim_figures.tcl
 source $root/tcl/events.tcl
+source $root/tcl/tester.tcl
 set cases $root/tests/cases
 
 set passed 0
@@ -183,6 +184,22 @@ check "ngspice RC reaches 1-1/e at one time constant" {
     set plot [first_plot $folder/rc.raw]
     expr {[extract::crossing [extract::vector $plot time] [extract::vector $plot v(out)] [expr {1 - exp(-1)}] rise] - 0.5e-9}
 } 1e-6 2e-9
+
+# co-simulation logs, judged as the tester judges them
+set clean "Doing analysis at TEMP = 27.000000\ntester: end\n"
+set zero_delay "Instance: alogic   Message: WARNING: output scheduled with impossible delay (-2e-12) at 1.002e-09/0.\n"
+set late_delay "Instance: alogic   Message: WARNING: output scheduled with impossible delay (-2e-12) at 2.5e-06/0.\n"
+set rounding "Instance: alogic   Message: XSPICE time is behind vtime:\nXSPICE 0.0009800957077013089\nCosim  0.000980095766685767\n"
+set ahead "Instance: alogic   Message: XSPICE time is behind vtime:\nXSPICE 0.00098009\nCosim  0.00098010\n"
+set other "Instance: alogic   Message: something else\n"
+check "clean co-simulation log" {tester::judge_log $clean deck log} {}
+check "impossible delay at time zero" {tester::judge_log $zero_delay$clean deck log} {}
+check_error "impossible delay later in the run" {tester::judge_log $late_delay$clean deck log} "*impossible delay*"
+check "logic 59 ps ahead after a rejected step" {tester::judge_log $rounding$clean deck log} {}
+check_error "logic 10 ns ahead of the analog time" {tester::judge_log $ahead$clean deck log} "*logic ran ahead*"
+check_error "any other d_cosim message" {tester::judge_log $other$clean deck log} "*something else*"
+check_error "log that stops before the end" {tester::judge_log "Doing analysis\n" deck log} "*stopped before the end*"
+check_error "ngspice error line" {tester::judge_log "Error: no such thing\n$clean" deck log} "*Error: no such thing*"
 
 foreach miss $misses {
     puts "listed miss: $miss"
