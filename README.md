@@ -2,7 +2,7 @@
 
 tafmon is a brown-out and power-on-reset hard macro for the 1.8 V domain of a SKY130 image-sensor readout chip. It compares a trimmed fraction of its own supply with the chip's 1.000 V reference, holds `rst_n` low while the supply is below a falling threshold of 1.620 V, and releases it a fixed delay after the supply has risen past the threshold plus its hysteresis.
 
-A 5-bit code moves the threshold in steps of 3.941 mV (schematic, CI run of 141cddb; see Results). On the tester, a successive-approximation search in the trim logic finds the code at 27 C with the supply held at 1.620 V, and the code is kept in fuses.
+A 5-bit code moves the threshold in steps of 3.941 mV (CI run of c131dfb; see Results). On the tester, a successive-approximation search in the trim logic finds the code at 27 C with the supply held at 1.620 V, and the code is kept in fuses.
 
 ```
  vref (1.000 V, 10 kohm) ────────────────────────┐
@@ -60,34 +60,71 @@ The trim logic has the pins clk (1 MHz at most), test_rst_n, test_mode, rst_n, v
 
 ## Results
 
-All figures below are from the **schematic** (xschem netlists of the four leaves, no layout extracted), made by the CI run of commit 141cddb (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, the same figures as the run of a927d87, `signoff run signoff/tafmon.toml`, SIGNOFF OPEN). Each row is the worst over the corners tt, ss_cold and ff_hot that the specification names, with ten mismatch samples at each corner for the trim rows; "tt" is the figure at the typical corner. No figure here comes from the real-number model or an extracted layout: neither is built yet. Two rows name the extracted core; they are met on the schematic only.
+The figures below were made by the CI run of commit c131dfb (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, 6 min 52 s wall and 43.4 CPU-min on 8 cores). `signoff run signoff/tafmon.toml` ended in SIGNOFF OPEN and `signoff run signoff/core.toml` in SIGNOFF PASS. In both, the comparator and the bias are their **extracted layouts** (Magic, capacitance only: 156 fF of wiring in the comparator and 135 fF in the bias), while the divider and the delay are **schematics** with estimated wire loads, which is why signoff prints "met on the schematic". The run logs show the extracted netlist in every trim and dip run: for example build/signoff/tafmon/spec/trim/ss_cold_sample_2/trim.sp includes cells.spice beside it, whose lines 2 and 87 read `* tafmon_bias, extracted by Magic` and `* tafmon_comparator, extracted by Magic`, and build/signoff/tafmon/spec/dip/ss_cold/cells.spice reads the same. Each row is the worst over the corners tt, ss_cold and ff_hot, with ten mismatch samples at each corner for the trim rows. The last column gives the schematic figure of the CI run of 141cddb, before the core was drawn and before the repairs of the third design review. No figure here comes from the real-number model, which is not built yet.
 
-| row | limit | worst | at | tt | status |
+| row | limit | worst, c131dfb | at | tt | 141cddb, schematic |
 |---|---|---|---|---|---|
-| vth_trimmed, falling threshold after trim at −40, 27 and 85 C | 1.605 to 1.635 V | 1.6163 V | tt, sample 2 | 1.6163 to 1.6201 V | met on the schematic |
-| vth_trimmed_stretch | 1.610 to 1.630 V | 1.6163 V | tt, sample 2 | 1.6163 to 1.6201 V | met on the schematic |
-| trim_spare, untrimmed threshold inside the trim range | at least 20 mV | 55 mV | tt, sample 2 | 55 to 61.08 mV | met on the schematic |
-| release_window, rising threshold after trim | at most 1.71 V | 1.6648 V | tt, sample 6 | 1.6602 to 1.6648 V | met on the schematic |
-| trim_step | at most 4 mV | 3.941 mV | tt | 3.941 mV | met on the schematic |
-| trim_range, half the span of codes 0 to 31 | at least 60 mV | 61.045 mV | tt | 61.045 mV | met on the schematic |
-| hysteresis at codes 0, 16 and 31 | 30 to 60 mV | 38.64 mV | tt | 38.64 to 51.06 mV | met on the schematic |
-| assert_time, 50 mV below the threshold | at most 5 us | 0.763 us | ss_cold | 0.722 us | met on the schematic |
-| ramp_hold, 0 to 1.8 V in 100 us | at most 0.9 V | 0.500 V | tt | 0.500 V | met on the schematic |
-| ramp_release | 15 to 60 us | 21.5 us (least), 50.8 us (greatest) | ff_hot, ss_cold | 32.8 us | met on the schematic |
-| ramp_bias | at most 5 % | 0.0105 % | ss_cold | 0.0076 % | met on the schematic |
-| iq at 1.8 V, 27 C | at most 16 uA (stretch 8 uA) | 2.857 uA | tt | 2.857 uA | met on the schematic |
-| startup, ramps of 1 us and 10 ms | at most 5 % | 0.0326 % | ss_cold | 0.0233 % | met on the schematic |
-| function_tt, whole macro with the trim logic | 0 missed steps | 0 | tt | 0 | met on the schematic |
-| function | 0 missed steps | 0 | all three | 0 | met on the schematic |
-| trim_code, found code against its neighbours | 0 | 0 | all 30 samples | 0 | met on the schematic |
-| collapse_recovery, collapses to 0.9, 0.5 and 0 V | 0 missed | 0 | all three | 0 | met on the schematic |
-| settle, vdd_ok held 0.5 mV on either side of the trip | 0 changes | 0 | all three | 0 | met on the schematic |
-| settle_side, the side vdd_ok ends on at those two levels | 0 wrong | 0 | all three | 0 | met on the schematic |
+| vth_trimmed, falling threshold after trim at −40, 27 and 85 C | 1.605 to 1.635 V | 1.6176 V | ss_cold, sample 2 | 1.6177 to 1.6196 V | 1.6163 V |
+| vth_trimmed_stretch | 1.610 to 1.630 V | 1.6176 V | ss_cold, sample 2 | 1.6177 to 1.6196 V | 1.6163 V |
+| trim_spare, untrimmed threshold inside the trim range | at least 20 mV | 56.03 mV | tt, sample 10 | 56.03 to 61.08 mV | 55 mV |
+| release_window, rising threshold after trim | at most 1.71 V | 1.6645 V | ss_cold, sample 1 | 1.6622 to 1.6644 V | 1.6648 V |
+| trim_step | at most 4 mV | 3.941 mV | every corner | 3.941 mV | 3.941 mV |
+| trim_range, half the span of codes 0 to 31 | at least 60 mV | 61.045 mV | every corner | 61.045 mV | 61.045 mV |
+| hysteresis at codes 0, 16 and 31 | 30 to 60 mV | 38.64 mV (least), 51.06 mV (greatest) | tt | 38.64 to 51.06 mV | 38.64 mV |
+| assert_time, 50 mV below the threshold | at most 5 us | 0.832 us | ss_cold | 0.825 us | 0.763 us |
+| ramp_hold, 0 to 1.8 V in 100 us | at most 0.9 V | 0.500 V (the bench's floor) | every corner | 0.500 V | 0.500 V |
+| ramp_release | 15 to 60 us | 21.5 us (least), 51.0 us (greatest) | ff_hot, ss_cold | 32.8 us | 21.5 us, 50.8 us |
+| ramp_bias | at most 5 % | 0.0052 % | ff_hot | 0.0035 % | 0.0105 % |
+| iq at 1.8 V, 27 C | at most 16 uA (stretch 8 uA) | 3.008 uA | tt | 3.008 uA | 2.857 uA |
+| startup, ramps of 1 us and 10 ms | at most 5 % | 0.0058 % | ss_cold | 0.00002 % | 0.0326 % |
+| startup_leak, injector current after settling | at most 10 nA | 0.0019 nA | ff_hot | 0.0013 nA | new row (9.45 nA at ff_hot by review) |
+| function_tt, whole macro with the trim logic | 0 missed steps | 0 | tt | 0 | 0 |
+| function | 0 missed steps | 0 | all three | 0 | 0 |
+| trim_code, found code against its neighbours | 0 | 0 | all 30 samples | 0 | 0 |
+| collapse_recovery, collapses to 0.9, 0.5 and 0 V | 0 missed | 0 | all three | 0 | 0 |
+| brownout, falls of 0.1 to 10 us to 1.5, 0.9, 0.5 and 0 V | 0 missed | 0 | all three | 0 | new row |
+| settle, vdd_ok held 0.5 mV on either side of the trip | 0 changes | 0 | all three | 0 | 0 |
+| settle_side, the side vdd_ok ends on at those two levels | 0 wrong | 0 | all three | 0 | 0 |
+| trapezoid_release, 1 us dip under trapezoidal integration | 0.9 to 1.1 of the power-up delay | 0.99997 to 1.0037 | ss_cold, ff_hot | 1.0011 | new row |
+| core response, comparator alone at 1.57 V, ±31 mV (signoff/core.toml) | at most 5 us | 0.461 us | ss_cold | 0.350 to 0.461 us | not built |
 | model_vth | at most 5 mV | — | — | — | open: the model is not built yet |
 | logic_bench, logic_reset | 0 | — | — | — | open: not built yet |
 | flow_routed, flow_setup, flow_hold | 0 violations, slack at least 0 ns | — | — | — | open: the flow script is not built yet |
 
-The trim search at tt finds codes 13 to 16 over the ten samples, and the untrimmed error at 27 C spans −2.7 to +8.2 mV (same run). The reset delay at tt is 32.8 us (macro bench, same run). The open items stand in signoff/pending, which CI prints.
+The ramp bench counts the hold from the first point at which the supply is above 0.5 V, so its 0.500 V is the bench's floor and not a measured level: reset is held at least from 0.5 V. The reset delay is 32.8 us at tt, 49.2 us at ss_cold and 22.9 us at ff_hot (macro bench, same run). The shortest, 21.5 us at ff_hot on the 100 us ramp, is 6.5 us above the 15 us limit. The open items stand in signoff/pending, which CI prints.
+
+The core alone passes DRC (Magic and the kit's KLayout deck) and LVS, with 13 devices in the comparator (1654 um²) and 27 in the bias (6019 um²), and the planted centroid fault is caught by LVS (signoff run of signoff/core.toml in the same CI run).
+
+### Errors before and after trim
+
+Over 30 mismatch samples at each of tt, ss_cold and ff_hot (runs/mismatch.md, `make mismatch` on 5291393, whose circuits are those of c131dfb; comparator and bias extracted), the untrimmed falling threshold (code 16) lies between −2.39 and +7.44 mV of 1.620 V at −40, 27 and 85 C, with a sigma of 2.0 mV. After trim at 27 C it lies between −4.01 and +0.13 mV, with a sigma of 1.1 mV, at the same three temperatures. The search puts the threshold at or just below 1.620 V by design, so the trimmed error is one step wide and mostly negative. The ten samples a corner of the CI run give −2.39 to +7.44 mV untrimmed and −2.39 to −0.20 mV trimmed.
+
+### Mismatch of the divider and comparator
+
+The trim step and range rows are judged without mismatch, as the specification states them. Under mismatch (same 30 samples a corner) the largest step between adjacent codes is 3.99 to 4.12 mV and exceeds 4 mV in 29 of the 30 samples at every corner, because the largest of 31 steps, each moved by its own resistors' mismatch, lies above the nominal 3.941 mV. The half span stays at 60.84 to 61.31 mV. The comparator's offset has a sigma of 1.1 mV (−1.85 to +3.15 mV), which the trim takes out with the divider's own error.
+
+### Threshold noise
+
+The `noise` bench runs `.noise` on the divider, comparator and bias at the falling threshold (code 16, test mode) and refers the first stage's output noise, integrated from 1 Hz to 1 GHz, to the supply through its low-frequency gain. The kit's res_high_po pieces are noisy in ngspice (a 100/1 piece gives the 23 nV/√Hz of its 32 kohm), and the bench uses the sparse solver, since KLU has no noise analysis. On the extracted core (runs of c131dfb, one each) the rms threshold noise is 0.113 mV at tt, 0.103 mV at ss_cold and 0.130 mV at ff_hot, shared about equally between the divider and the comparator. That is a third of the 0.3 mV resolution of `trim.code_error` and a quarter of the 0.5 mV levels of the settle row, and 3 % of the 3.94 mV trim step. On a tester, a sample whose threshold lies within a few tenths of a millivolt of a code boundary can therefore take either code, which moves its trimmed threshold by one step inside the ±15 mV window. Transient runs are noiseless. The noise bench is not run by CI, since no row uses it.
+
+### Crossings
+
+`make crossings` ran the short benches at twelve crossings of the specification's ranges outside the sign-off corners: ss and ff at both temperature ends, sf and fs at both ends, fast and hot at 1.71 V, slow and cold at 1.98 V, tt at 1.71 and 1.98 V, and passives against transistors. Every row held (runs/crossings.md, on acfcbfe, whose circuits are those of c131dfb). The first run found two misses at fs, −40 C, both fixed in the circuit (failure log): a start-up of 10 us and a reset only half asserted after a loss of bias.
+
+### CPU time at tt
+
+One run of each bench at tt, on the circuits of c131dfb, user time including ngspice:
+
+| bench | CPU | bench | CPU |
+|---|---|---|---|
+| divider | 8.1 s | brownout | 52.1 s |
+| hyst | 21.1 s | trapezoid | 60.8 s |
+| dip | 9.3 s | trim (one sample) | 49.7 s |
+| ramp | 12.4 s | macro | 43.7 s |
+| iq | 10.3 s | core | 4.1 s |
+| startup | 6.8 s | noise | 5.3 s |
+| settle | 8.6 s | delay | 67.7 s |
+| bias | 2.3 s | comparator | 8.8 s |
 
 ## Use
 
