@@ -60,7 +60,9 @@ check: all test
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run -j $(JOBS) $$config || status=1; \
-	done; exit $$status
+	done; \
+	echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep .; \
+	exit $$status
 
 trim: all
 	tclsh tester/trim.tcl --process tt
