@@ -48,7 +48,7 @@ JOBS ?= $(shell nproc)
 # the divider's schematic must be what its script writes now
 generated:
 	@rm -rf build/regen && mkdir -p build/regen
-	@cp xschem/tafmon_divider.tcl build/regen/ && tclsh build/regen/tafmon_divider.tcl
+	@cp xschem/tafmon_divider.tcl xschem/tafmon_divider_control.sch build/regen/ && tclsh build/regen/tafmon_divider.tcl
 	@for view in sch sym; do \
 	  cmp -s build/regen/tafmon_divider.$$view xschem/tafmon_divider.$$view || { echo "xschem/tafmon_divider.$$view is not what its script writes"; exit 1; }; \
 	done; echo "the divider's schematic matches its script"

@@ -37,7 +37,7 @@ A 5-bit code moves the threshold in steps of 3.941 mV (CI run of c131dfb; see Re
 | tafmon | spice/tafmon.spice | The four leaves with the estimated wire loads of the routes between them |
 | tafmon_trim | rtl/tafmon_trim.sv | Successive-approximation search, two-flop synchroniser on `vdd_ok`, 16 cycles a bit, fuse map |
 
-The divider's regular string and tap tree are typed out by xschem/tafmon_divider.tcl; the other three schematics are drawn by hand. The comparator and the bias are drawn in Magic by layout/core.tcl, which `make` runs, and every bench that includes them simulates their extracted netlists.
+The divider's regular string and tap tree are typed out with their wires by xschem/tafmon_divider.tcl, which also holds the string's sizing; its hysteresis short and trim complements are drawn by hand in xschem/tafmon_divider_control.sch, which the script copies into the sheet. The other three schematics are drawn by hand. The comparator and the bias are drawn in Magic by layout/core.tcl, which `make` runs, and every bench that includes them simulates their extracted netlists.
 
 ![Core layout: comparator (left) and Widlar bias (right)](doc/core_layout.png)
 
