@@ -26,7 +26,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/core.tcl layout/%.tcl
+build/layout/%.gds: layout/core.tcl layout/draw.tcl layout/%.tcl
 	@mkdir -p build/layout
 	CORE_CELLS=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/$*.log 2>&1 \
 	  || { echo "magic failed on $* (see build/layout/$*.log)"; exit 1; }

@@ -33,21 +33,11 @@ set vdd [dict get $run corner vdd]
 # pins for the second run, at the corner's temperature.
 set trim_temperature 27
 set temperature [dict get $run corner temp]
-set edge 1e-9
-set period 1e-6
 set trim_start 180e-6
 set reset_release 190e-6
 set search_stop 285e-6
 set search_supply [list 0 0 100e-6 $vdd 185e-6 $vdd 186e-6 $target $search_stop $target]
-set program [list \
-    [list $trim_start test_mode 1] \
-    [list $reset_release test_rst_n 1] \
-    [list 0 trim_select 1]]
-set pins [dict create]
-foreach pin {test_mode test_rst_n trim_select} {
-    dict set pins $pin [tester::pattern $program $pin $edge]
-}
-dict set pins clk [tester::clock_pattern [expr {$trim_start + 6e-6}] [expr {$search_stop - 5e-6}] $period $edge]
+set pins [tester::search_pins $trim_start $reset_release [expr {$trim_start + 6e-6}] [expr {$search_stop - 5e-6}]]
 
 # events: {name level fall hold rise}; dips to 1.50 V and collapses of the supply
 set events {
@@ -80,13 +70,7 @@ lappend supply $stop $vdd
 # state from one analysis to the next within a run, and sends no output
 # that has not changed, so a second transient would see the logic's outputs
 # low (failure log).
-set lines [dict get $run models]
-lappend lines ".include \"[file join $root spice tafmon.spice]\"" ".temp $trim_temperature" ""
-lappend lines [tester::macro_bench $search_supply $pins 1]
-lappend lines "" ".control"
-lappend lines "tran 100n [format %g $search_stop] 0 100n"
-set outputs [lmap pin $tester::logic_outputs {string cat v(logic_ $pin )}]
-lappend lines "write $folder/search.raw v(vdd) v(vdd_ok) [join $outputs]"
+set lines [tester::run_lines $run $trim_temperature $search_supply $pins $search_stop $folder/search.raw {v(vdd) v(vdd_ok)}]
 lappend lines "echo tester: end" ".endc"
 set deck [file join $folder search.sp]
 tester::write_deck $deck "tafmon trim search at [dict get $run corner name], $trim_temperature C" $lines
@@ -114,14 +98,10 @@ foreach bit {4 3 2 1 0} {
 }
 set pins [dict create]
 foreach pin {trim_select fuse4 fuse3 fuse2 fuse1 fuse0} {
-    dict set pins $pin [tester::pattern $program $pin $edge]
+    dict set pins $pin [tester::pattern $program $pin 1e-9]
 }
-set lines [dict get $run models]
-lappend lines ".include \"[file join $root spice tafmon.spice]\"" ""
-lappend lines [tester::macro_bench $supply $pins 1]
-lappend lines "" ".control"
-lappend lines "tran 100n [format %g $stop] 0 100n"
-lappend lines "write $folder/macro.raw v(vdd) v(vdd_ok) v(rst_n) [join $outputs] v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)"
+set lines [tester::run_lines $run {} $supply $pins $stop $folder/macro.raw \
+    {v(vdd) v(vdd_ok) v(rst_n) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)}]
 lappend lines "echo tester: end" ".endc"
 set deck [file join $folder macro.sp]
 tester::write_deck $deck "tafmon macro at [dict get $run corner name]" $lines

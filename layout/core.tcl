@@ -10,6 +10,8 @@ if {[info exists env(CORE_OUT)] && $env(CORE_OUT) ne {}} {
 }
 file mkdir $out
 
+source [file join $here draw.tcl]
+
 if {[catch {
     # Magic saves each cell and its PCells as .mag files in the working
     # folder and loads an old one over a new drawing, so every cell is drawn

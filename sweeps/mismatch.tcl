@@ -44,16 +44,7 @@ proc sample_values {text name} {
 lassign $argv mode target
 switch -- $mode {
     start {
-        # the commit that the runs simulate, the reports in runs/ aside
-        file delete -force $out
-        file mkdir $out
-        set commit [exec git rev-parse --short HEAD]
-        if {[exec git status --porcelain --untracked-files=no -- . :!runs] ne {}} {
-            append commit " with uncommitted changes"
-        }
-        set channel [open [file join $out commit] w]
-        puts $channel $commit
-        close $channel
+        rows::start $out
     }
     list {
         foreach corner $corners {
@@ -66,22 +57,11 @@ switch -- $mode {
         file delete -force $folder
         file mkdir $folder
         set command [list signoff sim signoff/tafmon.toml $bench --corner $corner --samples $samples -j $jobs --out $folder]
-        set status [catch {exec {*}$command 2>@1} output]
-        set channel [open [file join $folder output.txt] w]
-        puts $channel $output
-        close $channel
-        set channel [open [file join $folder status] w]
-        puts $channel $status
-        close $channel
+        rows::run $folder $command
     }
     report {
         set rows [concat [rows::read signoff/tafmon.limits.toml] [rows::read signoff/tafmon.toml]]
-        if {[catch {open [file join $out commit]} channel]} {
-            puts stderr "no [file join $out commit]: the runs were not started by make mismatch"
-            exit 1
-        }
-        set started [string trim [read $channel]]
-        close $channel
+        set started [rows::started $out mismatch]
         set lines {}
         set problems {}
         lappend lines "# Mismatch" ""

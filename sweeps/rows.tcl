@@ -1,5 +1,5 @@
-# Rows of the signoff configurations, read for the sweep reports, and the
-# figure lines that signoff sim prints.
+# Rows of the signoff configurations, read for the sweep reports, the
+# figure lines that signoff sim prints, and the sweeps' run records.
 
 namespace eval rows {}
 
@@ -84,4 +84,38 @@ proc rows::limit {row} {
     }
     if {[dict exists $row min]} { return "at least [dict get $row min]" }
     return "at most [dict get $row max]"
+}
+
+# the commit that a sweep's runs simulate, the reports in runs/ aside
+proc rows::start {out} {
+    file delete -force $out
+    file mkdir $out
+    set commit [exec git rev-parse --short HEAD]
+    if {[exec git status --porcelain --untracked-files=no -- . :!runs] ne {}} {
+        append commit " with uncommitted changes"
+    }
+    set channel [open [file join $out commit] w]
+    puts $channel $commit
+    close $channel
+}
+
+proc rows::started {out target} {
+    if {[catch {open [file join $out commit]} channel]} {
+        puts stderr "no [file join $out commit]: the runs were not started by make $target"
+        exit 1
+    }
+    set commit [string trim [::read $channel]]
+    close $channel
+    return $commit
+}
+
+# one signoff sim, its output and exit status kept in folder
+proc rows::run {folder command} {
+    set status [catch {exec {*}$command 2>@1} output]
+    set channel [open [file join $folder output.txt] w]
+    puts $channel $output
+    close $channel
+    set channel [open [file join $folder status] w]
+    puts $channel $status
+    close $channel
 }

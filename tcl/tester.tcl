@@ -120,6 +120,39 @@ proc tester::judge_log {text deck log} {
     }
 }
 
+# The tester's search: test mode at mode_at, the logic's reset released at
+# reset_at, and a 1 MHz clock from clock_from to clock_to. Returns the pins'
+# patterns for macro_bench.
+proc tester::search_pins {mode_at reset_at clock_from clock_to} {
+    set edge 1e-9
+    set program [list [list $mode_at test_mode 1] [list $reset_at test_rst_n 1] [list 0 trim_select 1]]
+    set pins [dict create]
+    foreach pin {test_mode test_rst_n trim_select} {
+        dict set pins $pin [tester::pattern $program $pin $edge]
+    }
+    dict set pins clk [tester::clock_pattern $clock_from $clock_to 1e-6 $edge]
+    return $pins
+}
+
+# Deck lines of a run of the macro with the logic, at temperature (or the
+# corner's, if empty), up to writing raw with the given vectors and the
+# logic's outputs; the caller closes the control block.
+proc tester::run_lines {run temperature supply pins stop raw vectors} {
+    variable root
+    variable logic_outputs
+    set lines [dict get $run models]
+    lappend lines ".include \"[file join $root spice tafmon.spice]\""
+    if {$temperature ne {}} {
+        lappend lines ".temp $temperature"
+    }
+    lappend lines "" [tester::macro_bench $supply $pins 1]
+    lappend lines "" ".control"
+    lappend lines "tran 100n [format %g $stop] 0 100n"
+    set outputs [lmap pin $logic_outputs {string cat v(logic_ $pin )}]
+    lappend lines "write $raw [join $vectors] [join $outputs]"
+    return $lines
+}
+
 # tester program
 
 # A program is a list of {time pin level} events, levels as a share of the

@@ -45,28 +45,12 @@ set folder [file normalize [dict get $run folder]]
 # tester program at 27 C
 # Power up at 1.8 V, enter test mode, settle the supply at the target, then
 # release the logic's reset from the test pin and clock the search.
-set period 1e-6
-set edge 1e-9
 set reset_release 50e-6
 set stop 145e-6
 set supply [list 0 0 20e-6 1.8 40e-6 1.8 41e-6 $target $stop $target]
-set program [list \
-    [list 30e-6 test_mode 1] \
-    [list $reset_release test_rst_n 1] \
-    [list 0 trim_select 1]]
-set pins [dict create]
-foreach pin {test_mode test_rst_n trim_select} {
-    dict set pins $pin [tester::pattern $program $pin $edge]
-}
-dict set pins clk [tester::clock_pattern 45e-6 $stop $period $edge]
-
-set lines [dict get $run models]
-lappend lines ".include \"[file join $root spice tafmon.spice]\"" ".temp $trim_temperature" ""
-lappend lines [tester::macro_bench $supply $pins 1]
-lappend lines "" ".control"
-lappend lines "tran 100n [format %g $stop] 0 100n"
-set outputs [lmap pin $tester::logic_outputs {string cat v(logic_ $pin )}]
-lappend lines "write $folder/search.raw v(vdd) v(vdd_ok) v(test_mode) v(test_rst_n) [join $outputs]"
+set pins [tester::search_pins 30e-6 $reset_release 45e-6 $stop]
+set lines [tester::run_lines $run $trim_temperature $supply $pins $stop $folder/search.raw \
+    {v(vdd) v(vdd_ok) v(test_mode) v(test_rst_n)}]
 lappend lines "let last = length(v(vdd)) - 1"
 lappend lines "let code = 16*v(logic_trim4)\[last\] + 8*v(logic_trim3)\[last\] + 4*v(logic_trim2)\[last\] + 2*v(logic_trim1)\[last\] + v(logic_trim0)\[last\]"
 lappend lines "let code = floor(code + 0.5)"
