@@ -34,7 +34,7 @@ tran 10n 100u
 let half = vsup/2
 meas tran before find v(ok) at=59.9u
 meas tran after find v(ok) at=99.9u
-if before < 0.9*vsup | after > 0.1*vsup
+if (before lt 0.9*vsup) | (after gt 0.1*vsup)
   echo "core: ok was not high before the step and low at the end"
   echo "response_us = failed"
 else

@@ -201,6 +201,33 @@ check_error "any other d_cosim message" {tester::judge_log $other$clean deck log
 check_error "log that stops before the end" {tester::judge_log "Doing analysis\n" deck log} "*stopped before the end*"
 check_error "ngspice error line" {tester::judge_log "Error: no such thing\n$clean" deck log} "*Error: no such thing*"
 
+# The start-up benches read the injector's current on a replica of MP4 held
+# at its gate and drain voltages, because the extracted netlist renumbers
+# devices; the replica must be the schematic's device.
+proc device_size {text pattern} {
+    set text [string map {"\n+" " "} $text]
+    if {![regexp -line -nocase "^$pattern .*$" $text line]} {
+        error "no line matching '$pattern'"
+    }
+    if {![regexp -nocase {\mW=(\S+)} $line -> w] || ![regexp -nocase {\mL=(\S+)} $line -> l]} {
+        error "no W and L in: $line"
+    }
+    return [list $w $l]
+}
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+foreach bench {startup bias} {
+    check "$bench bench replica of the injector MP4" {
+        set injector [device_size [read_text $root/build/xschem/tafmon_bias.spice] {XMP4 nbias sense vdd vdd}]
+        set replica [device_size [read_text $root/benches/$bench.sp] {xinject inject_meter inject_gate vdd vdd}]
+        expr {$injector eq $replica ? "same" : "injector $injector, replica $replica"}
+    } same
+}
+
 foreach miss $misses {
     puts "listed miss: $miss"
 }
