@@ -1,0 +1,99 @@
+`timescale 1ns / 1ps
+
+// Real-number model of tafmon. Each divider ratio is held in parts per
+// billion, one 32-bit word a code with code 0 in the lowest word, because
+// Icarus takes no unpacked array parameters.
+module tafmon_model #(
+    parameter logic [32*32-1:0] K_FALL_PPB = {32{32'd617283951}},
+    parameter logic [32*32-1:0] K_RISE_PPB = {32{32'd600000000}},
+    parameter real OFFSET_V = 0.0,
+    parameter real RESOLVE_FIXED_S = 0.4e-6,
+    parameter real RESOLVE_CHARGE_VS = 0.2e-9,
+    parameter real CHARGE_CURRENT_A = 46e-9,
+    parameter real CAPACITANCE_F = 3.1e-12,
+    parameter real SCHMITT_V = 0.5,
+    parameter real BIAS_LOSS_V = 0.9,
+    parameter real STEP_NS = 10.0
+) (
+    input  real        vdd,
+    input  real        vref,
+    input  logic [4:0] trim,
+    input  logic       test_mode,
+    output logic       vdd_ok,
+    output logic       rst_n
+);
+
+    // figures that a testbench may move at run time
+    real offset_v = OFFSET_V;
+    real resolve_fixed_s = RESOLVE_FIXED_S;
+    real resolve_charge_vs = RESOLVE_CHARGE_VS;
+
+    function automatic real ratio(input logic [32*32-1:0] table_ppb, input logic [4:0] code);
+        return real'(table_ppb[32*code +: 32]) * 1.0e-9;
+    endfunction
+
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    // divider: falling ratio while ok is high or in test mode
+    real k;
+    real tap;
+    real overdrive;
+
+    always @* begin
+        k = (vdd_ok || test_mode) ? ratio(K_FALL_PPB, trim) : ratio(K_RISE_PPB, trim);
+        tap = k * vdd;
+        overdrive = tap - (vref + offset_v);
+    end
+
+    // comparator: resolves an overdrive in t = t0 + q / |overdrive|
+    // Progress toward a flip accumulates at the rate of the present
+    // overdrive and is lost whenever the input agrees with the output.
+    // Below its own level the bias-loss detector holds ok low and reset
+    // asserted, whatever the comparator's inputs.
+    real progress;
+    logic bias_lost;
+
+    assign bias_lost = vdd < BIAS_LOSS_V;
+
+    initial begin
+        vdd_ok = 1'b0;
+        progress = 0.0;
+    end
+
+    always #(STEP_NS) begin
+        if (bias_lost) begin
+            vdd_ok <= 1'b0;
+            progress = 0.0;
+        end else if ((overdrive > 0.0) == vdd_ok) begin
+            progress = 0.0;
+        end else begin
+            progress = progress + STEP_NS * 1.0e-9
+                / (resolve_fixed_s + resolve_charge_vs / magnitude(overdrive));
+            if (progress >= 1.0) begin
+                vdd_ok <= overdrive > 0.0;
+                progress = 0.0;
+            end
+        end
+    end
+
+    // reset delay: I_ch charges C to V_ST after the last rising trip
+    // A fall of ok or a loss of bias empties the capacitor at once.
+    real ramp_v;
+
+    initial begin
+        rst_n = 1'b0;
+        ramp_v = 0.0;
+    end
+
+    always #(STEP_NS) begin
+        if (!vdd_ok || bias_lost) begin
+            ramp_v = 0.0;
+        end else if (ramp_v < SCHMITT_V) begin
+            ramp_v = ramp_v + CHARGE_CURRENT_A / CAPACITANCE_F * STEP_NS * 1.0e-9;
+        end
+        rst_n <= vdd_ok && !bias_lost && ramp_v >= SCHMITT_V;
+    end
+
+endmodule
