@@ -4,7 +4,7 @@ CELLS := tafmon_bias tafmon_divider tafmon_comparator tafmon_delay
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(ROOT)/build/xschem-home
 
-.PHONY: all netlists cosim layout check test generated trim clean crossings mismatch
+.PHONY: all netlists cosim layout check test generated trim clean crossings mismatch model-params yield
 
 all: netlists cosim layout
 
@@ -85,3 +85,9 @@ mismatch: all
 	@tclsh sweeps/mismatch.tcl start
 	@for run in $(MISMATCH_RUNS); do JOBS=$(JOBS) tclsh sweeps/mismatch.tcl run $$run; done
 	tclsh sweeps/mismatch.tcl report
+
+# the model's typical figures, for the logic bench and the yield run
+model-params: all
+	@rm -rf build/model-params
+	signoff sim signoff/tafmon.toml model --corner tt -j 1 --out build/model-params
+	cp build/model-params/spec/model/tt/tafmon_corner.sv model/tafmon_corner_tt.sv

@@ -111,6 +111,14 @@ if missing = 0
   echo hyst_div0_mv = $&hyst0_mv
   echo hyst_div16_mv = $&hyst16_mv
   echo hyst_div31_mv = $&hyst31_mv
+  let code = 0
+  while code < 32
+    * in mV from 1.620 V, because echo keeps six digits
+    let falling = 1e3 * (fall[code] - 1.62)
+    let rising = 1e3 * (rise[code] - 1.62)
+    echo divider: code $&code falling $&falling rising $&rising mV from 1.620 V
+    let code = code + 1
+  end
 else
   echo $&missing sweeps found no crossing
 end

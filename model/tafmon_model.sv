@@ -7,8 +7,8 @@ module tafmon_model #(
     parameter logic [32*32-1:0] K_FALL_PPB = {32{32'd617283951}},
     parameter logic [32*32-1:0] K_RISE_PPB = {32{32'd600000000}},
     parameter real OFFSET_V = 0.0,
-    parameter real RESOLVE_FIXED_S = 0.4e-6,
-    parameter real RESOLVE_CHARGE_VS = 0.2e-9,
+    parameter real RESOLVE_TAU_S = 0.42e-6,
+    parameter real RESOLVE_SWING_V = 0.055,
     parameter real CHARGE_CURRENT_A = 46e-9,
     parameter real CAPACITANCE_F = 3.1e-12,
     parameter real SCHMITT_V = 0.5,
@@ -25,15 +25,11 @@ module tafmon_model #(
 
     // figures that a testbench may move at run time
     real offset_v = OFFSET_V;
-    real resolve_fixed_s = RESOLVE_FIXED_S;
-    real resolve_charge_vs = RESOLVE_CHARGE_VS;
+    real resolve_tau_s = RESOLVE_TAU_S;
+    real resolve_swing_v = RESOLVE_SWING_V;
 
     function automatic real ratio(input logic [32*32-1:0] table_ppb, input logic [4:0] code);
         return real'(table_ppb[32*code +: 32]) * 1.0e-9;
-    endfunction
-
-    function automatic real magnitude(input real value);
-        return value < 0.0 ? -value : value;
     endfunction
 
     // divider: falling ratio while ok is high or in test mode
@@ -47,35 +43,31 @@ module tafmon_model #(
         overdrive = tap - (vref + offset_v);
     end
 
-    // comparator: resolves an overdrive in t = t0 + q / |overdrive|
-    // Progress toward a flip accumulates at the rate of the present
-    // overdrive and is lost whenever the input agrees with the output.
-    // Below its own level the bias-loss detector holds ok low and reset
-    // asserted, whatever the comparator's inputs.
-    real progress;
+    // comparator: a first-order stage limited to its swing
+    // Its input-referred state relaxes toward the overdrive with time
+    // constant tau and is clipped at +-swing, so that from saturation an
+    // overdrive resolves in tau * ln(1 + swing / |overdrive|).
+    real state_v;
     logic bias_lost;
 
+    // Below its own level the bias-loss detector holds ok low and reset
+    // asserted, whatever the comparator's inputs.
     assign bias_lost = vdd < BIAS_LOSS_V;
 
     initial begin
         vdd_ok = 1'b0;
-        progress = 0.0;
+        state_v = -RESOLVE_SWING_V;
     end
 
     always #(STEP_NS) begin
         if (bias_lost) begin
-            vdd_ok <= 1'b0;
-            progress = 0.0;
-        end else if ((overdrive > 0.0) == vdd_ok) begin
-            progress = 0.0;
+            state_v = -resolve_swing_v;
         end else begin
-            progress = progress + STEP_NS * 1.0e-9
-                / (resolve_fixed_s + resolve_charge_vs / magnitude(overdrive));
-            if (progress >= 1.0) begin
-                vdd_ok <= overdrive > 0.0;
-                progress = 0.0;
-            end
+            state_v = overdrive + (state_v - overdrive) * $exp(-STEP_NS * 1.0e-9 / resolve_tau_s);
+            if (state_v > resolve_swing_v) state_v = resolve_swing_v;
+            if (state_v < -resolve_swing_v) state_v = -resolve_swing_v;
         end
+        vdd_ok <= state_v > 0.0;
     end
 
     // reset delay: I_ch charges C to V_ST after the last rising trip

@@ -1,0 +1,416 @@
+#!/usr/bin/env tclsh
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl tester.tcl]
+
+set options [dict create --process tt --dir {} --package {}]
+for {set index 0} {$index < $argc} {incr index} {
+    set word [lindex $argv $index]
+    if {$word ni {--process --dir --package}} {
+        puts stderr "usage: tclsh benches/model.tcl \[--process tt|ss|ff\] \[--dir FOLDER\] \[--package FILE\]"
+        exit 2
+    }
+    dict set options $word [lindex $argv [incr index]]
+}
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+if {[catch {tester::setup -process [dict get $options --process] -dir [dict get $options --dir]} run]} {
+    fail $run
+}
+set folder [file normalize [dict get $run folder]]
+set corner [dict get $run corner]
+set vdd [dict get $corner vdd]
+set reference 1.0
+set started [clock milliseconds]
+
+# models and cells at the corner; by hand the supply and temperature are given here
+set header [dict get $run models]
+if {![info exists env(SIGNOFF_HEADER)]} {
+    lappend header ".param vdd = $vdd" ".temp [dict get $corner temp]"
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc run_deck {name title body} {
+    global folder header
+    set deck [file join $folder $name.sp]
+    tester::write_deck $deck $title [concat $header [split $body \n]]
+    return [tester::simulate $deck [file join $folder $name.log]]
+}
+
+# the block bench's own deck, run at this corner
+proc block_bench {name} {
+    global root
+    set lines [split [string trimright [read_text [file join $root benches $name.sp]]] \n]
+    set title [lindex $lines 0]
+    set body [lrange $lines 1 end]
+    if {[string trim [lindex $body end]] ne ".end"} {
+        error "benches/$name.sp does not end with .end"
+    }
+    set body [lrange $body 0 end-1]
+    set close [lsearch -exact -all $body .endc]
+    if {[llength $close] != 1} {
+        error "benches/$name.sp has [llength $close] control blocks, not one"
+    }
+    set body [lreplace $body $close $close "echo tester: end" .endc]
+    return [run_deck $name $title [join $body \n]]
+}
+
+# figures of one kind from a log, in order
+proc echoed {text pattern count what} {
+    set found [regexp -all -inline -line $pattern $text]
+    set values {}
+    foreach {line value} $found {
+        if {![string is double -strict $value]} {
+            error "$what '$value' is not a number"
+        }
+        lappend values $value
+    }
+    if {[llength $values] != $count} {
+        error "[llength $values] values of $what where $count were expected"
+    }
+    return $values
+}
+
+# divider ratios at every code
+# The divider bench reports each code's trip, where the tap meets 1.000 V.
+if {[catch {
+    set text [block_bench divider]
+    set k_fall {}
+    set k_rise {}
+    foreach {line code falling rising} [regexp -all -inline -line \
+            {^divider: code (\d+) falling (\S+) rising (\S+) mV from 1.620 V$} $text] {
+        if {$code != [llength $k_fall]} {
+            error "divider codes out of order at $code"
+        }
+        foreach value [list $falling $rising] {
+            if {![string is double -strict $value]} {
+                error "divider trip '$value' at code $code is not a number"
+            }
+        }
+        lappend k_fall [expr {$reference / (1.62 + $falling / 1e3)}]
+        lappend k_rise [expr {$reference / (1.62 + $rising / 1e3)}]
+    }
+    if {[llength $k_fall] != 32} {
+        error "the divider bench reported [llength $k_fall] codes, not 32"
+    }
+} message]} {
+    fail $message
+}
+
+# comparator offset and resolve time
+# At 1.62 V, where it decides, with its own bias. The tap is driven
+# through the divider's source resistance at mid-code, and each overdrive
+# is stepped to from 100 mV on the other side of the trip, where the
+# comparator is saturated.
+set overdrives_mv {0.5 1 2 4 8 16 32}
+set body [string map [list @OVERDRIVES@ [lmap value $overdrives_mv {expr {$value / 1e3}}]] {
+.param vhold = 1.62
+vsupply supply 0 dc {vhold}
+rsupply supply vdd 1
+bref refsource 0 v = min(v(vdd), 1.0)
+rref refsource vref 10k
+cref vref 0 20f
+vtap tapsource 0 dc 1.0 pwl(0 1.0 1 1.0)
+* source resistance of the string and tree at code 16, wire on the tap
+rtap tapsource tap 300k
+ctap tap 0 12f
+
+xbias vdd 0 nbias pbias 0 tafmon_bias
+xcomparator vdd 0 tap vref nbias ok tafmon_comparator
+
+* the delay's and divider's gates and the vdd_ok port on ok, the delay's sinks on nbias
+cok ok 0 88f
+cnbias nbias 0 54f
+
+.control
+dc vtap 0.97 1.03 0.05m
+meas dc trip_up find v(tapsource) when v(ok)=0.81 rise=1
+dc vtap 1.03 0.97 -0.05m
+meas dc trip_down find v(tapsource) when v(ok)=0.81 fall=1
+let trip = (dc1.trip_up + dc2.trip_down) / 2
+let offset = trip - 1.0
+echo comparator: offset $&offset
+set trip = "$&trip"
+
+foreach overdrive @OVERDRIVES@
+  let low = $trip - 0.1
+  let high = $trip + $overdrive
+  alter @vtap[pwl] = [ 0 $&low 1u $&low 1.001u $&high 41u $&high ]
+  tran 10n 41u
+  let resolved = -1
+  meas tran resolved when v(ok)=0.81 rise=1 from=1u
+  let up = resolved - 1.001u
+  set up = "$&up"
+  destroy all
+  let high = $trip + 0.1
+  let low = $trip - $overdrive
+  alter @vtap[pwl] = [ 0 $&high 1u $&high 1.001u $&low 41u $&low ]
+  tran 10n 41u
+  let resolved = -1
+  meas tran resolved when v(ok)=0.81 fall=1 from=1u
+  let down = resolved - 1.001u
+  set down = "$&down"
+  destroy all
+  echo comparator: overdrive $overdrive up $up down $down
+end
+echo tester: end
+.endc
+}]
+if {[catch {
+    set text [run_deck comparator "comparator offset and resolve time at 1.62 V" $body]
+    set offset [lindex [echoed $text {^comparator: offset (\S+)$} 1 "comparator offset"] 0]
+    set points {}
+    foreach {line overdrive up down} [regexp -all -inline -line {^comparator: overdrive (\S+) up (\S+) down (\S+)$} $text] {
+        foreach value [list $overdrive $up $down] {
+            if {![string is double -strict $value]} {
+                error "comparator figure '$value' is not a number"
+            }
+        }
+        if {$up <= 0 || $down <= 0} {
+            error "the comparator did not resolve [expr {$overdrive * 1e3}] mV within 40 us"
+        }
+        lappend points [list $overdrive [expr {max($up, $down)}]]
+    }
+    if {[llength $points] != [llength $overdrives_mv]} {
+        error "resolve times at [llength $points] overdrives, not [llength $overdrives_mv]"
+    }
+
+    # t = tau * ln(1 + swing / overdrive), fitted on the slower direction:
+    # for each swing on a fine grid, tau by least squares, and the swing
+    # with the smallest worst relative error kept
+    set fit_error Inf
+    for {set step 0} {$step <= 600} {incr step} {
+        set trial_swing [expr {1e-3 * 10 ** ($step / 200.0)}]
+        set sum_tl 0.0
+        set sum_ll 0.0
+        foreach point $points {
+            lassign $point overdrive time
+            set logarithm [expr {log(1.0 + $trial_swing / $overdrive)}]
+            set sum_tl [expr {$sum_tl + $time * $logarithm}]
+            set sum_ll [expr {$sum_ll + $logarithm * $logarithm}]
+        }
+        set trial_tau [expr {$sum_tl / $sum_ll}]
+        set worst 0.0
+        foreach point $points {
+            lassign $point overdrive time
+            set fitted [expr {$trial_tau * log(1.0 + $trial_swing / $overdrive)}]
+            set worst [expr {max($worst, abs($fitted - $time) / $time)}]
+        }
+        if {$worst < $fit_error} {
+            set fit_error $worst
+            set tau $trial_tau
+            set swing $trial_swing
+        }
+    }
+} message]} {
+    fail $message
+}
+
+# reset delay: charging current, capacitance and Schmitt threshold
+# The capacitor's size is read from the delay cell's netlist, and the
+# kit's model of it is measured on its own.
+if {[catch {
+    set netlist [expr {[info exists env(SIGNOFF_NETLIST)] ? $env(SIGNOFF_NETLIST)
+        : [file join $root build xschem tafmon_delay.spice]}]
+    if {![regexp {(?w)^\.subckt tafmon_delay .*?^\.ends} [read_text $netlist] cell]} {
+        error "no tafmon_delay in $netlist"
+    }
+    set capacitor {}
+    foreach line [split $cell \n] {
+        if {[regexp -nocase {^x\S*\s+ramp\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$} $line -> settings]} {
+            lappend capacitor $settings
+        }
+    }
+    if {[llength $capacitor] != 1} {
+        error "[llength $capacitor] MIM capacitors on the delay's ramp in $netlist, not one"
+    }
+    set capacitor [lindex $capacitor 0]
+} message]} {
+    fail $message
+}
+
+set body [string map [list @VDD@ $vdd @CAPACITOR@ $capacitor] {
+vsupply supply 0 pwl(0 0 10u @VDD@)
+rsupply supply vdd 1
+bref refsource 0 v = min(v(vdd), 1.0)
+rref refsource vref 10k
+cref vref 0 20f
+vok_pattern ok_pattern 0 pwl(0 0 60u 0 60.001u 1)
+bok ok_drive 0 v = v(vdd) * v(ok_pattern)
+rok ok_drive ok 1k
+cok ok 0 5f
+
+xbias vdd 0 nbias pbias 0 tafmon_bias
+* the comparator on nbias, held low, as the bias's other load
+vtap tap 0 dc 0.9
+xcomparator vdd 0 tap vref nbias ok_comparator tafmon_comparator
+cok_comparator ok_comparator 0 88f
+xdelay vdd 0 ok nbias pbias rst_n tafmon_delay
+cnbias nbias 0 54f
+cpbias pbias 0 24f
+crst_n rst_n 0 0.5p
+
+* the ramp's capacitor alone, measured by ac
+xcapacitor plate 0 sky130_fd_pr__cap_mim_m3_1 @CAPACITOR@
+vplate plate 0 dc 0 ac 1
+
+.control
+ac lin 1 100k 100k
+let capacitance = abs(imag(i(vplate))) / (2 * pi * 100k)
+echo delay: capacitance $&capacitance
+destroy all
+
+tran 20n 200u
+let share = v(rst_n) / (v(vdd) + 1e-3)
+let released = -1
+meas tran released when share=0.5 rise=1 from=60u
+meas tran schmitt find v(xdelay.ramp) at=$&released
+let lower = 0.25 * schmitt
+let upper = 0.75 * schmitt
+meas tran at_lower when v(xdelay.ramp)=$&lower rise=1 from=60u
+meas tran at_upper when v(xdelay.ramp)=$&upper rise=1 from=60u
+let slope = (upper - lower) / (at_upper - at_lower)
+let delay = released - 60.001u
+echo delay: schmitt $&schmitt slope $&slope delay $&delay
+destroy all
+
+* level below which the bias-loss detector trips, supply falling slowly
+alter @vsupply[pwl] = [ 0 0 10u @VDD@ 60u @VDD@ 1060u 0 ]
+alter @vok_pattern[pwl] = [ 0 0 20u 0 20.001u 1 ]
+tran 100n 1060u
+let lost_share = v(xdelay.lost) / (v(vdd) + 1e-3)
+let lost_at = -1
+meas tran lost_at when lost_share=0.5 rise=1 from=60u
+let lost_v = -1
+meas tran lost_v find v(vdd) at=$&lost_at
+echo delay: bias_loss $&lost_v
+echo tester: end
+.endc
+}]
+if {[catch {
+    set text [run_deck delay "reset delay and bias-loss level at the corner supply" $body]
+    set capacitance [lindex [echoed $text {^delay: capacitance (\S+)$} 1 "capacitance"] 0]
+    if {![regexp -line {^delay: schmitt (\S+) slope (\S+) delay (\S+)$} $text -> schmitt slope delay_transistor]} {
+        error "the delay run reported no Schmitt threshold"
+    }
+    foreach value [list $schmitt $slope $delay_transistor] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "delay figure '$value' is not a positive number"
+        }
+    }
+    set charge_current [expr {$capacitance * $slope}]
+    set bias_loss [lindex [echoed $text {^delay: bias_loss (\S+)$} 1 "bias-loss level"] 0]
+    if {$bias_loss <= 0} {
+        error "the bias-loss detector did not trip on a slow fall of the supply"
+    }
+} message]} {
+    fail $message
+}
+
+# the model's parameters at this corner
+proc ppb_words {ratios} {
+    set words {}
+    foreach ratio [lreverse $ratios] {
+        lappend words "32'd[expr {round($ratio * 1e9)}]"
+    }
+    set lines {}
+    for {set index 0} {$index < 32} {incr index 4} {
+        lappend lines "        [join [lrange $words $index [expr {$index + 3}]] {, }]"
+    }
+    return "\{\n[join $lines ,\n]\n    \}"
+}
+
+set package [file join $folder tafmon_corner.sv]
+set channel [open $package w]
+puts $channel "// Generated by benches/model.tcl from block runs at [dict get $corner name]\
+    ([format %g $vdd] V, [dict get $corner temp] C), core as signoff gives it; do not edit."
+puts $channel "// Ratios in parts per billion, code 31 first."
+puts $channel "package tafmon_corner;"
+puts $channel "    localparam string CORNER = \"[dict get $corner name]\";"
+puts $channel "    localparam real SUPPLY_V = [format %.6g $vdd];"
+puts $channel "    localparam logic \[32*32-1:0\] K_FALL_PPB = [ppb_words $k_fall];"
+puts $channel "    localparam logic \[32*32-1:0\] K_RISE_PPB = [ppb_words $k_rise];"
+foreach {name value} [list OFFSET_V $offset RESOLVE_TAU_S $tau RESOLVE_SWING_V $swing \
+        CHARGE_CURRENT_A $charge_current CAPACITANCE_F $capacitance SCHMITT_V $schmitt BIAS_LOSS_V $bias_loss] {
+    puts $channel "    localparam real $name = [format %.6e $value];"
+}
+puts $channel "endpackage"
+close $channel
+if {[dict get $options --package] ne {}} {
+    file copy -force $package [dict get $options --package]
+}
+
+# the model's thresholds and delay
+if {[catch {
+    set image [file join $folder threshold.vvp]
+    exec iverilog -g2012 -o $image $package [file join $root model tafmon_model.sv] \
+        [file join $root benches model tafmon_threshold_tb.sv] 2>@1
+    set text [exec vvp -n $image 2>@1]
+    set channel [open [file join $folder threshold.log] w]
+    puts $channel $text
+    close $channel
+    if {![regexp -line {^model: falling (\S+) rising (\S+) delay_us (\S+)$} $text -> model_falling model_rising model_delay_us]} {
+        error "the model's bench printed no thresholds (see $folder/threshold.log)"
+    }
+} message]} {
+    fail "model run: $message"
+}
+
+# transistor thresholds at code 16 on the whole macro
+set lines $header
+lappend lines ".include \"[file join $root spice tafmon.spice]\""
+lappend lines "" [tester::macro_bench {0 1.98} [dict create test_mode {0 1}] 0]
+lappend lines "" ".control"
+lappend lines {*}[tester::force_code 16]
+lappend lines "source benches/thresholds/falling.ngs"
+lappend lines {*}[tester::hold_patterns test_mode]
+lappend lines "source benches/thresholds/rising.ngs"
+lappend lines "echo \"tester: code16 falling \$falling_v rising \$rising_v\""
+lappend lines "echo tester: end" ".endc"
+set deck [file join $folder macro.sp]
+tester::write_deck $deck "tafmon thresholds at code 16, [dict get $corner name]" $lines
+if {[catch {
+    set text [tester::simulate $deck [file join $folder macro.log]]
+    set reported [tester::reported $text]
+    if {![dict exists $reported code16]} {
+        error "no threshold was reported at code 16"
+    }
+    lassign [dict get $reported code16] falling rising
+} message]} {
+    fail "macro run: $message"
+}
+
+# figures
+puts "model at [dict get $corner name], in $folder; parameters in $package"
+puts [format "falling threshold at code 16: model %.5f V, transistors %.5f V" $model_falling $falling]
+puts [format "rising threshold at code 16: model %.5f V, transistors %.5f V" $model_rising $rising]
+puts [format "resolve time: %.3f us * ln(1 + %.1f mV / overdrive), worst fit error %.1f %%" [expr {$tau * 1e6}] [expr {$swing * 1e3}] [expr {100 * $fit_error}]]
+foreach point $points {
+    lassign $point overdrive time
+    puts [format "  %5.1f mV: %.3f us, fitted %.3f us" [expr {$overdrive * 1e3}] [expr {$time * 1e6}] [expr {$tau * log(1.0 + $swing / $overdrive) * 1e6}]]
+}
+tester::figure vth_error_mv [expr {1e3 * abs($model_falling - $falling)}]
+tester::figure vth_model_v $model_falling
+tester::figure vth_transistor_v $falling
+tester::figure rise_error_mv [expr {1e3 * abs($model_rising - $rising)}]
+tester::figure offset_mv [expr {1e3 * $offset}]
+tester::figure resolve_tau_us [expr {1e6 * $tau}]
+tester::figure resolve_swing_mv [expr {1e3 * $swing}]
+tester::figure resolve_fit_pct [expr {100 * $fit_error}]
+tester::figure charge_current_na [expr {1e9 * $charge_current}]
+tester::figure capacitance_pf [expr {1e12 * $capacitance}]
+tester::figure schmitt_v $schmitt
+tester::figure bias_loss_v $bias_loss
+tester::figure delay_model_us $model_delay_us
+tester::figure delay_block_us [expr {1e6 * $delay_transistor}]
+tester::figure run_s [expr {([clock milliseconds] - $started) / 1000.0}]
