@@ -23,30 +23,36 @@ module tafmon_model #(
     output logic       rst_n
 );
 
-    // figures that a testbench may move at run time
+    // figures that a testbench may move at run time: a mismatch sample's
+    // offset and each code's relative ratio error, or a slower comparator
     real offset_v = OFFSET_V;
     real resolve_tau_s = RESOLVE_TAU_S;
     real resolve_swing_v = RESOLVE_SWING_V;
+    real divider_error [32];
 
+    initial begin
+        for (int code = 0; code < 32; code++) divider_error[code] = 0.0;
+    end
+
+    // divider ratio at a code, with its mismatch
     function automatic real ratio(input logic [32*32-1:0] table_ppb, input logic [4:0] code);
-        return real'(table_ppb[32*code +: 32]) * 1.0e-9;
+        return real'(table_ppb[32*code +: 32]) * 1.0e-9 * (1.0 + divider_error[code]);
     endfunction
 
-    // divider: falling ratio while ok is high or in test mode
-    real k;
-    real tap;
-    real overdrive;
+    function automatic real falling_threshold(input logic [4:0] code, input real reference);
+        return (reference + offset_v) / ratio(K_FALL_PPB, code);
+    endfunction
 
-    always @* begin
-        k = (vdd_ok || test_mode) ? ratio(K_FALL_PPB, trim) : ratio(K_RISE_PPB, trim);
-        tap = k * vdd;
-        overdrive = tap - (vref + offset_v);
-    end
+    function automatic real rising_threshold(input logic [4:0] code, input real reference);
+        return (reference + offset_v) / ratio(K_RISE_PPB, code);
+    endfunction
 
     // comparator: a first-order stage limited to its swing
     // Its input-referred state relaxes toward the overdrive with time
     // constant tau and is clipped at +-swing, so that from saturation an
     // overdrive resolves in tau * ln(1 + swing / |overdrive|).
+    real k;
+    real overdrive;
     real state_v;
     logic bias_lost;
 
@@ -63,6 +69,9 @@ module tafmon_model #(
         if (bias_lost) begin
             state_v = -resolve_swing_v;
         end else begin
+            // falling ratio while ok is high or in test mode
+            k = (vdd_ok || test_mode) ? ratio(K_FALL_PPB, trim) : ratio(K_RISE_PPB, trim);
+            overdrive = k * vdd - (vref + offset_v);
             state_v = overdrive + (state_v - overdrive) * $exp(-STEP_NS * 1.0e-9 / resolve_tau_s);
             if (state_v > resolve_swing_v) state_v = resolve_swing_v;
             if (state_v < -resolve_swing_v) state_v = -resolve_swing_v;
