@@ -85,3 +85,8 @@ mismatch: all
 	@tclsh sweeps/mismatch.tcl start
 	@for run in $(MISMATCH_RUNS); do JOBS=$(JOBS) tclsh sweeps/mismatch.tcl run $$run; done
 	tclsh sweeps/mismatch.tcl report
+
+# the trim logic's Verilator bench around the model, typical corner
+.PHONY: logic
+logic:
+	bash benches/logic.sh
