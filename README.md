@@ -134,6 +134,23 @@ One run of each bench at tt, on the circuits of c131dfb, user time including ngs
 
 Two sweeps run outside CI and write reports that are committed: `make -j8 crossings` runs the short benches at the crossings of the specification's ranges that the sign-off corners leave out (runs/crossings.md, with the extra corners in sweeps/crossings.toml), and `make mismatch` runs 30 mismatch samples of the trim, comparator and divider benches at each sign-off corner (runs/mismatch.md).
 
+## Trim logic bench
+
+The `logic` bench (benches/logic.sh, `make logic`) builds rtl/tafmon_trim.sv with the real-number model and its typical corner's parameters (model/tafmon_corner_tt.sv) under Verilator, and plays the tester: power-up, test mode, the supply held at 1.620 V, the logic's reset released from `test_rst_n`, and a 1 MHz clock. Each case sets the model's offset or resolve time and computes its own answer from the corner's divider ratios, which is the largest code whose falling threshold is at or below 1.620 V. The bench prints a line for each case and ends with `failures = N`, which the logic_bench row holds at 0.
+
+| cases | set up | must hold |
+|---|---|---|
+| corner_offset | the corner's own offset | the answer |
+| near_c16 | code 16's threshold at 0, 0.1, 0.2, 0.3, 0.6 and 1.0 mV on either side of 1.620 V | the answer, or its neighbour within 0.3 mV |
+| boundary | each code's threshold 0.5 mV above and below 1.620 V | the answer, so that every code 0 to 31 is found |
+| slow | comparator slowed until 1 mV takes 85 % of its window, each code's threshold 1 mV above and below | the answer |
+| too_slow | comparator four times slower than its window, code 24 1 mV above and code 20 1 mV below | a wrong code |
+| reset_in_search | `test_rst_n` pulsed in the third trial, with a new offset | `done` low, then the new answer |
+| test_mode_dropped | `test_mode` low in the third trial and the fuse word changed, then test mode and a reset | `trim = fuse ^ 5'b10000` at once, then the new answer |
+| fuse_blank, fuse_full | normal mode with fuse words 0 and 31 | trim 16 and 15, and the model falls within 0.5 mV of that code's threshold |
+
+The synchroniser leaves the comparator 14 of the 16 cycles of each trial. A comparator that resolves 1 mV of supply in its 4 us budget resolves 0.3 mV in that window, so a threshold closer than 0.3 mV to 1.620 V may give either neighbour. The too_slow cases show that the model's resolve time reaches the logic. Every search must also raise `done` exactly 82 clock edges after the reset is released (two for the reset synchroniser, then five trials of 16), with `fuse_code = code ^ 5'b10000` and both held afterwards. The planted fault trim_inverted_decision keeps a bit when the synchronised `vdd_ok` is low, and the bench fails on it.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification over corners and mismatch. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending. It also needs ngspice 45 with d_cosim, xschem, Verilator, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, for the layout picture only), tclsh 8.6 and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages and checks for the rest.
