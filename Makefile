@@ -91,3 +91,8 @@ model-params: all
 	@rm -rf build/model-params
 	signoff sim signoff/tafmon.toml model --corner tt -j 1 --out build/model-params
 	cp build/model-params/spec/model/tt/tafmon_corner.sv model/tafmon_corner_tt.sv
+
+# the trim logic's Verilator bench around the model, typical corner
+.PHONY: logic
+logic:
+	bash benches/logic.sh
