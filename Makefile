@@ -85,3 +85,14 @@ mismatch: all
 	@tclsh sweeps/mismatch.tcl start
 	@for run in $(MISMATCH_RUNS); do JOBS=$(JOBS) tclsh sweeps/mismatch.tcl run $$run; done
 	tclsh sweeps/mismatch.tcl report
+
+# the trim logic through the stock OpenROAD flow, in build/flow
+.PHONY: flow test-flow
+
+flow:
+	tclsh benches/flow.tcl
+
+test: test-flow
+
+test-flow:
+	tclsh tests/test_flow.tcl
