@@ -126,6 +126,21 @@ One run of each bench at tt, on the circuits of c131dfb, user time including ngs
 | settle | 8.6 s | delay | 67.7 s |
 | bias | 2.3 s | comparator | 8.8 s |
 
+## Trim logic: reset test and flow
+
+The `reset` bench (benches/reset/) simulates rtl/tafmon_trim.sv in Icarus 13 from a power-up with every input unknown, the clock included. One copy of the logic is then reset from `test_rst_n` in test mode and another from the macro's `rst_n` in normal mode, each with the clock running and the other inputs known. Every output bit (`trim`, `fuse_code`, `done`) is checked for x or z after four cycles of reset and on each of the 20 cycles after release, and the bench prints the number of bits found unknown. The planted fault done_without_reset leaves `done` out of the search's reset, and the bench then finds `done` unknown in both modes.
+
+The `flow` bench (benches/flow.tcl with flow/config.mk and flow/constraint.sdc) runs the stock OpenROAD-flow-scripts on sky130hd and keeps all that the flow writes in the run's own folder (build/flow for `make flow`). Timing is repaired and reported at two Liberty corners, ss at 100 C and 1.60 V, which is below the 1.620 V of the search, and ff at −40 C and 1.95 V. The SDC sets a 1000 ns clock and derates of 0.95 early and 1.05 late. `vdd_ok`, both resets and `test_mode` change with no relation to `clk`, so they are bounded to 10 ns with no hold check. The fuse bits are static, `trim` is bounded to 20 ns, and `fuse_code` and `done` have a 200 ns output delay. The bench reads the detailed router's violation count and the final worst setup and hold slack from the flow's metrics, once it has checked that the final report read both corners and the derated SDC.
+
+| row | limit | figure | CPU (user + sys) |
+|---|---|---|---|
+| logic_reset, output bits unknown after reset | 0 | 0 | 1.0 s |
+| flow_routed, violations after detailed routing | 0 | 0 | 68 s for the three flow rows |
+| flow_setup, worst setup slack over both corners | at least 0 ns | 8.21 ns | |
+| flow_hold, worst hold slack over both corners | at least 0 ns | 0.079 ns | |
+
+The figures come from one run of each bench by `signoff sim` on commit b7d2cbf. The reset figure is an RTL simulation, and the slacks are timed on the routed layout with the parasitics that OpenRCX extracts in the flow. The worst setup path is the 10 ns bound from `test_mode` to `trim[4]`, and the worst hold check is the removal of the search's reset at the fast corner. The routed block has 113 cells, of which 19 are flip-flops and 21 are buffers added by timing repair, on a die of 2993 um².
+
 ## Use
 
 `make trim` runs the tester procedure at the typical corner: it powers the macro, enters test mode, resets the logic from the test pin, holds vdd at 1.620 V at 27 C, clocks the search with the logic co-simulated in ngspice through d_cosim and Verilator, reads `fuse_code`, applies the code, and measures the trimmed falling and rising thresholds at −40, 27 and 85 C, and the untrimmed one (code 16) at the same temperatures. `tclsh tester/trim.tcl --process ss` runs it on another process corner.
