@@ -96,3 +96,14 @@ model-params: all
 .PHONY: logic
 logic:
 	bash benches/logic.sh
+
+# the trim logic through the stock OpenROAD flow, in build/flow
+.PHONY: flow test-flow
+
+flow:
+	tclsh benches/flow.tcl
+
+test: test-flow
+
+test-flow:
+	tclsh tests/test_flow.tcl
