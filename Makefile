@@ -107,3 +107,14 @@ test: test-flow
 
 test-flow:
 	tclsh tests/test_flow.tcl
+
+# trim yield on the model, runs/yield.md: make -j3 yield
+YIELD_CORNERS = $(shell tclsh sweeps/yield.tcl list)
+
+yield: all
+	@tclsh sweeps/yield.tcl start
+	@$(MAKE) --no-print-directory $(YIELD_CORNERS:%=build/yield/%.done)
+	tclsh sweeps/yield.tcl report
+
+build/yield/%.done:
+	tclsh sweeps/yield.tcl run $* && touch $@
