@@ -7,6 +7,9 @@ namespace eval tester {
     # the co-simulation wrapper's vectors (most significant first)
     variable logic_inputs {clk test_rst_n test_mode rst_n vdd_ok fuse4 fuse3 fuse2 fuse1 fuse0}
     variable logic_outputs {trim4 trim3 trim2 trim1 trim0 code4 code3 code2 code1 code0 done}
+    # the tester's search: the logic's reset released, and the run's end
+    variable search_reset 50e-6
+    variable search_stop 145e-6
 }
 
 # run set-up
@@ -151,6 +154,54 @@ proc tester::run_lines {run temperature supply pins stop raw vectors} {
     set outputs [lmap pin $logic_outputs {string cat v(logic_ $pin )}]
     lappend lines "write $raw [join $vectors] [join $outputs]"
     return $lines
+}
+
+# Deck lines of the tester's search at temperature: power-up at 1.8 V, test
+# mode, the supply settled at target, then the logic's reset released from
+# the test pin and the search clocked. The found code is left in $code, and
+# the tester's patterns are held low so that later runs see the forced code
+# in normal mode.
+proc tester::search_lines {run temperature target raw} {
+    variable search_reset
+    variable search_stop
+    set supply [list 0 0 20e-6 1.8 40e-6 1.8 41e-6 $target $search_stop $target]
+    set pins [tester::search_pins 30e-6 $search_reset 45e-6 $search_stop]
+    set lines [tester::run_lines $run $temperature $supply $pins $search_stop $raw \
+        {v(vdd) v(vdd_ok) v(test_mode) v(test_rst_n)}]
+    lappend lines "let last = length(v(vdd)) - 1"
+    lappend lines "let code = 16*v(logic_trim4)\[last\] + 8*v(logic_trim3)\[last\] + 4*v(logic_trim2)\[last\] + 2*v(logic_trim1)\[last\] + v(logic_trim0)\[last\]"
+    lappend lines "let code = floor(code + 0.5)"
+    lappend lines "set code = \"\$&code\""
+    lappend lines {*}[tester::hold_patterns {trim_select test_mode test_rst_n clk}]
+    return $lines
+}
+
+# The outcome of search_lines' run, read from its raw file, as a dict of
+# code, fuse and search_us (from the reset's release to done).
+proc tester::search_result {raw} {
+    variable search_reset
+    set search [lindex [extract::read_raw $raw] 0]
+    if {![tester::final_level $search v(logic_done)]} {
+        error "the search ended without done"
+    }
+    set code 0
+    set fuse 0
+    foreach bit {4 3 2 1 0} {
+        set code [expr {$code | ([tester::final_level $search v(logic_trim$bit)] << $bit)}]
+        set fuse [expr {$fuse | ([tester::final_level $search v(logic_code$bit)] << $bit)}]
+    }
+    if {$fuse != ($code ^ 16)} {
+        error "fuse_code $fuse does not match the applied code $code"
+    }
+    set done [extract::crossing [extract::vector $search time] [extract::vector $search v(logic_done)] 0.5 rise]
+    return [dict create code $code fuse $fuse search_us [expr {1e6 * ($done - $search_reset)}]]
+}
+
+proc tester::final_level {plot name} {
+    set value [lindex [extract::vector $plot $name] end]
+    if {$value > 0.9} { return 1 }
+    if {$value < 0.1} { return 0 }
+    error "$name ends at $value, neither low nor high"
 }
 
 # tester program

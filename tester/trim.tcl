@@ -43,19 +43,7 @@ if {[catch {tester::setup -process [dict get $options --process] -dir [dict get 
 set folder [file normalize [dict get $run folder]]
 
 # tester program at 27 C
-# Power up at 1.8 V, enter test mode, settle the supply at the target, then
-# release the logic's reset from the test pin and clock the search.
-set reset_release 50e-6
-set stop 145e-6
-set supply [list 0 0 20e-6 1.8 40e-6 1.8 41e-6 $target $stop $target]
-set pins [tester::search_pins 30e-6 $reset_release 45e-6 $stop]
-set lines [tester::run_lines $run $trim_temperature $supply $pins $stop $folder/search.raw \
-    {v(vdd) v(vdd_ok) v(test_mode) v(test_rst_n)}]
-lappend lines "let last = length(v(vdd)) - 1"
-lappend lines "let code = 16*v(logic_trim4)\[last\] + 8*v(logic_trim3)\[last\] + 4*v(logic_trim2)\[last\] + 2*v(logic_trim1)\[last\] + v(logic_trim0)\[last\]"
-lappend lines "let code = floor(code + 0.5)"
-lappend lines "set code = \"\$&code\""
-lappend lines {*}[tester::hold_patterns {trim_select test_mode test_rst_n clk}]
+set lines [tester::search_lines $run $trim_temperature $target $folder/search.raw]
 
 # thresholds over temperature at the found code and at code 16
 foreach temperature $temperatures {
@@ -88,30 +76,10 @@ if {[catch {tester::simulate $deck [file join $folder trim.log]} text]} {
 }
 
 # the search
-if {[catch {
-    set search [lindex [extract::read_raw $folder/search.raw] 0]
-    proc final {plot name} {
-        set value [lindex [extract::vector $plot $name] end]
-        if {$value > 0.9} { return 1 }
-        if {$value < 0.1} { return 0 }
-        error "$name ends at $value, neither low nor high"
-    }
-    if {![final $search v(logic_done)]} {
-        error "the search ended without done"
-    }
-    set code 0
-    set fuse 0
-    foreach bit {4 3 2 1 0} {
-        set code [expr {$code | ([final $search v(logic_trim$bit)] << $bit)}]
-        set fuse [expr {$fuse | ([final $search v(logic_code$bit)] << $bit)}]
-    }
-    if {$fuse != ($code ^ 16)} {
-        error "fuse_code $fuse does not match the applied code $code"
-    }
-    set search_us [expr {1e6 * ([extract::crossing [extract::vector $search time] [extract::vector $search v(logic_done)] 0.5 rise] - $reset_release)}]
-} message]} {
-    fail $message
+if {[catch {tester::search_result $folder/search.raw} search]} {
+    fail $search
 }
+dict with search {}
 
 # the thresholds
 if {[catch {
