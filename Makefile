@@ -85,3 +85,13 @@ mismatch: all
 	@tclsh sweeps/mismatch.tcl start
 	@for run in $(MISMATCH_RUNS); do JOBS=$(JOBS) tclsh sweeps/mismatch.tcl run $$run; done
 	tclsh sweeps/mismatch.tcl report
+
+# temperature sweep of the trimmed macro, three seeds a corner; each run
+# takes three cores for its samples, so the corners go one by one
+SWEEP_CORNERS = $(shell tclsh sweeps/temperature.tcl list)
+
+.PHONY: sweeps
+sweeps: all
+	@tclsh sweeps/temperature.tcl start
+	@for corner in $(SWEEP_CORNERS); do tclsh sweeps/temperature.tcl run $$corner; done
+	tclsh sweeps/temperature.tcl report
