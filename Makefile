@@ -4,7 +4,7 @@ CELLS := tafmon_bias tafmon_divider tafmon_comparator tafmon_delay
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(ROOT)/build/xschem-home
 
-.PHONY: all netlists cosim layout check test generated trim clean crossings mismatch model-params yield
+.PHONY: all netlists cosim layout check test test-flow generated trim clean crossings mismatch model-params yield logic flow sweeps
 
 all: netlists cosim layout
 
@@ -93,13 +93,10 @@ model-params: all
 	cp build/model-params/spec/model/tt/tafmon_corner.sv model/tafmon_corner_tt.sv
 
 # the trim logic's Verilator bench around the model, typical corner
-.PHONY: logic
 logic:
 	bash benches/logic.sh
 
 # the trim logic through the stock OpenROAD flow, in build/flow
-.PHONY: flow test-flow
-
 flow:
 	tclsh benches/flow.tcl
 
@@ -118,3 +115,12 @@ yield: all
 
 build/yield/%.done:
 	tclsh sweeps/yield.tcl run $* && touch $@
+
+# temperature sweep of the trimmed macro, three seeds a corner; each run
+# takes three cores for its samples, so the corners go one by one
+SWEEP_CORNERS = $(shell tclsh sweeps/temperature.tcl list)
+
+sweeps: all
+	@tclsh sweeps/temperature.tcl start
+	@for corner in $(SWEEP_CORNERS); do tclsh sweeps/temperature.tcl run $$corner; done
+	tclsh sweeps/temperature.tcl report
