@@ -4,7 +4,7 @@ CELLS := tafmon_bias tafmon_divider tafmon_comparator tafmon_delay
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(ROOT)/build/xschem-home
 
-.PHONY: all netlists cosim layout check test test-flow generated trim clean crossings mismatch model-params yield logic flow sweeps
+.PHONY: all netlists cosim layout check test test-flow generated trim clean crossings mismatch model-params yield logic flow sweeps plots
 
 all: netlists cosim layout
 
@@ -124,3 +124,16 @@ sweeps: all
 	@tclsh sweeps/temperature.tcl start
 	@for corner in $(SWEEP_CORNERS); do tclsh sweeps/temperature.tcl run $$corner; done
 	tclsh sweeps/temperature.tcl report
+
+# the datasheet's curves, drawn with matplotlib from PyPI in a folder of its own
+PLOT_PYTHON := build/plot-venv/bin/python
+
+$(PLOT_PYTHON):
+	python3 -m venv build/plot-venv
+	build/plot-venv/bin/pip install -q matplotlib
+
+plots: all $(PLOT_PYTHON)
+	@rm -rf build/plots
+	signoff sim signoff/tafmon.toml waveforms --corner tt -j 1 --out build/plots
+	$(PLOT_PYTHON) doc/plots.py
+	$(PYTHON_EXE) doc/core_layout.py

@@ -225,6 +225,28 @@ Power-up delay read from an early trip
    rise as the trip. It now takes the last release before the dip and the
    last trip before that release, as the ramp bench does.
 
+Comparator resolve time fitted as t0 + q / overdrive
+   The model's first comparator law was a fixed time plus a charge over the
+   overdrive. The comparator bench's resolve times (model bench, tt,
+   schematic) fall by about 0.29 us for each doubling of the overdrive from
+   0.5 to 32 mV, which is logarithmic, and no such pair fitted them. The
+   model's comparator is now a first-order stage clipped at its swing, which
+   from saturation resolves in tau * ln(1 + swing / overdrive). It fits the
+   seven overdrives within 1.3 % on the schematic and 4.3 % with the
+   comparator extracted.
+
+Resolve trials that did not start saturated
+   The first trials stepped to each overdrive from 50 mV on the other side,
+   inside the 45 to 65 mV input swing that the fit then found, so the fit
+   assumed a start that the bench had not made. The trials now start 100 mV
+   away.
+
+Boundary cases counted inside the resolution
+   The logic bench accepts either neighbouring code within 0.3 mV of
+   1.620 V. Cases set exactly 0.3 mV away came out a few attovolts inside
+   after the offset was turned into a threshold, and were judged loosely.
+   Distances are now compared in whole nanovolts.
+
 Layout
 ------
 
@@ -241,3 +263,17 @@ Straps placed from guessed offsets
    0.12 um from the diffusion strips. The offsets in the bias script are
    measured from the drawn PCell: strips at ±2.5 um and the gate pad at
    −2.935 to −2.705 um about the diffusion's centre.
+
+Trim logic flow
+---------------
+
+A test_mode path with 191 ns of negative slack
+   The first constraints bounded ``test_mode`` to ``trim`` at 10 ns and also
+   gave ``trim`` a 200 ns output delay. OpenSTA subtracts the output delay
+   from the bound, so the path failed by 191 ns. ``trim`` now has its own
+   20 ns bound and no output delay.
+
+Synthesis aimed at a 1 ns clock
+   The flow passes the SDC's clock period to abc in picoseconds. A 1000 ns
+   tester clock became a 1 ns target, so ``ABC_CLOCK_PERIOD_IN_PS`` is set in
+   flow/config.mk.
