@@ -61,7 +61,7 @@ check: all test
 	  echo "signoff run $$config"; \
 	  signoff run -j $(JOBS) $$config || status=1; \
 	done; \
-	echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep .; \
+	echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . || echo "none"; \
 	exit $$status
 
 trim: all

@@ -4,27 +4,7 @@ tafmon is a brown-out and power-on-reset hard macro for the 1.8 V domain of a SK
 
 A 5-bit code moves the threshold in steps of 3.941 mV (CI run of c131dfb; see Results). On the tester, a successive-approximation search in the trim logic finds the code at 27 C with the supply held at 1.620 V, and the code is kept in fuses.
 
-```
- vref (1.000 V, 10 kohm) ────────────────────────┐
-                                                 │
- vdd ─┬──────────────┬────────────────────┬──────┼─────────────┬──────────┐
-      │              │                    │      │             │          │
- ┌────┴─────┐   ┌────┴─────────┐     ┌────┴──────┴──┐     ┌────┴──────┐   │
- │ bias     │   │ divider      │ tap │ comparator   │ ok  │ delay     │   │
- │ Widlar   │   │ res_high_po  ├────►│ lvt pair     ├──┬─►│ I into C, ├───┼─► rst_n
- │ weak inv.│   │ 5-bit TG tap │     │ casc. load   │  │  │ Schmitt,  │   │
- │ start-up │   │ hyst. tap    │◄─┐  │ 2nd stage    │  │  │ discharge │   │
- └─┬──┬──┬──┘   └──▲───────────┘  │  └──▲───────────┘  │  └──▲────────┘   │
-   │  │  │         │ trim[4:0]    └─────┼──────────────┤     │ p/nbias    │
-   │  │  └─ imon   │ test_mode          │ nbias        └─────┼────────────┴─► vdd_ok
-   │  └────────────┼────────────────────┘                    │
-   └───────────────┼─────────────────────────────────────────┘
-                   │
- ┌─────────────────┴──────────────┐
- │ trim logic (SystemVerilog)     │◄── clk, test_rst_n, test_mode, fuse[4:0]
- │ SAR search, fuse map, test mux ├──► fuse_code[4:0], done
- └────────────────────────────────┘
-```
+The datasheet (doc/datasheet.md) gives the block diagram, the pins, the operating conditions, the electrical characteristics over corners, seeds and temperature, the errors before and after trim, the tester procedure and fuse map, the trim logic's timing and the layout.
 
 ## Blocks
 
@@ -43,24 +23,9 @@ The divider's regular string and tap tree are typed out with their wires by xsch
 
 The picture is drawn from the GDS of `make layout` by doc/core_layout.py. The comparator is 44.0 × 37.2 um (1654 um²) and the bias 6019 um² (signoff run of signoff/core.toml).
 
-## Pins
-
-| pin | direction | description |
-|---|---|---|
-| vdd | supply | monitored 1.8 V supply, 0 to 1.98 V |
-| vss | ground | single ground |
-| vref | input | 1.000 V reference, 10 kohm source, follows vdd until it settles |
-| trim4 … trim0 | input | tap code, 0 lowest threshold, 16 untrimmed, 31 highest |
-| test_mode | input | high holds the falling ratio |
-| rst_n | output | reset, low while asserted, load 0.5 pF |
-| vdd_ok | output | comparator decision, high above threshold, load one flip-flop input and 50 fF |
-| imon | output | sinks a 1:1 copy of the Widlar current, tied to vss when unused |
-
-The trim logic has the pins clk (1 MHz at most), test_rst_n, test_mode, rst_n, vdd_ok, fuse[4:0], trim[4:0], fuse_code[4:0] and done. In normal mode it drives `trim = fuse ^ 5'b10000`, so a blank fuse word gives the untrimmed code 16. In test mode it takes its reset from `test_rst_n`, tries each bit from the MSB down for 16 cycles, keeps a bit when the synchronised `vdd_ok` is high, and ends with `fuse_code = code ^ 5'b10000` and `done` high after 81 cycles.
-
 ## Results
 
-The figures below were made by the CI run of commit c131dfb (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, 6 min 52 s wall and 43.4 CPU-min on 8 cores). `signoff run signoff/tafmon.toml` ended in SIGNOFF OPEN and `signoff run signoff/core.toml` in SIGNOFF PASS. In both, the comparator and the bias are their **extracted layouts** (Magic, capacitance only: 156 fF of wiring in the comparator and 135 fF in the bias), while the divider and the delay are **schematics** with estimated wire loads, which is why signoff prints "met on the schematic". The run logs show the extracted netlist in every trim and dip run: for example build/signoff/tafmon/spec/trim/ss_cold_sample_2/trim.sp includes cells.spice beside it, whose lines 2 and 87 read `* tafmon_bias, extracted by Magic` and `* tafmon_comparator, extracted by Magic`, and build/signoff/tafmon/spec/dip/ss_cold/cells.spice reads the same. Each row is the worst over the corners tt, ss_cold and ff_hot, with ten mismatch samples at each corner for the trim rows. The last column gives the schematic figure of the CI run of 141cddb, before the core was drawn and before the repairs of the third design review. No figure here comes from the real-number model, which is not built yet.
+The figures below were made by the CI run of commit c131dfb (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, 6 min 52 s wall and 43.4 CPU-min on 8 cores). `signoff run signoff/tafmon.toml` ended in SIGNOFF OPEN and `signoff run signoff/core.toml` in SIGNOFF PASS. In both, the comparator and the bias are their **extracted layouts** (Magic, capacitance only: 156 fF of wiring in the comparator and 135 fF in the bias), while the divider and the delay are **schematics** with estimated wire loads, which is why signoff prints "met on the schematic". The run logs show the extracted netlist in every trim and dip run: for example build/signoff/tafmon/spec/trim/ss_cold_sample_2/trim.sp includes cells.spice beside it, whose lines 2 and 87 read `* tafmon_bias, extracted by Magic` and `* tafmon_comparator, extracted by Magic`, and build/signoff/tafmon/spec/dip/ss_cold/cells.spice reads the same. Each row is the worst over the corners tt, ss_cold and ff_hot, with ten mismatch samples at each corner for the trim rows. The last column gives the schematic figure of the CI run of 141cddb, before the core was drawn and before the repairs of the third design review. The rows of the model, the logic and the flow were added after that run, and their figures name their own runs below the table.
 
 | row | limit | worst, c131dfb | at | tt | 141cddb, schematic |
 |---|---|---|---|---|---|
@@ -87,9 +52,12 @@ The figures below were made by the CI run of commit c131dfb (`.ci/run` on a clea
 | settle_side, the side vdd_ok ends on at those two levels | 0 wrong | 0 | all three | 0 | 0 |
 | trapezoid_release, 1 us dip under trapezoidal integration | 0.9 to 1.1 of the power-up delay | 0.99997 to 1.0037 | ss_cold, ff_hot | 1.0011 | new row |
 | core response, comparator alone at 1.57 V, ±31 mV (signoff/core.toml) | at most 5 us | 0.461 us | ss_cold | 0.350 to 0.461 us | not built |
-| model_vth | at most 5 mV | — | — | — | open: the model is not built yet |
-| logic_bench, logic_reset | 0 | — | — | — | open: not built yet |
-| flow_routed, flow_setup, flow_hold | 0 violations, slack at least 0 ns | — | — | — | open: the flow script is not built yet |
+| model_vth, model's falling threshold at code 16 against the transistors' (model bench) | at most 5 mV | 0.074 mV | ff_hot | 0.015 mV | new row |
+| logic_bench, failed cases of the trim logic around the model | 0 | 0 of 146 | no corner | 0 | new row |
+| logic_reset, output bits unknown after reset | 0 | 0 | no corner | 0 | new row |
+| flow_routed, flow_setup, flow_hold | 0 violations, slack at least 0 ns | 0 violations, 8.21 ns setup, 0.079 ns hold | slow and fast Liberty corners | | new rows |
+
+The model_vth figures come from the model benches that `make yield` ran at the three corners (runs/yield.md, on 028a7c0, comparator and bias extracted). The logic_bench figure is one `signoff sim` run of the logic bench on 0fd8706 with the committed typical parameters, and the logic_reset and flow figures are one run of each on b7d2cbf; none of these benches is affected by the corner.
 
 The ramp bench counts the hold from the first point at which the supply is above 0.5 V, so its 0.500 V is the bench's floor and not a measured level: reset is held at least from 0.5 V. The reset delay is 32.8 us at tt, 49.2 us at ss_cold and 22.9 us at ff_hot (macro bench, same run). The shortest, 21.5 us at ff_hot on the 100 us ramp, is 6.5 us above the 15 us limit. The open items stand in signoff/pending, which CI prints.
 
@@ -97,7 +65,7 @@ The core alone passes DRC (Magic and the kit's KLayout deck) and LVS, with 13 de
 
 ### Errors before and after trim
 
-Over 30 mismatch samples at each of tt, ss_cold and ff_hot (runs/mismatch.md, `make mismatch` on 5291393, whose circuits are those of c131dfb; comparator and bias extracted), the untrimmed falling threshold (code 16) lies between −2.39 and +7.44 mV of 1.620 V at −40, 27 and 85 C, with a sigma of 2.0 mV. After trim at 27 C it lies between −4.01 and +0.13 mV, with a sigma of 1.1 mV, at the same three temperatures. The search puts the threshold at or just below 1.620 V by design, so the trimmed error is one step wide and mostly negative. The ten samples a corner of the CI run give −2.39 to +7.44 mV untrimmed and −2.39 to −0.20 mV trimmed.
+The errors before and after trim, on the transistors under mismatch and on the model over 2000 draws a corner, are tabulated in the datasheet. Over 30 seeds at each corner and at −40, 27 and 85 C, the untrimmed falling threshold lies between −2.39 and +7.44 mV of 1.620 V and the trimmed one between −4.01 and +0.13 mV (runs/mismatch.md).
 
 ### Mismatch of the divider and comparator
 
@@ -113,7 +81,7 @@ The `noise` bench runs `.noise` on the divider, comparator and bias at the falli
 
 ### CPU time at tt
 
-One run of each bench at tt, on the circuits of c131dfb, user time including ngspice:
+One run of each bench at tt, on the circuits of c131dfb, user time including ngspice. The model, logic, reset, flow, waveforms and temperature benches were timed on this release's commits named above, the flow and temperature benches by their own runs' wall time on one core:
 
 | bench | CPU | bench | CPU |
 |---|---|---|---|
@@ -125,6 +93,34 @@ One run of each bench at tt, on the circuits of c131dfb, user time including ngs
 | startup | 6.8 s | noise | 5.3 s |
 | settle | 8.6 s | delay | 67.7 s |
 | bias | 2.3 s | comparator | 8.8 s |
+| model | 50.4 s | logic (Verilator build included) | 25.4 s |
+| reset | 1.0 s | flow | 67.8 s |
+| waveforms | 14.1 s | temperature (one seed, ten temperatures) | about 220 s |
+
+## Model
+
+model/tafmon_model.sv is a real-number model of the macro with its pins, in SystemVerilog that both Icarus and Verilator run. The divider's falling and rising ratios k_f(code) and k_r(code) are parameters, one 32-bit word a code in parts per billion. The comparator sees k·vdd against vref plus its offset and is a first-order stage clipped at its input-referred swing, so that from saturation an overdrive resolves in τ·ln(1 + swing/|overdrive|). The delay charges C from I_ch after the last rising trip and releases reset at the Schmitt threshold V_ST, so the delay is C·V_ST/I_ch, and a fall of `vdd_ok` empties it at once. Below the bias-loss level reset is asserted whatever the comparator's inputs. The model steps in 10 ns.
+
+The `model` bench (benches/model.tcl) measures the parameters on the blocks at its corner, through the netlists that signoff gives (comparator and bias extracted): k_f and k_r at all 32 codes from the divider bench's own deck, the comparator's offset at 1.62 V and its resolve time at seven overdrives from 0.5 to 32 mV (to which τ and the swing are fitted), the delay's capacitor from the kit's model at its drawn size, the ramp's slope and V_ST from a release, and the bias-loss level from a slow fall of the supply. It writes the parameters as a package (tafmon_corner), runs the model's falling and rising thresholds and delay in Icarus, finds the transistors' thresholds at code 16 on the whole macro, and prints `model.vth_error_mv`. The typical corner's package is committed as model/tafmon_corner_tt.sv, written by `make model-params`, for the logic bench.
+
+| figure, model bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| falling threshold at code 16, model against transistors | 0.015 mV | 0.005 mV | 0.074 mV |
+| rising threshold at code 16, model against transistors | 0.021 mV | 0.030 mV | 0.005 mV |
+| comparator offset | 0.275 mV | 0.275 mV | 0.328 mV |
+| resolve τ and swing, worst fit error | 0.62 us, 44.7 mV, 4.3 % | 0.69 us, 39.4 mV, 6.0 % | 0.54 us, 53.7 mV, 2.7 % |
+| I_ch, C, V_ST | 218 nA, 6.08 pF, 1.178 V | 154 nA, 6.81 pF, 1.117 V | 298 nA, 5.40 pF, 1.267 V |
+| delay, model against delay block | 32.87 against 32.90 us | 49.22 against 49.25 us | 22.94 against 22.97 us |
+
+The figures are those of runs/yield.md. The planted fault trim_bus_reversed wires the top level's trim bus to the divider in reverse bit order, so code 16 on the pins selects the divider's code 1. The transistors' threshold then falls 59 mV below the model's, and model_vth fails (one run at tt on the schematic, 59.08 mV).
+
+## Temperature and yield
+
+`make sweeps` runs the `temperature` bench (tester/temperature.tcl) at tt, ss_cold and ff_hot with three seeds each. The tester's search runs at 27 C, and the found code is held while the falling and rising thresholds at that code and at code 16 and the reset delay are measured from −40 to 85 C in 15 C steps (runs/temperature.md and runs/temperature.csv, on e9745cc, 11.5 min wall on three cores). No figure missed its limit. The trimmed falling threshold lies between −2.39 and −0.20 mV of 1.620 V over every corner, seed and temperature, and the delay between 22.3 and 49.4 us.
+
+`make yield` runs the model bench at each corner and then the trim search on the model (rtl/tafmon_trim.sv in Verilator) for 2000 draws a corner of comparator offset and divider ratio errors, with the spreads of runs/mismatch.md (runs/yield.md, 1.5 min wall on three cores). None of the 6000 draws lies outside ±10 mV of 1.620 V, before or after trim. The model has no temperature term, so each corner's draws are trimmed and read at that corner's own temperature.
+
+`make plots` draws the datasheet's curves (doc/plots.py, with matplotlib from PyPI in build/plot-venv) from runs/temperature.csv, runs/codes.csv and a run of the `waveforms` bench at tt, and the core's layout picture.
 
 ## Trim logic: reset test and flow
 
@@ -145,9 +141,9 @@ The figures come from one run of each bench by `signoff sim` on commit b7d2cbf. 
 
 `make trim` runs the tester procedure at the typical corner: it powers the macro, enters test mode, resets the logic from the test pin, holds vdd at 1.620 V at 27 C, clocks the search with the logic co-simulated in ngspice through d_cosim and Verilator, reads `fuse_code`, applies the code, and measures the trimmed falling and rising thresholds at −40, 27 and 85 C, and the untrimmed one (code 16) at the same temperatures. `tclsh tester/trim.tcl --process ss` runs it on another process corner.
 
-`make check` is the test command. It builds the xschem netlists, the co-simulation library and the core's GDS (`make layout`), runs the extraction tests (closing on a line `N passed, N failed`), and runs `signoff run` on each configuration in signoff/: signoff/tafmon.toml for the whole macro, with the comparator and bias extracted, and signoff/core.toml for the drawn core alone.
+`make check` is the test command. It builds the xschem netlists, the co-simulation library and the core's GDS (`make layout`), runs the extraction tests and the flow report tests (each closing on a line `N passed, N failed`), and runs `signoff run` on each configuration in signoff/: signoff/tafmon.toml for the whole macro, with the comparator and bias extracted, and signoff/core.toml for the drawn core alone. It ends by printing signoff/pending.
 
-Two sweeps run outside CI and write reports that are committed: `make -j8 crossings` runs the short benches at the crossings of the specification's ranges that the sign-off corners leave out (runs/crossings.md, with the extra corners in sweeps/crossings.toml), and `make mismatch` runs 30 mismatch samples of the trim, comparator and divider benches at each sign-off corner (runs/mismatch.md).
+`make logic`, `make flow` and `make model-params` run the logic bench, the flow and the typical model bench by hand. Four sweeps run outside CI and write reports that are committed. `make sweeps` and `make -j3 yield` are described under Temperature and yield. `make -j8 crossings` runs the short benches at the crossings of the specification's ranges that the sign-off corners leave out (runs/crossings.md, with the extra corners in sweeps/crossings.toml), and `make mismatch` runs 30 mismatch samples of the trim, comparator and divider benches at each sign-off corner (runs/mismatch.md).
 
 ## Trim logic bench
 
@@ -168,7 +164,7 @@ The synchroniser leaves the comparator 14 of the 16 cycles of each trial. A comp
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification over corners and mismatch. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending. It also needs ngspice 45 with d_cosim, xschem, Verilator, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, for the layout picture only), tclsh 8.6 and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages and checks for the rest.
+The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification over corners and mismatch. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending. It also needs ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, for the layout picture only), OpenROAD with Yosys and OpenROAD-flow-scripts (`$FLOW_HOME`), tclsh 8.6 and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages and checks for the rest. `make plots` alone installs matplotlib from PyPI into build/plot-venv, because no Python on the machine has it; CI does not draw plots.
 
 ## Layout of the repository
 
@@ -177,12 +173,14 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 | xschem/ | leaf schematics and symbols, and the scripts that type out the regular ones |
 | spice/ | the top level |
 | rtl/ | the trim logic |
-| benches/ | ngspice decks, the threshold scripts they share, the macro bench and the co-simulation wrapper |
-| tester/ | the tester procedure |
+| model/ | the real-number model and its typical corner's parameters |
+| flow/ | the OpenROAD flow's configuration and constraints for the trim logic |
+| benches/ | ngspice decks, the threshold scripts they share, the macro and model benches, the co-simulation wrapper, the logic and reset testbenches and the flow script |
+| tester/ | the tester procedure and the temperature bench |
 | layout/ | the Magic scripts of the drawn core |
-| sweeps/ | the crossing and mismatch sweeps, run outside CI |
-| runs/ | the sweeps' reports, generated |
+| sweeps/ | the crossing, mismatch, temperature and yield sweeps, run outside CI |
+| runs/ | the sweeps' reports and the CSV files beside them, generated |
 | tcl/ | raw-file reading, crossing and delay extraction, trim figures and the tester's deck writer |
-| tests/ | tests of the extraction, with the inputs they use in tests/cases/ |
+| tests/ | tests of the extraction and of the flow's report reading, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | the design review, the failure log and the core layout's picture with its script |
+| doc/ | the datasheet, the design review, the failure log, and the datasheet's pictures with their scripts |
