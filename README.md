@@ -57,7 +57,7 @@ The figures below were made by the CI run of commit c131dfb (`.ci/run` on a clea
 | logic_reset, output bits unknown after reset | 0 | 0 | no corner | 0 | new row |
 | flow_routed, flow_setup, flow_hold | 0 violations, slack at least 0 ns | 0 violations, 8.21 ns setup, 0.079 ns hold | slow and fast Liberty corners | | new rows |
 
-The model_vth figures come from the model benches that `make yield` ran at the three corners (runs/yield.md, on 028a7c0, comparator and bias extracted). The logic_bench figure is one `signoff sim` run of the logic bench on 0fd8706 with the committed typical parameters, and the logic_reset and flow figures are one run of each on b7d2cbf; none of these benches is affected by the corner.
+The model_vth figures come from the model benches that `make yield` ran at the three corners (runs/yield.md, on a156ec3, comparator and bias extracted). The logic_bench figure is one `signoff sim` run of the logic bench on 0fd8706 with the committed typical parameters, and the logic_reset and flow figures are one run of each on b7d2cbf; none of these benches is affected by the corner.
 
 The ramp bench counts the hold from the first point at which the supply is above 0.5 V, so its 0.500 V is the bench's floor and not a measured level: reset is held at least from 0.5 V. The reset delay is 32.8 us at tt, 49.2 us at ss_cold and 22.9 us at ff_hot (macro bench, same run). The shortest, 21.5 us at ff_hot on the 100 us ramp, is 6.5 us above the 15 us limit. The open items stand in signoff/pending, which CI prints.
 
