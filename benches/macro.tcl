@@ -6,15 +6,8 @@ source [file join $root tcl tester.tcl]
 source [file join $root tcl events.tcl]
 
 set target 1.620
-set options [dict create --process tt --dir {}]
-for {set index 0} {$index < $argc} {incr index} {
-    set word [lindex $argv $index]
-    if {$word ni {--process --dir}} {
-        puts stderr "usage: tclsh benches/macro.tcl \[--process tt|ss|ff\] \[--dir FOLDER\]"
-        exit 2
-    }
-    dict set options $word [lindex $argv [incr index]]
-}
+set options [tester::options "tclsh benches/macro.tcl" {[--process tt|ss|ff] [--dir FOLDER]} \
+    {--process tt --dir {}} $argv]
 
 proc fail {message} {
     puts stderr "macro: $message"

@@ -3,15 +3,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl tester.tcl]
 
-set options [dict create --process tt --dir {} --package {}]
-for {set index 0} {$index < $argc} {incr index} {
-    set word [lindex $argv $index]
-    if {$word ni {--process --dir --package}} {
-        puts stderr "usage: tclsh benches/model.tcl \[--process tt|ss|ff\] \[--dir FOLDER\] \[--package FILE\]"
-        exit 2
-    }
-    dict set options $word [lindex $argv [incr index]]
-}
+set options [tester::options "tclsh benches/model.tcl" {[--process tt|ss|ff] [--dir FOLDER] [--package FILE]} \
+    {--process tt --dir {} --package {}} $argv]
 
 proc fail {message} {
     puts stderr "model: $message"
@@ -354,7 +347,7 @@ if {[dict get $options --package] ne {}} {
 if {[catch {
     set image [file join $folder threshold.vvp]
     exec iverilog -g2012 -o $image $package [file join $root model tafmon_model.sv] \
-        [file join $root benches model tafmon_threshold_tb.sv] 2>@1
+        [file join $root benches model tafmon_model_corner.sv] [file join $root benches model tafmon_threshold_tb.sv] 2>@1
     set text [exec vvp -n $image 2>@1]
     set channel [open [file join $folder threshold.log] w]
     puts $channel $text

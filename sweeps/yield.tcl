@@ -131,7 +131,7 @@ proc run_corner {corner} {
     # the search on the model
     set build [list verilator --binary --timing --threads 1 --build-jobs 1 --timescale 1ns/1ps \
         --top-module tafmon_yield_tb -Mdir $folder/obj $package model/tafmon_model.sv \
-        rtl/tafmon_trim.sv benches/model/tafmon_yield_tb.sv]
+        benches/model/tafmon_model_corner.sv rtl/tafmon_trim.sv benches/model/tafmon_yield_tb.sv]
     if {[catch {exec {*}$build > $folder/build.log 2>@1} message]} {
         error "verilator failed on $corner (see $folder/build.log)"
     }

@@ -14,6 +14,40 @@ namespace eval tester {
 
 # run set-up
 
+# Options of a run from the command line: each option named in defaults
+# takes a value, each flag stands alone, and an unknown word stops the run
+# with the usage. Where --signoff is a flag, a run that gives it must be
+# under signoff, and one that does not ignores a header that signoff left
+# in the environment, so that it uses the kit and the xschem netlists.
+proc tester::options {program usage defaults arguments {flags {}}} {
+    global env
+    set options $defaults
+    foreach flag $flags {
+        dict set options $flag 0
+    }
+    for {set index 0} {$index < [llength $arguments]} {incr index} {
+        set word [lindex $arguments $index]
+        if {$word in $flags} {
+            dict set options $word 1
+        } elseif {[dict exists $defaults $word]} {
+            dict set options $word [lindex $arguments [incr index]]
+        } else {
+            puts stderr "usage: $program $usage"
+            exit 2
+        }
+    }
+    if {"--signoff" in $flags} {
+        if {[dict get $options --signoff] && ![info exists env(SIGNOFF_HEADER)]} {
+            puts stderr "[file rootname [file tail $program]]: --signoff needs the environment that signoff sets"
+            exit 2
+        }
+        if {![dict get $options --signoff]} {
+            unset -nocomplain env(SIGNOFF_HEADER)
+        }
+    }
+    return $options
+}
+
 # Where the models and cells come from. Under signoff the header and the
 # cells' netlist are given; by hand the kit's library section is loaded
 # and the cells are the xschem netlists.

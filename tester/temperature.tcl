@@ -14,26 +14,8 @@ set low_level 1.50
 set step_at 60e-6
 set delay_stop 200e-6
 
-set options [dict create --process tt --dir {} --temperatures $temperatures]
-set signoff 0
-for {set index 0} {$index < $argc} {incr index} {
-    set word [lindex $argv $index]
-    switch -- $word {
-        --signoff { set signoff 1 }
-        --process - --dir - --temperatures { dict set options $word [lindex $argv [incr index]] }
-        default {
-            puts stderr "usage: tclsh tester/temperature.tcl \[--process tt|ss|ff\] \[--dir FOLDER\] \[--temperatures LIST\] \[--signoff\]"
-            exit 2
-        }
-    }
-}
-if {$signoff && ![info exists env(SIGNOFF_HEADER)]} {
-    puts stderr "temperature: --signoff needs the environment that signoff sets"
-    exit 2
-}
-if {!$signoff} {
-    unset -nocomplain env(SIGNOFF_HEADER)
-}
+set options [tester::options "tclsh tester/temperature.tcl" {[--process tt|ss|ff] [--dir FOLDER] [--temperatures LIST] [--signoff]} \
+    [list --process tt --dir {} --temperatures $temperatures] $argv --signoff]
 set temperatures [dict get $options --temperatures]
 
 proc fail {message} {

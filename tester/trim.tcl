@@ -11,26 +11,8 @@ set temperatures {-40 27 85}
 # thresholds within this of the target may fall to either side in the search
 set resolution 0.0003
 
-set options [dict create --process tt --dir {}]
-set signoff 0
-for {set index 0} {$index < $argc} {incr index} {
-    set word [lindex $argv $index]
-    switch -- $word {
-        --signoff { set signoff 1 }
-        --process - --dir { dict set options $word [lindex $argv [incr index]] }
-        default {
-            puts stderr "usage: tclsh tester/trim.tcl \[--process tt|ss|ff\] \[--dir FOLDER\] \[--signoff\]"
-            exit 2
-        }
-    }
-}
-if {$signoff && ![info exists env(SIGNOFF_HEADER)]} {
-    puts stderr "trim: --signoff needs the environment that signoff sets"
-    exit 2
-}
-if {!$signoff} {
-    unset -nocomplain env(SIGNOFF_HEADER)
-}
+set options [tester::options "tclsh tester/trim.tcl" {[--process tt|ss|ff] [--dir FOLDER] [--signoff]} \
+    {--process tt --dir {}} $argv --signoff]
 
 proc fail {message} {
     puts stderr "trim: $message"

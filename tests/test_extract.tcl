@@ -5,39 +5,8 @@ source $root/tcl/events.tcl
 source $root/tcl/tester.tcl
 set cases $root/tests/cases
 
-set passed 0
-set failed 0
+source $root/tests/check.tcl
 set misses {}
-
-proc check {name script expected {tolerance 0}} {
-    global passed failed
-    if {[catch {uplevel 1 $script} result]} {
-        puts "FAIL $name: $result"
-        incr failed
-        return
-    }
-    if {$tolerance == 0 ? $result ne $expected : abs($result - $expected) > $tolerance} {
-        puts "FAIL $name: got $result, expected $expected"
-        incr failed
-        return
-    }
-    puts "pass $name"
-    incr passed
-}
-
-proc check_error {name script pattern} {
-    global passed failed
-    if {![catch {uplevel 1 $script} result]} {
-        puts "FAIL $name: returned $result where an error was expected"
-        incr failed
-    } elseif {![string match -nocase $pattern $result]} {
-        puts "FAIL $name: error '$result' does not match '$pattern'"
-        incr failed
-    } else {
-        puts "pass $name"
-        incr passed
-    }
-}
 
 proc first_plot {path} {
     return [lindex [extract::read_raw $path] 0]
@@ -231,5 +200,4 @@ foreach bench {startup bias} {
 foreach miss $misses {
     puts "listed miss: $miss"
 }
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -2,38 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/benches/flow.tcl
 set cases $root/tests/cases/flow
 
-set passed 0
-set failed 0
-
-proc check {name script expected {tolerance 0}} {
-    global passed failed
-    if {[catch {uplevel 1 $script} result]} {
-        puts "FAIL $name: $result"
-        incr failed
-        return
-    }
-    if {$tolerance == 0 ? $result ne $expected : abs($result - $expected) > $tolerance} {
-        puts "FAIL $name: got $result, expected $expected"
-        incr failed
-        return
-    }
-    puts "pass $name"
-    incr passed
-}
-
-proc check_error {name script pattern} {
-    global passed failed
-    if {![catch {uplevel 1 $script} result]} {
-        puts "FAIL $name: returned $result where an error was expected"
-        incr failed
-    } elseif {![string match -nocase $pattern $result]} {
-        puts "FAIL $name: error '$result' does not match '$pattern'"
-        incr failed
-    } else {
-        puts "pass $name"
-        incr passed
-    }
-}
+source $root/tests/check.tcl
 
 proc figures {route report {log report.log} {sdc fill.sdc}} {
     global cases
@@ -63,5 +32,4 @@ check_error "no path timed" {figures route.json report_untimed.json} "*no path w
 check_error "fast corner not read" {figures route.json report.json report_slow_only.log} "*no fast Liberty was read"
 check_error "late derate missing" {figures route.json report.json report.log fill_no_late_derate.sdc} "*no late derate of 1.05"
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

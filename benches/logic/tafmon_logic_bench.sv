@@ -47,17 +47,7 @@ module tafmon_logic_bench;
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
-    tafmon_model #(
-        .K_FALL_PPB        (K_FALL_PPB),
-        .K_RISE_PPB        (K_RISE_PPB),
-        .OFFSET_V          (OFFSET_V),
-        .RESOLVE_TAU_S     (RESOLVE_TAU_S),
-        .RESOLVE_SWING_V   (RESOLVE_SWING_V),
-        .CHARGE_CURRENT_A  (CHARGE_CURRENT_A),
-        .CAPACITANCE_F     (CAPACITANCE_F),
-        .SCHMITT_V         (SCHMITT_V),
-        .BIAS_LOSS_V       (BIAS_LOSS_V)
-    ) model (
+    tafmon_model_corner macro (
         .vdd       (vdd),
         .vref      (vref),
         .trim      (trim),
@@ -167,9 +157,9 @@ module tafmon_logic_bench;
     endtask
 
     task automatic set_comparator(input real offset, input real tau_s, input real swing_v);
-        model.offset_v = offset;
-        model.resolve_tau_s = tau_s;
-        model.resolve_swing_v = swing_v;
+        macro.model.offset_v = offset;
+        macro.model.resolve_tau_s = tau_s;
+        macro.model.resolve_swing_v = swing_v;
     endtask
 
     // Power down to clear the model, power up in normal mode, enter test
@@ -360,7 +350,7 @@ module tafmon_logic_bench;
         power_up_for_search(offset_for(5, TARGET_V - BOUNDARY_V), RESOLVE_TAU_S, RESOLVE_SWING_V, '0);
         release_for(40);
         offset = offset_for(26, TARGET_V - BOUNDARY_V);
-        model.offset_v = offset;
+        macro.model.offset_v = offset;
         pulse_reset();
         release_and_wait(edges);
         judge_search("reset_in_search", offset, edges, 1'b0);
@@ -382,7 +372,7 @@ module tafmon_logic_bench;
         #1;
         if (trim != (fuse ^ MIDSCALE)) note($sformatf("trim %0d in normal mode, fuse %0d", trim, fuse));
         offset = offset_for(26, TARGET_V - BOUNDARY_V);
-        model.offset_v = offset;
+        macro.model.offset_v = offset;
         @(negedge clk);
         test_mode = 1'b1;
         pulse_reset();

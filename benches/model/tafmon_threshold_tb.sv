@@ -9,17 +9,7 @@ module tafmon_threshold_tb;
     logic vdd_ok;
     logic rst_n;
 
-    tafmon_model #(
-        .K_FALL_PPB(tafmon_corner::K_FALL_PPB),
-        .K_RISE_PPB(tafmon_corner::K_RISE_PPB),
-        .OFFSET_V(tafmon_corner::OFFSET_V),
-        .RESOLVE_TAU_S(tafmon_corner::RESOLVE_TAU_S),
-        .RESOLVE_SWING_V(tafmon_corner::RESOLVE_SWING_V),
-        .CHARGE_CURRENT_A(tafmon_corner::CHARGE_CURRENT_A),
-        .CAPACITANCE_F(tafmon_corner::CAPACITANCE_F),
-        .SCHMITT_V(tafmon_corner::SCHMITT_V),
-        .BIAS_LOSS_V(tafmon_corner::BIAS_LOSS_V)
-    ) model (
+    tafmon_model_corner macro (
         .vdd(vdd),
         .vref(vref),
         .trim(trim),

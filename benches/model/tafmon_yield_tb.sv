@@ -24,17 +24,7 @@ module tafmon_yield_tb;
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
-    tafmon_model #(
-        .K_FALL_PPB       (K_FALL_PPB),
-        .K_RISE_PPB       (K_RISE_PPB),
-        .OFFSET_V         (OFFSET_V),
-        .RESOLVE_TAU_S    (RESOLVE_TAU_S),
-        .RESOLVE_SWING_V  (RESOLVE_SWING_V),
-        .CHARGE_CURRENT_A (CHARGE_CURRENT_A),
-        .CAPACITANCE_F    (CAPACITANCE_F),
-        .SCHMITT_V        (SCHMITT_V),
-        .BIAS_LOSS_V      (BIAS_LOSS_V)
-    ) model (
+    tafmon_model_corner macro (
         .vdd       (vdd),
         .vref      (vref),
         .trim      (trim),
@@ -71,9 +61,9 @@ module tafmon_yield_tb;
         while ($fscanf(draws, "%d %f", sample, offset) == 2) begin
             for (int index = 0; index < 32; index++) begin
                 if ($fscanf(draws, "%f", error) != 1) $fatal(1, "yield: sample %0d is short", sample);
-                model.divider_error[index] = error;
+                macro.model.divider_error[index] = error;
             end
-            model.offset_v = offset;
+            macro.model.offset_v = offset;
 
             // tester: power-up, test mode, the supply held at the target
             test_mode = 1'b0;
@@ -100,7 +90,7 @@ module tafmon_yield_tb;
             code = fuse_code ^ 5'b10000;
 
             $display("sample %0d code %0d untrimmed %.7f trimmed %.7f", sample, code,
-                model.falling_threshold(5'd16, 1.0), model.falling_threshold(code, 1.0));
+                macro.model.falling_threshold(5'd16, 1.0), macro.model.falling_threshold(code, 1.0));
         end
         $fclose(draws);
         $display("yield: end");

@@ -149,7 +149,7 @@ Each trial holds one bit for 16 cycles, so that the comparator resolves 1 mV of 
 | parameter | value |
 |---|---|
 | clock | 1 MHz at most (constrained at 1000 ns) |
-| search | 82 clock edges from the release of `test_rst_n` to `done`: 2 for the reset synchroniser, then 5 trials of 16 |
+| search | 82 clock edges from the release of `test_rst_n` to `done`: 2 for the reset synchroniser, then 5 trials of 16 (81.0 us at 1 MHz in the trim bench) |
 | cells | 113 on sky130hd, 19 of them flip-flops, on a die of 2993 um² |
 | worst setup slack | 8.21 ns, ss at 100 C and 1.60 V, derated 1.05 late |
 | worst hold slack | 0.079 ns, ff at −40 C and 1.95 V, derated 0.95 early |
