@@ -114,14 +114,18 @@ bref refsource 0 v = min(v(vdd), 1.0)
 rref refsource vref 10k
 cref vref 0 20f
 vtap tapsource 0 dc 1.0 pwl(0 1.0 1 1.0)
-* source resistance of the string and tree at code 16, wire on the tap
+* source resistance at code 16: 1.2 Mohm x 0.62 x 0.38 of string plus the
+* tree's gates; the tap's wire as in the top level
 rtap tapsource tap 300k
 ctap tap 0 12f
 
 xbias vdd 0 nbias pbias 0 tafmon_bias
 xcomparator vdd 0 tap vref nbias ok tafmon_comparator
 
-* the delay's and divider's gates and the vdd_ok port on ok, the delay's sinks on nbias
+* ok carries the top level's 36 fF of wire and the bench's 52 fF port load,
+* nbias its 54 fF of wire. The gates on ok, four 0.42/0.15 in the delay and
+* the divider's 0.84 and 0.42 NOR inputs (a few fF), are left out, and nbias
+* holds still while the comparator decides.
 cok ok 0 88f
 cnbias nbias 0 54f
 

@@ -131,7 +131,8 @@ proc run_corner {corner} {
     # the search on the model
     set build [list verilator --binary --timing --threads 1 --build-jobs 1 --timescale 1ns/1ps \
         --top-module tafmon_yield_tb -Mdir $folder/obj $package model/tafmon_model.sv \
-        benches/model/tafmon_model_corner.sv rtl/tafmon_trim.sv benches/model/tafmon_yield_tb.sv]
+        benches/model/tafmon_model_corner.sv benches/model/tafmon_model_logic.sv rtl/tafmon_trim.sv \
+        benches/model/tafmon_yield_tb.sv]
     if {[catch {exec {*}$build > $folder/build.log 2>@1} message]} {
         error "verilator failed on $corner (see $folder/build.log)"
     }
@@ -175,6 +176,15 @@ proc statistics {values} {
         set square [expr {$square + ($value - $mean) ** 2}]
     }
     return [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] $mean [expr {sqrt($square / ($count - 1))}]]
+}
+
+# mV with a sign, where a value that rounds to zero shows none
+proc millivolts {value} {
+    set text [format %+.2f $value]
+    if {$text in {-0.00 +0.00}} {
+        return 0.00
+    }
+    return $text
 }
 
 proc outside {values limit} {
@@ -228,9 +238,9 @@ switch -- $mode {
                     lappend share "$count ([format %.2f [expr {100.0 * $count / $samples}]] %)"
                 }
             }
-            lappend lines [format "| %s | %.2f | %.0f | %.4f | %+.2f mV | %.2f mV | %s | %s | %+.2f mV | %+.2f mV | %s | %s |" $corner \
+            lappend lines [format "| %s | %.2f | %.0f | %.4f | %s mV | %.2f mV | %s | %s | %s mV | %s mV | %s | %s |" $corner \
                 [dict get $spreads offset_sigma_mv] [expr {1e6 * [dict get $spreads ratio_sigma]}] [dict get $spreads step_sigma_mv] \
-                $untrimmed_mean $untrimmed_sigma {*}[lrange $share 0 1] $trimmed_low $trimmed_high {*}[lrange $share 2 3]]
+                [millivolts $untrimmed_mean] $untrimmed_sigma {*}[lrange $share 0 1] [millivolts $trimmed_low] [millivolts $trimmed_high] {*}[lrange $share 2 3]]
             dict set histograms $corner [list $untrimmed $trimmed [lmap row $rows {lindex $row 0}]]
         }
 

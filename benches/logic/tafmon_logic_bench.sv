@@ -32,7 +32,6 @@ module tafmon_logic_bench;
 
     // tester pins and the model's supply
     real vdd = 0.0;
-    real vref;
     logic clk = 1'b0;
     logic test_rst_n = 1'b0;
     logic test_mode = 1'b0;
@@ -43,26 +42,16 @@ module tafmon_logic_bench;
     logic [4:0] fuse_code;
     logic done;
 
-    assign vref = vdd < VREF_V ? vdd : VREF_V;
-
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
-    tafmon_model_corner macro (
-        .vdd       (vdd),
-        .vref      (vref),
-        .trim      (trim),
-        .test_mode (test_mode),
-        .vdd_ok    (vdd_ok),
-        .rst_n     (rst_n)
-    );
-
-    tafmon_trim trim_logic (
+    tafmon_model_logic chip (
+        .vdd        (vdd),
         .clk        (clk),
         .test_rst_n (test_rst_n),
         .test_mode  (test_mode),
-        .rst_n      (rst_n),
-        .vdd_ok     (vdd_ok),
         .fuse       (fuse),
+        .vdd_ok     (vdd_ok),
+        .rst_n      (rst_n),
         .trim       (trim),
         .fuse_code  (fuse_code),
         .done       (done)
@@ -157,9 +146,9 @@ module tafmon_logic_bench;
     endtask
 
     task automatic set_comparator(input real offset, input real tau_s, input real swing_v);
-        macro.model.offset_v = offset;
-        macro.model.resolve_tau_s = tau_s;
-        macro.model.resolve_swing_v = swing_v;
+        chip.macro.model.offset_v = offset;
+        chip.macro.model.resolve_tau_s = tau_s;
+        chip.macro.model.resolve_swing_v = swing_v;
     endtask
 
     // Power down to clear the model, power up in normal mode, enter test
@@ -350,7 +339,7 @@ module tafmon_logic_bench;
         power_up_for_search(offset_for(5, TARGET_V - BOUNDARY_V), RESOLVE_TAU_S, RESOLVE_SWING_V, '0);
         release_for(40);
         offset = offset_for(26, TARGET_V - BOUNDARY_V);
-        macro.model.offset_v = offset;
+        chip.macro.model.offset_v = offset;
         pulse_reset();
         release_and_wait(edges);
         judge_search("reset_in_search", offset, edges, 1'b0);
@@ -372,7 +361,7 @@ module tafmon_logic_bench;
         #1;
         if (trim != (fuse ^ MIDSCALE)) note($sformatf("trim %0d in normal mode, fuse %0d", trim, fuse));
         offset = offset_for(26, TARGET_V - BOUNDARY_V);
-        macro.model.offset_v = offset;
+        chip.macro.model.offset_v = offset;
         @(negedge clk);
         test_mode = 1'b1;
         pulse_reset();

@@ -10,7 +10,6 @@ module tafmon_yield_tb;
     localparam real PERIOD_NS = 1000.0;
 
     real vdd = 0.0;
-    real vref;
     logic clk = 1'b0;
     logic test_rst_n = 1'b0;
     logic test_mode = 1'b0;
@@ -20,26 +19,16 @@ module tafmon_yield_tb;
     logic [4:0] fuse_code;
     logic done;
 
-    assign vref = vdd < 1.0 ? vdd : 1.0;
-
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
-    tafmon_model_corner macro (
-        .vdd       (vdd),
-        .vref      (vref),
-        .trim      (trim),
-        .test_mode (test_mode),
-        .vdd_ok    (vdd_ok),
-        .rst_n     (rst_n)
-    );
-
-    tafmon_trim trim_logic (
+    tafmon_model_logic chip (
+        .vdd        (vdd),
         .clk        (clk),
         .test_rst_n (test_rst_n),
         .test_mode  (test_mode),
-        .rst_n      (rst_n),
-        .vdd_ok     (vdd_ok),
         .fuse       (5'b00000),
+        .vdd_ok     (vdd_ok),
+        .rst_n      (rst_n),
         .trim       (trim),
         .fuse_code  (fuse_code),
         .done       (done)
@@ -61,9 +50,9 @@ module tafmon_yield_tb;
         while ($fscanf(draws, "%d %f", sample, offset) == 2) begin
             for (int index = 0; index < 32; index++) begin
                 if ($fscanf(draws, "%f", error) != 1) $fatal(1, "yield: sample %0d is short", sample);
-                macro.model.divider_error[index] = error;
+                chip.macro.model.divider_error[index] = error;
             end
-            macro.model.offset_v = offset;
+            chip.macro.model.offset_v = offset;
 
             // tester: power-up, test mode, the supply held at the target
             test_mode = 1'b0;
@@ -90,7 +79,7 @@ module tafmon_yield_tb;
             code = fuse_code ^ 5'b10000;
 
             $display("sample %0d code %0d untrimmed %.7f trimmed %.7f", sample, code,
-                macro.model.falling_threshold(5'd16, 1.0), macro.model.falling_threshold(code, 1.0));
+                chip.macro.model.falling_threshold(5'd16, 1.0), chip.macro.model.falling_threshold(code, 1.0));
         end
         $fclose(draws);
         $display("yield: end");

@@ -2,7 +2,7 @@
 
 tafmon is a brown-out and power-on-reset hard macro for the 1.8 V domain of a SKY130 image-sensor readout chip. It compares a trimmed fraction of its own supply with the chip's 1.000 V reference, holds `rst_n` low while the supply is below a falling threshold of 1.620 V, and releases it a fixed delay after the supply has risen past the threshold plus its hysteresis.
 
-A 5-bit code moves the threshold in steps of 3.941 mV (CI run of c131dfb; see Results). On the tester, a successive-approximation search in the trim logic finds the code at 27 C with the supply held at 1.620 V, and the code is kept in fuses.
+A 5-bit code moves the threshold in steps of 3.941 mV (CI run of 9f9f3d4; see Results). On the tester, a successive-approximation search in the trim logic finds the code at 27 C with the supply held at 1.620 V, and the code is kept in fuses.
 
 The datasheet (doc/datasheet.md) gives the block diagram, the pins, the operating conditions, the electrical characteristics over corners, seeds and temperature, the errors before and after trim, the tester procedure and fuse map, the trim logic's timing and the layout.
 
@@ -25,9 +25,9 @@ The picture is drawn from the GDS of `make layout` by doc/core_layout.py. The co
 
 ## Results
 
-The figures below were made by the CI run of commit c131dfb (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, 6 min 52 s wall and 43.4 CPU-min on 8 cores). `signoff run signoff/tafmon.toml` ended in SIGNOFF OPEN and `signoff run signoff/core.toml` in SIGNOFF PASS. In both, the comparator and the bias are their **extracted layouts** (Magic, capacitance only: 156 fF of wiring in the comparator and 135 fF in the bias), while the divider and the delay are **schematics** with estimated wire loads, which is why signoff prints "met on the schematic". The run logs show the extracted netlist in every trim and dip run: for example build/signoff/tafmon/spec/trim/ss_cold_sample_2/trim.sp includes cells.spice beside it, whose lines 2 and 87 read `* tafmon_bias, extracted by Magic` and `* tafmon_comparator, extracted by Magic`, and build/signoff/tafmon/spec/dip/ss_cold/cells.spice reads the same. Each row is the worst over the corners tt, ss_cold and ff_hot, with ten mismatch samples at each corner for the trim rows. The last column gives the schematic figure of the CI run of 141cddb, before the core was drawn and before the repairs of the third design review. The rows of the model, the logic and the flow were added after that run, and their figures name their own runs below the table.
+The figures below were made by the CI run of commit 9f9f3d4 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, 6 min 56 s wall and 43.4 CPU-min on 8 cores). `signoff run` ended in SIGNOFF PASS for both signoff/tafmon.toml and signoff/core.toml. In both, the comparator and the bias are their **extracted layouts** (Magic, capacitance only: 156 fF of wiring in the comparator and 135 fF in the bias), while the divider and the delay are **schematics** with estimated wire loads, which is why signoff prints "met on the schematic". The run logs show the extracted netlist in every trim, dip and model run: for example build/signoff/tafmon/spec/trim/ss_cold_sample_2/trim.sp includes cells.spice beside it, whose lines 2 and 87 read `* tafmon_bias, extracted by Magic` and `* tafmon_comparator, extracted by Magic`, and build/signoff/tafmon/spec/dip/ss_cold/cells.spice and spec/model/ff_hot/cells.spice read the same. Each row is the worst over the corners tt, ss_cold and ff_hot, with ten mismatch samples at each corner for the trim rows. The model_vth figure is the **model** against the transistors. The logic rows are **RTL** simulations, and the flow rows are timed on the **routed layout** of the trim logic with the parasitics that OpenRCX extracts in the flow. The last column gives the schematic figure of the CI run of 141cddb, before the core was drawn and before the repairs of the third design review.
 
-| row | limit | worst, c131dfb | at | tt | 141cddb, schematic |
+| row | limit | worst, 9f9f3d4 | at | tt | 141cddb, schematic |
 |---|---|---|---|---|---|
 | vth_trimmed, falling threshold after trim at −40, 27 and 85 C | 1.605 to 1.635 V | 1.6176 V | ss_cold, sample 2 | 1.6177 to 1.6196 V | 1.6163 V |
 | vth_trimmed_stretch | 1.610 to 1.630 V | 1.6176 V | ss_cold, sample 2 | 1.6177 to 1.6196 V | 1.6163 V |
@@ -36,9 +36,9 @@ The figures below were made by the CI run of commit c131dfb (`.ci/run` on a clea
 | trim_step | at most 4 mV | 3.941 mV | every corner | 3.941 mV | 3.941 mV |
 | trim_range, half the span of codes 0 to 31 | at least 60 mV | 61.045 mV | every corner | 61.045 mV | 61.045 mV |
 | hysteresis at codes 0, 16 and 31 | 30 to 60 mV | 38.64 mV (least), 51.06 mV (greatest) | tt | 38.64 to 51.06 mV | 38.64 mV |
-| assert_time, 50 mV below the threshold | at most 5 us | 0.832 us | ss_cold | 0.825 us | 0.763 us |
+| assert_time, 50 mV below the threshold | at most 5 us | 0.832 us | ss_cold | 0.826 us | 0.763 us |
 | ramp_hold, 0 to 1.8 V in 100 us | at most 0.9 V | 0.500 V (the bench's floor) | every corner | 0.500 V | 0.500 V |
-| ramp_release | 15 to 60 us | 21.5 us (least), 51.0 us (greatest) | ff_hot, ss_cold | 32.8 us | 21.5 us, 50.8 us |
+| ramp_release | 15 to 60 us | 21.5 us (least), 50.9 us (greatest) | ff_hot, ss_cold | 32.9 us | 21.5 us, 50.8 us |
 | ramp_bias | at most 5 % | 0.0052 % | ff_hot | 0.0035 % | 0.0105 % |
 | iq at 1.8 V, 27 C | at most 16 uA (stretch 8 uA) | 3.008 uA | tt | 3.008 uA | 2.857 uA |
 | startup, ramps of 1 us and 10 ms | at most 5 % | 0.0058 % | ss_cold | 0.00002 % | 0.0326 % |
@@ -50,14 +50,15 @@ The figures below were made by the CI run of commit c131dfb (`.ci/run` on a clea
 | brownout, falls of 0.1 to 10 us to 1.5, 0.9, 0.5 and 0 V | 0 missed | 0 | all three | 0 | new row |
 | settle, vdd_ok held 0.5 mV on either side of the trip | 0 changes | 0 | all three | 0 | 0 |
 | settle_side, the side vdd_ok ends on at those two levels | 0 wrong | 0 | all three | 0 | 0 |
-| trapezoid_release, 1 us dip under trapezoidal integration | 0.9 to 1.1 of the power-up delay | 0.99997 to 1.0037 | ss_cold, ff_hot | 1.0011 | new row |
+| trapezoid_release, 1 us dip under trapezoidal integration | 0.9 to 1.1 of the power-up delay | 0.99986 to 1.0039 | ss_cold, ff_hot | 1.0012 | new row |
 | core response, comparator alone at 1.57 V, ±31 mV (signoff/core.toml) | at most 5 us | 0.461 us | ss_cold | 0.350 to 0.461 us | not built |
 | model_vth, model's falling threshold at code 16 against the transistors' (model bench) | at most 5 mV | 0.074 mV | ff_hot | 0.015 mV | new row |
 | logic_bench, failed cases of the trim logic around the model | 0 | 0 of 146 | no corner | 0 | new row |
 | logic_reset, output bits unknown after reset | 0 | 0 | no corner | 0 | new row |
 | flow_routed, flow_setup, flow_hold | 0 violations, slack at least 0 ns | 0 violations, 8.21 ns setup, 0.079 ns hold | slow and fast Liberty corners | | new rows |
+| faults: brownout_detector, trim_bus_reversed, trim_inverted_decision, done_without_reset; centroid_swap (signoff/core.toml) | each caught | brownout 20 missed, model_vth 59.09 mV, logic_bench 142, logic_reset 2; LVS mismatch | | | |
 
-The model_vth figures come from the model benches that `make yield` ran at the three corners (runs/yield.md, on a156ec3, comparator and bias extracted). The logic_bench figure is one `signoff sim` run of the logic bench on 0fd8706 with the committed typical parameters, and the logic_reset and flow figures are one run of each on b7d2cbf; none of these benches is affected by the corner.
+The model benches that `make yield` ran at the three corners (runs/yield.md) give the same model_vth figures, 0.015, 0.005 and 0.074 mV.
 
 The ramp bench counts the hold from the first point at which the supply is above 0.5 V, so its 0.500 V is the bench's floor and not a measured level: reset is held at least from 0.5 V. The reset delay is 32.8 us at tt, 49.2 us at ss_cold and 22.9 us at ff_hot (macro bench, same run). The shortest, 21.5 us at ff_hot on the 100 us ramp, is 6.5 us above the 15 us limit. The open items stand in signoff/pending, which CI prints.
 
@@ -81,7 +82,7 @@ The `noise` bench runs `.noise` on the divider, comparator and bias at the falli
 
 ### CPU time at tt
 
-One run of each bench at tt, on the circuits of c131dfb, user time including ngspice. The model, logic, reset, flow, waveforms and temperature benches were timed on this release's commits named above, the flow and temperature benches by their own runs' wall time on one core:
+One run of each bench at tt, on the circuits of c131dfb, user time including ngspice. The model, logic, reset, flow, waveforms and temperature benches were timed by single runs on the commits from b7d2cbf to ce4383c, which changed none of their circuits; the temperature figure is the wall time of one seed's ngspice run on one core:
 
 | bench | CPU | bench | CPU |
 |---|---|---|---|
@@ -116,7 +117,7 @@ The figures are those of runs/yield.md. The planted fault trim_bus_reversed wire
 
 ## Temperature and yield
 
-`make sweeps` runs the `temperature` bench (tester/temperature.tcl) at tt, ss_cold and ff_hot with three seeds each. The tester's search runs at 27 C, and the found code is held while the falling and rising thresholds at that code and at code 16 and the reset delay are measured from −40 to 85 C in 15 C steps (runs/temperature.md and runs/temperature.csv, on e9745cc, 11.5 min wall on three cores). No figure missed its limit. The trimmed falling threshold lies between −2.39 and −0.20 mV of 1.620 V over every corner, seed and temperature, and the delay between 22.3 and 49.4 us.
+`make sweeps` runs the `temperature` bench (tester/temperature.tcl) at tt, ss_cold and ff_hot with three seeds each. The tester's search runs at 27 C, and the found code is held while the falling and rising thresholds at that code and at code 16 and the reset delay are measured from −40 to 85 C in 15 C steps (runs/temperature.md and runs/temperature.csv, on e9745cc with the comparator and bias extracted, 11.5 min wall on three cores). No figure missed its limit. The trimmed falling threshold lies between −2.39 and −0.20 mV of 1.620 V over every corner, seed and temperature, and the delay between 22.3 and 49.4 us.
 
 `make yield` runs the model bench at each corner and then the trim search on the model (rtl/tafmon_trim.sv in Verilator) for 2000 draws a corner of comparator offset and divider ratio errors, with the spreads of runs/mismatch.md (runs/yield.md, 1.5 min wall on three cores). None of the 6000 draws lies outside ±10 mV of 1.620 V, before or after trim. The model has no temperature term, so each corner's draws are trimmed and read at that corner's own temperature.
 

@@ -82,8 +82,8 @@ The thresholds are the macro's transistors with the comparator and the Widlar bi
 | trim step | largest between adjacent codes, no mismatch | | | 3.941 | mV | CI |
 | trim step under mismatch | largest of 31 steps, 30 seeds a corner | 3.99 | 4.05 | 4.12 | mV | mismatch |
 | trim range | half the span from code 0 to code 31 | 61.045 | 61.045 | | mV | CI |
-| reset assertion | supply steps 50 mV below the falling threshold | | 0.825 | 0.832 | us | CI |
-| reset delay | after the rising trip, 0 to 1.8 V in 100 us | 21.5 | 32.8 | 51.0 | us | CI |
+| reset assertion | supply steps 50 mV below the falling threshold | | 0.826 | 0.832 | us | CI |
+| reset delay | after the rising trip, 0 to 1.8 V in 100 us | 21.5 | 32.9 | 50.9 | us | CI |
 | reset delay | supply step to the corner's supply, −40 to 85 C, 3 seeds a corner | 22.3 | 33.0 | 49.4 | us | temperature |
 | reset held | 0 to 1.8 V in 100 us, from | | | 0.5 | V | CI |
 | bias-loss level | slow fall, the detector trips below, delay schematic | 0.83 | 0.95 | 1.10 | V | yield (model bench) |
@@ -93,7 +93,7 @@ The thresholds are the macro's transistors with the comparator and the Widlar bi
 | comparator offset | at its input, 30 seeds a corner, sigma 1.1 mV | −1.85 | 0.33 | 3.15 | mV | mismatch |
 | model against transistors | falling threshold at code 16, no mismatch | 0.005 | 0.015 | 0.074 | mV | yield (model bench) |
 
-The falling threshold does not move with process: at every code the three corners lie within 0.11 mV of each other (runs/codes.csv). Over temperature the trimmed threshold of any seed moves by at most 0.39 mV from −40 to 85 C, because the reference is external and the divider is a ratio of one resistor type. The reset delay follows the Widlar current and falls with temperature at every corner, from 39.4 us at −40 C to 27.9 us at 85 C at tt (mean over three seeds).
+The falling threshold does not move with process: at every code the three corners lie within 0.11 mV of each other (runs/codes.csv). Over temperature the trimmed threshold of any seed moves by at most 0.39 mV from −40 to 85 C, because the reference is external and the divider is a ratio of one resistor type. The reset delay follows the Widlar current and falls with temperature at every corner, from 39.4 us at −40 C to 27.9 us at 85 C at tt (mean over three seeds, runs/temperature.md, extracted core).
 
 ![Falling threshold against temperature, before and after trim](temperature.png)
 
@@ -105,14 +105,14 @@ The runs:
 
 | run | what | netlists | record |
 |---|---|---|---|
-| CI | `.ci/run` on a clean clone of c131dfb, `signoff run` of every row at the three corners, ten seeds a corner for the trim rows | extracted core | README, Results |
+| CI | `.ci/run` on a clean clone of 9f9f3d4, `signoff run` of every row at the three corners, ten seeds a corner for the trim rows | extracted core | README, Results |
 | mismatch | `make mismatch` on 5291393, 30 seeds a corner of the trim, comparator and divider benches | extracted core | runs/mismatch.md |
 | temperature | `make sweeps` on e9745cc, −40 to 85 C in 15 C steps, three seeds a corner, trim at 27 C held | extracted core | runs/temperature.md, runs/temperature.csv |
 | yield | `make yield` on a156ec3, the model bench at each corner, then 2000 model samples a corner | model, parameters from the extracted core | runs/yield.md, runs/codes.csv |
 | noise | `.noise` at the falling threshold, one run a corner on c131dfb | extracted core | README, Threshold noise |
 | plots | `make plots`, the waveforms bench at tt for the reset timing | extracted core | doc/reset_timing.png |
 
-The circuits of 5291393, e9745cc and c131dfb are those of the release: later commits changed benches, the model, the logic's benches and the documents, not a device.
+The circuits of 5291393, e9745cc and c131dfb are those of 9f9f3d4: the commits between them changed benches, the model, the logic's benches and the documents, not a device.
 
 ## Errors before and after trim
 
@@ -149,20 +149,20 @@ Each trial holds one bit for 16 cycles, so that the comparator resolves 1 mV of 
 | parameter | value |
 |---|---|
 | clock | 1 MHz at most (constrained at 1000 ns) |
-| search | 82 clock edges from the release of `test_rst_n` to `done`: 2 for the reset synchroniser, then 5 trials of 16 (81.0 us at 1 MHz in the trim bench) |
+| search | 82 clock edges from the release of `test_rst_n` to `done`: 2 for the reset synchroniser, then 5 trials of 16 (81.0 us at 1 MHz in the trim bench at tt, CI of 9f9f3d4, extracted core) |
 | cells | 113 on sky130hd, 19 of them flip-flops, on a die of 2993 um² |
 | worst setup slack | 8.21 ns, ss at 100 C and 1.60 V, derated 1.05 late |
 | worst hold slack | 0.079 ns, ff at −40 C and 1.95 V, derated 0.95 early |
 | routing | no violation after detailed routing |
 
-The slacks come from the stock OpenROAD flow (the `flow` bench on b7d2cbf, routed, with OpenRCX parasitics). `vdd_ok`, both resets and `test_mode` are asynchronous to `clk` and are bounded to 10 ns with no hold check, and `trim` is bounded to 20 ns because the divider's tap is given a whole trial to settle.
+The slacks come from the stock OpenROAD flow (the `flow` bench in the CI of 9f9f3d4, routed, with OpenRCX parasitics). The cell count and die are those of the flow's run on b7d2cbf, whose logic and constraints are the release's. `vdd_ok`, both resets and `test_mode` are asynchronous to `clk` and are bounded to 10 ns with no hold check, and `trim` is bounded to 20 ns because the divider's tap is given a whole trial to settle.
 
 ## Layout
 
 | cell | size | devices | checks |
 |---|---|---|---|
-| tafmon_comparator | 44.0 × 37.2 um, 1654 um² | 13 | DRC (Magic and KLayout) and LVS clean |
-| tafmon_bias | 6019 um² | 27 | DRC (Magic and KLayout) and LVS clean |
+| tafmon_comparator | 44.0 × 37.2 um, 1654 um² | 13 | DRC (Magic and KLayout) and LVS clean, signoff/core.toml in the CI of 9f9f3d4 |
+| tafmon_bias | 6019 um² | 27 | DRC (Magic and KLayout) and LVS clean, signoff/core.toml in the CI of 9f9f3d4 |
 
 The comparator's input pair is drawn as a 2 × 2 common centroid with dummies at the row ends inside a guard ring. The bias has its nine Widlar units in a 3 × 3 array round M1, inside a ring of 16 dummies, with the mirror row interdigitated.
 

@@ -8,9 +8,9 @@ Each sample draws the offset from the record's comparator offset sigma about the
 
 | corner | offset sigma (mV) | ratio sigma (ppm) | step sigma (mV) | untrimmed mean | untrimmed sigma | untrimmed outside +-15 mV | outside +-10 mV | trimmed least | trimmed greatest | trimmed outside +-15 mV | outside +-10 mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.08 | 345 | 0.0514 | +2.34 mV | 1.78 mV | 0 (0.00 %) | 0 (0.00 %) | -4.01 mV | -0.00 mV | 0 (0.00 %) | 0 (0.00 %) |
-| ss_cold | 1.11 | 350 | 0.0518 | +2.33 mV | 1.83 mV | 0 (0.00 %) | 0 (0.00 %) | -4.03 mV | -0.00 mV | 0 (0.00 %) | 0 (0.00 %) |
-| ff_hot | 1.08 | 344 | 0.0511 | +2.44 mV | 1.78 mV | 0 (0.00 %) | 0 (0.00 %) | -4.04 mV | -0.00 mV | 0 (0.00 %) | 0 (0.00 %) |
+| tt | 1.08 | 345 | 0.0514 | +2.34 mV | 1.78 mV | 0 (0.00 %) | 0 (0.00 %) | -4.01 mV | 0.00 mV | 0 (0.00 %) | 0 (0.00 %) |
+| ss_cold | 1.11 | 350 | 0.0518 | +2.33 mV | 1.83 mV | 0 (0.00 %) | 0 (0.00 %) | -4.03 mV | 0.00 mV | 0 (0.00 %) | 0 (0.00 %) |
+| ff_hot | 1.08 | 344 | 0.0511 | +2.44 mV | 1.78 mV | 0 (0.00 %) | 0 (0.00 %) | -4.04 mV | 0.00 mV | 0 (0.00 %) | 0 (0.00 %) |
 
 ## tt
 
