@@ -108,7 +108,7 @@ The runs:
 | CI | `.ci/run` on a clean clone of 9f9f3d4, `signoff run` of every row at the three corners, ten seeds a corner for the trim rows | extracted core | README, Results |
 | mismatch | `make mismatch` on 5291393, 30 seeds a corner of the trim, comparator and divider benches | extracted core | runs/mismatch.md |
 | temperature | `make sweeps` on e9745cc, −40 to 85 C in 15 C steps, three seeds a corner, trim at 27 C held | extracted core | runs/temperature.md, runs/temperature.csv |
-| yield | `make yield` on a156ec3, the model bench at each corner, then 2000 model samples a corner | model, parameters from the extracted core | runs/yield.md, runs/codes.csv |
+| yield | `make yield` on 8cda2ff, the model bench at each corner, then 2000 model samples a corner | model, parameters from the extracted core | runs/yield.md, runs/codes.csv |
 | noise | `.noise` at the falling threshold, one run a corner on c131dfb | extracted core | README, Threshold noise |
 | plots | `make plots`, the waveforms bench at tt for the reset timing | extracted core | doc/reset_timing.png |
 
