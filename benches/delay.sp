@@ -14,7 +14,10 @@ bok okdrive 0 v = v(vdd) * ({follow} + (1 - {follow}) * v(okpwl))
 rok okdrive ok 1k
 
 xbias vdd_bias 0 nbias pbias 0 tafmon_bias
-xdut vdd 0 ok nbias pbias rst_n tafmon_delay
+xdut vdd 0 ok nbias pbias vref rst_n vdd_ok tafmon_delay
+breference reference 0 v = min(v(vdd), 1.0)
+rreference reference vref 10k
+cvdd_ok vdd_ok 0 52f
 
 * comparator tail and sinks on nbias, fed from the bias's own supply as
 * they are in the macro, and wire on both bias nets

@@ -10,6 +10,7 @@ vt3 drive3 0 dc 0
 vt4 drive4 0 dc 0
 vok drive_ok 0 dc 0
 vtest drive_test 0 dc 0
+vcentre drive_centre 0 dc 0
 rt0 drive0 trim0 1k
 rt1 drive1 trim1 1k
 rt2 drive2 trim2 1k
@@ -17,8 +18,9 @@ rt3 drive3 trim3 1k
 rt4 drive4 trim4 1k
 rok drive_ok ok 1k
 rtest drive_test test_mode 1k
+rcentre drive_centre centre 1k
 
-xdut vdd 0 trim0 trim1 trim2 trim3 trim4 ok test_mode tap tafmon_divider
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 ok test_mode centre tap tafmon_divider
 
 * comparator input
 xload load_drain tap load_tail 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1

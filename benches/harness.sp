@@ -4,7 +4,7 @@
 * discharge latch at 100 ns steps and once flipped it (failure log).
 .option method=gear
 
-xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 test_mode rst_n vdd_ok imon tafmon
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 test_mode centre rst_n vdd_ok imon tafmon
 
 * supply and reference
 rsupply supply vdd 1
@@ -34,3 +34,6 @@ rtrim0 trim0_drive trim0 1k
 vtest_mode_pattern test_mode_pattern 0 dc 0
 btest_mode_drive test_mode_drive 0 v = v(vdd) * v(test_mode_pattern)
 rtest_mode test_mode_drive test_mode 1k
+vcentre_pattern centre_pattern 0 dc 0
+bcentre_drive centre_drive 0 v = v(vdd) * v(centre_pattern)
+rcentre centre_drive centre 1k

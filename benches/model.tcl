@@ -252,7 +252,10 @@ xbias vdd 0 nbias pbias 0 tafmon_bias
 vtap tap 0 dc 0.9
 xcomparator vdd 0 tap vref nbias ok_comparator tafmon_comparator
 cok_comparator ok_comparator 0 88f
-xdelay vdd 0 ok nbias pbias rst_n tafmon_delay
+xdelay vdd 0 ok nbias pbias vref rst_n vdd_ok tafmon_delay
+breference reference 0 v = min(v(vdd), 1.0)
+rreference reference vref 10k
+cvdd_ok vdd_ok 0 52f
 cnbias nbias 0 54f
 cpbias pbias 0 24f
 crst_n rst_n 0 0.5p

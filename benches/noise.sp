@@ -5,7 +5,7 @@
 * the same thermal noise again. Its pole with the pair's gate capacitance is
 * far above the comparator's band.
 xbias vdd 0 nbias pbias imon tafmon_bias
-xdivider vdd 0 trim0 trim1 trim2 trim3 trim4 vdd_ok test_mode tap_divider tafmon_divider
+xdivider vdd 0 trim0 trim1 trim2 trim3 trim4 vdd_ok test_mode 0 tap_divider tafmon_divider
 rthermal tap_divider tap 1m
 xcomparator vdd 0 tap vref nbias vdd_ok tafmon_comparator
 cvdd_ok vdd_ok 0 52f

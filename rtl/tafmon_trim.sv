@@ -5,11 +5,11 @@ module tafmon_trim #(
     input  logic            clk,
     input  logic            test_rst_n,
     input  logic            test_mode,
-    input  logic            rst_n,
     input  logic            vdd_ok,
     input  logic [BITS-1:0] fuse,
     output logic [BITS-1:0] trim,
     output logic [BITS-1:0] fuse_code,
+    output logic            centre,
     output logic            done
 );
 
@@ -17,14 +17,14 @@ module tafmon_trim #(
     localparam int COUNT_BITS = $clog2(SETTLE_CYCLES);
 
     // reset source
-    // The tester owns reset in test mode; in normal mode the macro's own reset
-    // holds the search idle. The mux sits ahead of a synchroniser, so release
-    // is always on a clock edge.
+    // The search runs only in test mode, from the tester's reset; outside test
+    // mode it is held in reset whatever the clock does. The gate sits ahead of
+    // a synchroniser, so release is always on a clock edge.
     logic reset_source_n;
     logic [1:0] reset_sync;
     logic search_rst_n;
 
-    assign reset_source_n = test_mode ? test_rst_n : rst_n;
+    assign reset_source_n = test_mode & test_rst_n;
 
     always_ff @(posedge clk or negedge reset_source_n) begin
         if (!reset_source_n) begin
@@ -78,8 +78,11 @@ module tafmon_trim #(
     end
 
     // outputs
-    // A blank fuse word reads as midscale, the untrimmed code.
+    // A blank fuse word reads as midscale, the untrimmed code. The centring
+    // segment is in while the tester owns the macro, so that the search ends
+    // on the code whose falling threshold is nearest the target.
     assign fuse_code = code ^ MIDSCALE;
+    assign centre = test_mode;
     assign trim = test_mode ? (code | trial_bit) : (fuse ^ MIDSCALE);
 
 endmodule

@@ -5,8 +5,8 @@ namespace eval tester {
     variable cells {tafmon_bias tafmon_divider tafmon_comparator tafmon_delay}
     # macro pins that the tester drives, and the logic's pins in the order of
     # the co-simulation wrapper's vectors (most significant first)
-    variable logic_inputs {clk test_rst_n test_mode rst_n vdd_ok fuse4 fuse3 fuse2 fuse1 fuse0}
-    variable logic_outputs {trim4 trim3 trim2 trim1 trim0 code4 code3 code2 code1 code0 done}
+    variable logic_inputs {clk test_rst_n test_mode vdd_ok fuse4 fuse3 fuse2 fuse1 fuse0}
+    variable logic_outputs {trim4 trim3 trim2 trim1 trim0 code4 code3 code2 code1 code0 centre done}
     # the tester's search: the logic's reset released, and the run's end
     variable search_reset 50e-6
     variable search_stop 145e-6
@@ -299,7 +299,7 @@ proc tester::macro_bench {supply pins cosim} {
     lappend lines "* Gear integration: trapezoidal rings on the small nodes of the delay's"
     lappend lines "* discharge latch at 100 ns steps and once flipped it (failure log)."
     lappend lines ".option method=gear"
-    lappend lines "xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 test_mode rst_n vdd_ok 0 tafmon"
+    lappend lines "xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 test_mode centre rst_n vdd_ok 0 tafmon"
     lappend lines "" "* supply and reference"
     lappend lines "vsupply supply 0 [pwl $supply]"
     lappend lines "rsupply supply vdd 1"
@@ -345,9 +345,15 @@ proc tester::macro_bench {supply pins cosim} {
             lappend lines "rlogic_trim$bit logic_trim$bit 0 1meg"
         }
         set source {v(trim_select_pattern) > 0.5 ? v(logic_trim$bit) : v(force${bit}_pattern)}
+        set centre {v(trim_select_pattern) > 0.5 ? v(logic_centre) : 0}
     } else {
         set source {v(force${bit}_pattern)}
+        set centre 0
     }
+    lappend lines "" "* centring segment, from the logic in test mode, else out"
+    lappend lines "bcentre_drive centre_drive 0 v = v(vdd) * ($centre)"
+    lappend lines "rcentre centre_drive centre 1k"
+    lappend lines "ccentre centre 0 5f"
     lappend lines "" "* trim pins, from the logic or forced"
     foreach bit {4 3 2 1 0} {
         lappend lines "btrim${bit}_drive trim${bit}_drive 0 v = v(vdd) * ([subst $source])"

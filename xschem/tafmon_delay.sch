@@ -8,6 +8,10 @@ T {charging, half the widlar current} 0 -240 0 0 0.3 0.3 {}
 T {discharge latch, cleared once the ramp is empty} 420 -240 0 0 0.3 0.3 {}
 T {schmitt trigger} 2060 -240 0 0 0.3 0.3 {}
 T {output} 2420 -240 0 0 0.3 0.3 {}
+T {vdd_ok gate} 3200 -240 0 0 0.3 0.3 {}
+T {inverter and nor: minimum
+sizes, p twice n; drive one
+flip-flop input and 60 ff} 3200 -180 0 0 0.2 0.2 {}
 T {bias-loss detector, needs no bias current} -100 1020 0 0 0.3 0.3 {}
 T {collapse guard, runs from its own reservoir} 440 1020 0 0 0.3 0.3 {}
 T {mps 1/0.15: switch,
@@ -965,3 +969,48 @@ nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
+N 3000 0 3640 0 {}
+N 3000 700 3640 700 {}
+N 3260 0 3260 120 {}
+N 3260 150 3280 150 {}
+N 3280 150 3280 0 {}
+N 3260 180 3260 370 {}
+N 3220 150 3220 400 {}
+N 3160 280 3220 280 {}
+N 3260 430 3260 700 {}
+N 3260 400 3280 400 {}
+N 3280 400 3280 700 {}
+N 3260 280 3370 280 {}
+N 3370 150 3370 400 {}
+N 3370 150 3400 150 {}
+N 3370 400 3400 400 {}
+N 3440 0 3440 120 {}
+N 3440 150 3460 150 {}
+N 3440 250 3460 250 {}
+N 3460 250 3460 0 {}
+N 3440 180 3440 220 {}
+N 3440 280 3440 370 {}
+N 3440 320 3540 320 {}
+N 3540 320 3540 370 {}
+N 3540 320 3600 320 {}
+N 3440 430 3440 700 {}
+N 3540 430 3540 700 {}
+N 3440 400 3460 400 {}
+N 3460 400 3460 700 {}
+N 3540 400 3560 400 {}
+N 3560 400 3560 700 {}
+N 3390 250 3400 250 {}
+N 3480 400 3500 400 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 150 0 0 {name=MGIP W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.2600 ps=2.2600 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3240 400 0 0 {name=MGIN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.4200 ps=1.4200 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3420 150 0 0 {name=MGPA W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.2600 ps=2.2600 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3420 250 0 0 {name=MGPB W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.2600 ps=2.2600 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3420 400 0 0 {name=MGNA W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.4200 ps=1.4200 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3520 400 0 0 {name=MGNB W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.4200 ps=1.4200 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3160 280 0 0 {name=l40 sig_type=std_logic lab=ok}
+C {devices/lab_wire.sym} 3330 280 0 0 {name=l41 sig_type=std_logic lab=ok_b}
+C {devices/lab_wire.sym} 3440 200 0 0 {name=l42 sig_type=std_logic lab=gate_mid}
+C {devices/lab_pin.sym} 3390 250 0 0 {name=l43 sig_type=std_logic lab=lost}
+C {devices/lab_pin.sym} 3480 400 0 0 {name=l44 sig_type=std_logic lab=lost}
+C {devices/opin.sym} 3600 320 0 0 {name=p7 lab=vdd_ok}
+C {devices/ipin.sym} -100 900 0 0 {name=p8 lab=vref}

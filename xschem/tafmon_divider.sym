@@ -38,6 +38,9 @@ T {ok} -100 46 0 0 0.2 0.2 {}
 B 5 -122.5 77.5 -117.5 82.5 {name=test_mode dir=in}
 L 4 -120 80 -100 80 {}
 T {test_mode} -100 76 0 0 0.2 0.2 {}
+B 5 -122.5 107.5 -117.5 112.5 {name=centre dir=in}
+L 4 -120 110 -100 110 {}
+T {centre} -100 106 0 0 0.2 0.2 {}
 B 5 117.5 -2.5 122.5 2.5 {name=tap dir=out}
 L 4 120 0 100 0 {}
 T {tap} 100 -4 0 1 0.2 0.2 {}

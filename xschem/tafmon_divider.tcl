@@ -26,6 +26,12 @@ set rising [expr {1.0 / ([threshold 16] + 0.045)}]
 set hyst [expr {$total * (1.0 / [threshold 16] - $rising) / (1.0 - $rising)}]
 set unit [expr {($below(0) - $below(31)) / 31}]
 
+# A resistor at the bottom moves the threshold by Vth (Vth - 1) / total per
+# ohm with vref at 1 V, (1 - k) of what it does at the tap, so half a step
+# at mid-range takes about 1.3 segments.
+set middle [threshold 15.5]
+set centring [expr {0.5 * 0.00394 * $total / ($middle * ($middle - 1))}]
+
 # schematic text
 set sch {}
 set count 100
@@ -149,12 +155,16 @@ lassign [chain lower $bottom_pieces [expr {$below(31) - $hyst}] $segment_x $lowe
 column_jump $end_x $end_y $lower_y
 name $end_x [expr {$end_y + 20}] hyst
 lassign [chain hyst $hyst_pieces $hyst [expr {$end_x + 160}] $lower_y] end_x end_y
+column_jump $end_x $end_y $lower_y
+name $end_x [expr {$end_y + 20}] floor
+lassign [chain centre 1 $centring [expr {$end_x + 160}] $lower_y] end_x end_y
 wire $end_x $end_y $end_x $vss_y
 
 text 0 -500 "string [format %.0f [expr {$total / 1e3}]]k, 1.5 uA at 1.8 V: every piece w = $width um, near one segment's value, so that heads and bodies keep the same share"
 text 0 -450 "upper $top_pieces x L = $l_top: vdd to the code 0 tap"
 text $segment_x -400 "segments L = $l_seg(0) (code 0) to $l_seg(30): graded with the head so that each code steps 3.94 mV"
 text $segment_x 3250 "lower $bottom_pieces x L = $l_bottom: code 31 tap to hyst, then hyst $hyst_pieces x L = $l_hyst, [format %.1f [expr {$hyst / 1e3}]]k: 45 mV of hysteresis at code 16"
+text $segment_x 3300 "centring 1 x L = [length $centring] under floor, [format %.2f [expr {$centring / 1e3}]]k: half a step below each code's falling threshold while centre is high"
 
 # tap tree, level n picks with trim n; a pass gate's input is its top pin
 set tree_x [expr {$segment_x + 300}]
@@ -266,7 +276,7 @@ proc pin {x y name dir} {
 pin 0 -160 vdd inout
 pin 0 160 vss inout
 set y -100
-foreach name {trim0 trim1 trim2 trim3 trim4 ok test_mode} {
+foreach name {trim0 trim1 trim2 trim3 trim4 ok test_mode centre} {
     pin -120 $y $name in
     incr y 30
 }

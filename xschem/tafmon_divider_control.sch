@@ -4,10 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {hysteresis short and trim complements of tafmon_divider, drawn by hand:
+T {hysteresis short, trim complements and centring short of tafmon_divider, drawn by hand:
 tafmon_divider.tcl copies this sheet into tafmon_divider.sch} -3700 -300 0 0 0.3 0.3 {}
 T {hysteresis short} -3400 -120 0 0 0.3 0.3 {}
 T {trim complements} -2720 -120 0 0 0.3 0.3 {}
+T {centring short} -1440 -120 0 0 0.3 0.3 {}
+T {mcentre 8/0.15: about 120 ohm on
+at tt, 0.1 mv on every falling
+threshold while centre is low} -1200 460 0 0 0.2 0.2 {}
 T {nor: minimum sizes,
 drives one gate} -3140 130 0 0 0.2 0.2 {}
 T {mshort 8/0.15: about 120 ohm on
@@ -144,3 +148,30 @@ C {devices/ipin.sym} -1800 225 0 0 {name=p14 lab=trim4}
 C {devices/lab_pin.sym} -1660 225 0 1 {name=lc15 sig_type=std_logic lab=trim4_b}
 C {sky130_fd_pr/pfet_01v8.sym} -1740 150 0 0 {name=Minv_p4 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.2600 ps=2.2600 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1740 300 0 0 {name=Minv_n4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.4200 ps=1.4200 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -1500 0 -1040 0 {}
+N -1500 600 -1040 600 {}
+N -1360 0 -1360 120 {}
+N -1360 150 -1340 150 {}
+N -1340 150 -1340 0 {}
+N -1360 180 -1360 225 {}
+N -1360 225 -1360 270 {}
+N -1360 225 -1300 225 {}
+N -1300 225 -1300 400 {}
+N -1300 400 -1180 400 {}
+N -1400 150 -1400 225 {}
+N -1400 225 -1400 300 {}
+N -1440 225 -1400 225 {}
+N -1360 330 -1360 600 {}
+N -1360 300 -1340 300 {}
+N -1340 300 -1340 600 {}
+N -1140 370 -1140 300 {}
+N -1140 300 -1060 300 {}
+N -1140 430 -1140 600 {}
+N -1140 400 -1110 400 {}
+N -1110 400 -1110 600 {}
+C {devices/ipin.sym} -1440 225 0 0 {name=p16 lab=centre}
+C {devices/lab_wire.sym} -1300 320 0 0 {name=lc17 sig_type=std_logic lab=centre_b}
+C {devices/lab_pin.sym} -1060 300 0 1 {name=lc18 sig_type=std_logic lab=floor}
+C {sky130_fd_pr/pfet_01v8.sym} -1380 150 0 0 {name=Minv_p_centre W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.2600 ps=2.2600 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1380 300 0 0 {name=Minv_n_centre W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.4200 ps=1.4200 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1160 400 0 0 {name=Mcentre W=8 L=0.15 nf=1 mult=1 ad=2.3200 as=2.3200 pd=16.5800 ps=16.5800 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
