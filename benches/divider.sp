@@ -42,14 +42,19 @@ if high > stop
 end
 let fall = vector(32)
 let rise = vector(32)
+let centred = vector(32)
 let missing = 0
 
-* falling trip with ok high, rising with ok low
+* falling trip with ok high, rising with ok low, centred in test mode with
+* the centring segment in
 * lets between dc and destroy name the const plot, so that the loop state survives
 let state = 0
-while state < 2
-  let level = high * (1 - state)
+while state < 3
+  let level = high * (state eq 0)
   alter vok dc = $&level
+  let level = high * (state eq 2)
+  alter vtest dc = $&level
+  alter vcentre dc = $&level
   let code = 0
   while code < 32
     let level = high * (code - 2 * floor(code / 2))
@@ -73,8 +78,12 @@ while state < 2
     end
     if state = 0
       let const.fall[code] = trip
-    else
+    end
+    if state = 1
       let const.rise[code] = trip
+    end
+    if state = 2
+      let const.centred[code] = trip
     end
     destroy all
     let code = code + 1
@@ -85,6 +94,8 @@ end
 * supply current at 1.8 V, code 16, ok high
 alter vsup dc = 1.8
 alter vok dc = 1.8
+alter vtest dc = 0
+alter vcentre dc = 0
 alter vt0 dc = 0
 alter vt1 dc = 0
 alter vt2 dc = 0
@@ -118,9 +129,24 @@ if missing = 0
     * in mV from 1.620 V, because echo keeps six digits
     let falling = 1e3 * (fall[code] - 1.62)
     let rising = 1e3 * (rise[code] - 1.62)
+    let centring = 1e3 * (centred[code] - 1.62)
     echo divider: code $&code falling $&falling rising $&rising mV from 1.620 V
+    echo divider: code $&code centred $&centring mV from 1.620 V
     let code = code + 1
   end
+
+  * centring offset as a share of the local step, at both ends and mid-range
+  let local_step = fall[1] - fall[0]
+  let centre_share = (fall[0] - centred[0]) / local_step
+  echo centre_share = $&centre_share
+  let local_step = (fall[17] - fall[15]) / 2
+  let centre_share = (fall[16] - centred[16]) / local_step
+  echo centre_share = $&centre_share
+  let local_step = fall[31] - fall[30]
+  let centre_share = (fall[31] - centred[31]) / local_step
+  echo centre_share = $&centre_share
+  let centre_offset_mv = 1e3 * (fall[16] - centred[16])
+  echo centre_offset_mv = $&centre_offset_mv
 else
   echo $&missing sweeps found no crossing
 end

@@ -10,23 +10,26 @@ proc trim_figures::spare_mv {vth_code0 vth_code31 target} {
     return [expr {1000.0 * min($target - $vth_code0, $vth_code31 - $target)}]
 }
 
-# Codes between the found code and the best one, the largest code whose
-# falling threshold is at or below the target. thresholds maps code to
-# threshold for the found code and its neighbours; a threshold within
-# tolerance of the target may fall either way.
+# Codes from the found code to the best one, the code whose falling
+# threshold is nearest the target. thresholds maps code to threshold for the
+# found code and its neighbours; a neighbour nearer by no more than
+# tolerance may have been found either way.
 proc trim_figures::code_error {found thresholds target tolerance} {
     if {![dict exists $thresholds $found]} {
         error "no threshold was measured at the found code $found"
     }
-    if {[dict get $thresholds $found] > $target + $tolerance} {
-        return -1
-    }
-    set above [expr {$found + 1}]
-    if {[dict exists $thresholds $above] && [dict get $thresholds $above] < $target - $tolerance} {
-        return 1
-    }
-    if {$above <= 31 && ![dict exists $thresholds $above]} {
-        error "no threshold was measured at code $above"
+    set distance [expr {abs([dict get $thresholds $found] - $target)}]
+    foreach side {-1 1} {
+        set neighbour [expr {$found + $side}]
+        if {$neighbour < 0 || $neighbour > 31} {
+            continue
+        }
+        if {![dict exists $thresholds $neighbour]} {
+            error "no threshold was measured at code $neighbour"
+        }
+        if {abs([dict get $thresholds $neighbour] - $target) < $distance - $tolerance} {
+            return $side
+        }
     }
     return 0
 }

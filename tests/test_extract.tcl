@@ -110,6 +110,13 @@ check "found code is one low" {trim_figures::code_error 15 {14 1.6122 15 1.6161 
 check "found code is one high" {trim_figures::code_error 17 {16 1.6195 17 1.6234 18 1.6273} 1.620 0.0003} -1
 check "code 31 has no neighbour above" {trim_figures::code_error 31 {30 1.6161 31 1.6195} 1.620 0.0003} 0
 check_error "neighbour not measured" {trim_figures::code_error 16 {15 1.6161 16 1.6195} 1.620 0.0003} "*code 17*"
+check_error "neighbour below not measured" {trim_figures::code_error 16 {16 1.6195 17 1.6234} 1.620 0.0003} "*code 15*"
+check "nearest code above the target is the best" {trim_figures::code_error 17 {16 1.6180 17 1.6215 18 1.6254} 1.620 0.0003} 0
+check "largest code below the target is one low when the next is nearer" {trim_figures::code_error 16 {15 1.6141 16 1.6180 17 1.6215} 1.620 0.0003} 1
+check "code 0 with its neighbour nearer is one low" {trim_figures::code_error 0 {0 1.6140 1 1.6179} 1.620 0.0003} 1
+check "neighbour nearer by less than the resolution" {trim_figures::code_error 16 {15 1.6141 16 1.6180 17 1.6218} 1.620 0.0003} 0
+check "neighbour nearer by twice the resolution" {trim_figures::code_error 16 {15 1.6141 16 1.6178 17 1.6216} 1.620 0.0003} 1
+check "neighbour below nearer by twice the resolution" {trim_figures::code_error 16 {15 1.6184 16 1.6222 17 1.6261} 1.620 0.0003} -1
 check_error "spare with ends swapped" {trim_figures::spare_mv 1.731 1.609 1.620} "*code 0*above*code 31*"
 
 # macro events on a synthetic run with a full delay of 30 us

@@ -28,9 +28,11 @@ set unit [expr {($below(0) - $below(31)) / 31}]
 
 # A resistor at the bottom moves the threshold by Vth (Vth - 1) / total per
 # ohm with vref at 1 V, (1 - k) of what it does at the tap, so half a step
-# at mid-range takes about 1.3 segments.
-set middle [threshold 15.5]
-set centring [expr {0.5 * 0.00394 * $total / ($middle * ($middle - 1))}]
+# takes about 1.3 segments. That share grows 30 % from code 0 to code 31,
+# so the half step is set on the mean of the two ends, and the piece also
+# takes the place of the switch's 120 ohm.
+set ends [expr {([threshold 0] * ([threshold 0] - 1) + [threshold 31] * ([threshold 31] - 1)) / 2}]
+set centring [expr {0.5 * 0.00394 * $total / $ends + 120}]
 
 # schematic text
 set sch {}
