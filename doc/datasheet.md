@@ -24,7 +24,7 @@ A self-biased Widlar current source in weak inversion biases the comparator and 
                    │
  ┌─────────────────┴──────────────┐
  │ trim logic (SystemVerilog)     │◄── clk, test_rst_n, test_mode, fuse[4:0]
- │ SAR search, fuse map, test mux ├──► fuse_code[4:0], done
+ │ SAR search, fuse map, test mux ├──► fuse_code[4:0], done, centre
  └────────────────────────────────┘
 ```
 
@@ -37,8 +37,9 @@ A self-biased Widlar current source in weak inversion biases the comparator and 
 | vref | input | 1.000 V reference, 10 kohm source, follows vdd until it settles |
 | trim4 … trim0 | input | tap code, 0 lowest threshold, 16 untrimmed, 31 highest |
 | test_mode | input | high holds the falling ratio, so the comparator has no hysteresis |
+| centre | input | high adds the centring segment, which puts the threshold half a step below the falling threshold of the same code; driven by the trim logic in test mode, low in mission mode |
 | rst_n | output | reset, low while asserted, load 0.5 pF |
-| vdd_ok | output | comparator decision, high above the threshold, load one flip-flop input and 50 fF |
+| vdd_ok | output | comparator decision after a gate, high above the threshold, held low while the bias is lost or the reference is absent, load one flip-flop input and 50 fF |
 | imon | output | sinks a 1:1 copy of the Widlar current, tied to vss when unused |
 
 The trim logic (rtl/tafmon_trim.sv) sits in the digital domain beside the macro.
@@ -47,13 +48,13 @@ The trim logic (rtl/tafmon_trim.sv) sits in the digital domain beside the macro.
 |---|---|---|
 | clk | input | tester clock, 1 MHz at most |
 | test_rst_n | input | the search's reset in test mode, low active |
-| test_mode | input | high selects the search, low the fuse word |
-| rst_n | input | the macro's reset, which holds the logic in normal mode |
+| test_mode | input | high selects the search; low holds the search in reset whatever `clk` and `test_rst_n` do, and selects the fuse word |
 | vdd_ok | input | the macro's decision, through a two-flop synchroniser |
 | fuse[4:0] | input | fuse word |
 | trim[4:0] | output | code to the macro's trim pins |
-| fuse_code[4:0] | output | the word to blow, valid when `done` is high |
-| done | output | high when the search has ended |
+| centre | output | to the macro's `centre` pin, high in test mode |
+| fuse_code[4:0] | output | the word to blow, valid when `done` is high, 5'b10000 outside test mode |
+| done | output | high when the search has ended, low outside test mode |
 
 ## Operating conditions
 
