@@ -16,11 +16,12 @@ meas tran tripped when share_ok=0.5 rise=last to=released
 let release_us = (released - tripped) * 1e6
 echo "release_us = $&release_us"
 
-* reset is held while rst_n stays under a tenth of the supply, counted from 0.5 V
-let unheld = (v(vdd) lt 0.5) + (v(vdd) ge 0.5) * (share_rst gt 0.1)
-let unheld = unheld * (time lt tripped)
-meas tran held when unheld=0.5 fall=last
-meas tran hold_from_v find v(vdd) at=held
+* reset counts as held while rst_n is under a tenth of the supply; the
+* figure is the highest supply before the trip at which it is not, and 0 V
+* when it is held from the start
+let unheld = (share_rst gt 0.1) * (time lt tripped)
+let unheld_supply = v(vdd) * unheld
+meas tran hold_from_v max unheld_supply
 echo "hold_from_v = $&hold_from_v"
 
 meas tran current_early find i(vimon) at=110u

@@ -9,8 +9,12 @@ if {![info exists env(SIGNOFF_DIR)]} {
     exit 1
 }
 
-# one record a case, written by benches/release.sp
-set cases {step_1.71 step_1.98 ramp_1.71 ramp_1.98}
+# one record a case, as the deck names them
+set cases $argv
+if {$cases eq {}} {
+    puts stderr "release: no cases named"
+    exit 1
+}
 set failed 0
 foreach case $cases {
     set path [file join $env(SIGNOFF_DIR) release_$case.raw]
@@ -30,5 +34,6 @@ foreach case $cases {
     set delay [expr {$released - $tripped}]
     puts [format "release: %s, tripped at %.3f us, released at %.3f us" $case [expr {$tripped * 1e6}] [expr {$released * 1e6}]]
     puts [format "release_us = %.4f" [expr {$delay * 1e6}]]
+    puts [format "%s_us = %.4f" [string map {. v} $case] [expr {$delay * 1e6}]]
 }
 exit [expr {$failed > 0}]

@@ -35,8 +35,9 @@ proc release::edges {times supply share} {
 # Rising trip and release of reset in one power-up record:
 # rst_n must be held when the supply reaches the watched level, rise through
 # half the supply exactly once above it and stay released to the end, and
-# vdd_ok must be high at the release. The trip is the last rise of vdd_ok
-# before the release. ok and rst are shares of the supply.
+# vdd_ok must be high at the release and never fall after the trip. The trip
+# is the last rise of vdd_ok before the release. ok and rst are shares of the
+# supply.
 proc release::moments {times supply ok rst} {
     variable watched_from
     if {[llength $times] < 2 || [llength $supply] != [llength $times]
@@ -83,6 +84,12 @@ proc release::moments {times supply ok rst} {
     set next [expr {min($index + 1, [llength $times] - 1)}]
     if {max([lindex $ok $index], [lindex $ok $next]) < 0.5} {
         error "reset is released while vdd_ok is low"
+    }
+    foreach edge [edges $times $supply $ok] {
+        lassign $edge moment kind
+        if {$kind eq "fall" && $moment > $tripped} {
+            error [format "vdd_ok falls at %.3f us, after the trip" [expr {$moment * 1e6}]]
+        }
     }
     return [list $tripped $released]
 }

@@ -3,6 +3,7 @@ source $root/tcl/extract.tcl
 source $root/tcl/trim_figures.tcl
 source $root/tcl/events.tcl
 source $root/tcl/tester.tcl
+source $root/tcl/release.tcl
 set cases $root/tests/cases
 
 source $root/tests/check.tcl
@@ -176,6 +177,51 @@ check_error "logic 10 ns ahead of the analog time" {tester::judge_log $ahead$cle
 check_error "any other d_cosim message" {tester::judge_log $other$clean deck log} "*something else*"
 check_error "log that stops before the end" {tester::judge_log "Doing analysis\n" deck log} "*stopped before the end*"
 check_error "ngspice error line" {tester::judge_log "Error: no such thing\n$clean" deck log} "*Error: no such thing*"
+
+# release after power-up, on records at 0.5 us steps: the supply ramps to
+# 1.8 V in 10 us, vdd_ok rises at 9 us and rst_n at 40 us unless a case
+# moves them; each level is a share of the supply, and changes are in us
+proc release_record {changes} {
+    set times {}
+    set supply {}
+    set ok {}
+    set rst {}
+    for {set step 0} {$step <= 200} {incr step} {
+        set moment [expr {$step * 0.5}]
+        lappend times [expr {$moment * 1e-6}]
+        lappend supply [expr {min(1.8, 0.18 * $moment)}]
+        lappend ok [expr {$moment >= 9 ? 1.0 : 0.0}]
+        lappend rst [expr {$moment >= 40 ? 1.0 : 0.0}]
+    }
+    foreach {signal from to level} $changes {
+        for {set step 0} {$step <= 200} {incr step} {
+            set moment [expr {$step * 0.5}]
+            if {$moment >= $from && $moment < $to} {
+                lset $signal $step $level
+            }
+        }
+    }
+    return [list $times $supply $ok $rst]
+}
+proc release_delay {changes} {
+    lassign [release::moments {*}[release_record $changes]] tripped released
+    return [expr {($released - $tripped) * 1e6}]
+}
+check "release 31 us after the trip" {release_delay {}} 31.0 1e-9
+check "release 65 us after the trip reads 65 us, outside the window" {release_delay {rst 40 74 0.0}} 65.0 1e-9
+check "rst_n high below 0.9 V is not judged" {release_delay {rst 2 4 1.0}} 31.0 1e-9
+check "trip taken from the last rise of vdd_ok" {release_delay {ok 12 14 0.0}} 26.0 1e-9
+check_error "rst_n high when the supply reaches 0.9 V" {release_delay {rst 4 6 1.0}} "*not held*"
+check_error "reset runt before the release" {release_delay {rst 20 21 1.0}} "*released 2 times*"
+check_error "reset never released" {release_delay {rst 40 101 0.0}} "*never released*"
+check_error "reset asserted again after its release" {release_delay {rst 80 101 0.0}} "*asserted again*"
+check_error "release with no rise of vdd_ok" {release_delay {ok 0 101 0.0}} "*no rise of vdd_ok*"
+check_error "release while vdd_ok is low" {release_delay {ok 30 101 0.0}} "*vdd_ok is low*"
+check_error "vdd_ok glitch after the release" {release_delay {ok 60 61 0.0}} "*vdd_ok falls*"
+check_error "supply that never reaches 0.9 V" {
+    lassign [release_record {}] times supply ok rst
+    release::moments $times [lmap level $supply {expr {$level / 2.5}}] $ok $rst
+} "*never reaches*"
 
 # The start-up benches read the injector's current on a replica of MP4 held
 # at its gate and drain voltages, because the extracted netlist renumbers

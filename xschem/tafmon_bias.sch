@@ -12,8 +12,9 @@ once the loop runs} -560 -590 0 0 0.2 0.2 {}
 T {0.42/5 twice, gates on pbias:
 they pull sense down while the loop
 is off, even with pbias at 0.85 v
-(fs, -40 c), and carry little once
-the mirror holds sense high} -560 -490 0 0 0.2 0.2 {}
+(fs, -40 c); once the mirror holds
+sense high they carry 1 na at tt
+but 88 na at ff, 85 c} -560 -490 0 0 0.2 0.2 {}
 T {10/1 diode, as m1: it gives the
 stack the source voltage that nbias
 gave it, and sends the stack's

@@ -10,8 +10,9 @@ pair for its area; more area would slow
 the diode node, already about 0.75 pF} 80 -940 0 0 0.2 0.2 {}
 T {self-cascode 4/1: seven times the mirror's
 w/l, so with its gate on the diode node it
-holds the mirror at 0.12 to 0.17 V of vsd
-over corners, with no bias branch of its own} 80 -780 0 0 0.2 0.2 {}
+holds the mirror at 0.11 v of vsd at ss,
+-40 c and 0.17 v at ff, 85 c, with no bias
+branch of its own} 80 -780 0 0 0.2 0.2 {}
 T {tap half, 6/4 twice for the 2 x 2 centroid:
 48 um2 a side for offset, w/l 3 a side for
 weak inversion; the tap drives the diode
@@ -19,10 +20,11 @@ side, so a starved stage reads supply low} 80 -640 0 0 0.2 0.2 {}
 T {vref half, sized as the tap half} 740 -405 0 0 0.2 0.2 {}
 T {tail 10/1, one bias unit,
 as the bias block's diode} 720 -270 0 0 0.2 0.2 {}
-T {second stage 1/5: at the sink's 90 nA
-it runs near the mirror's current density,
-so it trips close to the first stage's
-balance point} 1250 -970 0 0 0.2 0.2 {}
+T {second stage 1/5: on the sink's fifth of
+a unit it runs near the mirror's current
+density, and trips with the first stage 30
+to 43 mv above the diode node over corners,
+0.25 to 0.33 mv at the input} 1250 -970 0 0 0.2 0.2 {}
 T {sink 2/1, a fifth of a bias unit: the
 second stage's swing kicks nbias through
 the drain overlap, and a whole unit moved

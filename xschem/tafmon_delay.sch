@@ -16,8 +16,9 @@ T {bias-loss detector, needs no bias current} -100 1020 0 0 0.3 0.3 {}
 T {collapse guard, runs from its own reservoir} 440 1020 0 0 0.3 0.3 {}
 T {mps 1/0.15: switch,
 off while discharging} 60 -180 0 0 0.2 0.2 {}
-T {mpc 5/2: one bias mirror unit,
-half the branch current} 60 -100 0 0 0.2 0.2 {}
+T {mpc, mcd 5/2 mult 2, in series:
+one unit's current on four units'
+area, for half the mirror mismatch} 60 -100 0 0 0.2 0.2 {}
 T {mpe 0.42/10: weak, so empty
 rises slowly and the ramp
 ends near 0 v} 420 -180 0 0 0.2 0.2 {}
@@ -25,17 +26,17 @@ T {mr, mq, mh: nand gates at minimum size,
 since each drives two gates and its
 edges are not timed} 680 -180 0 0 0.2 0.2 {}
 T {mt1, mt2 lvt 0.42/1: long for little
-crowbar on a slow ramp, lvt so that
-an empty ramp sets trigger from
-0.5 v at ss, -40 c} 2060 -180 0 0 0.2 0.2 {}
+crowbar, lvt so that a low sense_b
+sets trigger from 0.5 v at ss, -40 c} 2060 -180 0 0 0.2 0.2 {}
 T {mo1: p twice n, trips near mid-supply
 mo2: lvt p, reset from 0.75 v at ss, -40 c,
 long for low leakage
 mo3: drives 0.5 pf in about 2 ns} 2420 -180 0 0 0.2 0.2 {}
 T {mnd 1/0.5: empties the
 ramp in about 70 ns} 60 730 0 0 0.2 0.2 {}
-T {cd 55 x 55 um, 6.05 pf:
-32.8 us at tt on 0.225 ua} 60 800 0 0 0.2 0.2 {}
+T {cd 52 x 52 um, 5.4 pf: the release
+at ss, -40 c and 1.98 v and at ff, 85 c
+and 1.71 v lie alike inside 15 to 60 us} 60 800 0 0 0.2 0.2 {}
 T {c1, c2, c3: ramp, pbias and ok wires,
 50, 40 and 30 um at 0.2 ff/um} 60 870 0 0 0.2 0.2 {}
 T {mne 1/0.15: strong,
@@ -48,9 +49,9 @@ T {mnlh 0.42/0.15: sets the latch
 while the bias is lost} 1700 800 0 0 0.2 0.2 {}
 T {mt3, mt4 0.42/1: long like mt1, mt2} 2060 730 0 0 0.2 0.2 {}
 T {mt5 0.42/1: sets the upper
-threshold, about 1.1 v at tt} 2060 780 0 0 0.2 0.2 {}
+threshold, about 0.65 vdd} 2060 780 0 0 0.2 0.2 {}
 T {mt6 0.42/1: sets the lower
-threshold on a falling ramp} 2060 850 0 0 0.2 0.2 {}
+threshold on a falling input} 2060 850 0 0 0.2 0.2 {}
 T {mny 1/0.15: beats mo3p at 0.9 v
 while vdd is down} 2700 730 0 0 0.2 0.2 {}
 T {mnlr 1/0.15: asserts reset once
@@ -79,6 +80,15 @@ T {mnlx 1/0.5: empties the ramp
 once the bias is lost, so the
 output does not fight mnlr
 at 0.9 v} 1500 1420 0 0 0.2 0.2 {}
+T {ramp sense} 1940 1640 0 0 0.3 0.3 {}
+T {mkp lvt 2/2 against mkn 2/1 on nbias,
+a fifth of a unit: sense falls once the
+ramp is a vsg below vdd, and that vsg is
+largest where the current is least (ss,
+-40 c), so the corners' delays draw in} 2280 1740 0 0 0.2 0.2 {}
+T {mkip, mkin 0.42/1: regular p, so
+sense_b stays low at a low supply,
+where mkp holds sense at vdd} 2280 1960 0 0 0.2 0.2 {}
 N -100 0 3000 0 {}
 N -100 700 3000 700 {}
 N -100 1100 1300 1100 {}
@@ -90,7 +100,11 @@ N 120 100 140 100 {}
 N 140 100 140 0 {}
 N 120 200 140 200 {}
 N 140 200 140 100 {}
-N 120 230 120 300 {}
+N 120 230 120 240 {}
+N 120 270 140 270 {}
+N 140 270 140 200 {}
+N 60 200 60 270 {}
+N 60 270 80 270 {}
 N 120 300 120 470 {}
 N 120 530 120 700 {}
 N 120 500 140 500 {}
@@ -120,7 +134,6 @@ N 420 300 420 400 {}
 N 420 200 440 200 {}
 N 420 400 440 400 {}
 N 420 400 420 580 {}
-N 420 580 2060 580 {}
 N 480 0 480 170 {}
 N 480 200 500 200 {}
 N 500 200 500 0 {}
@@ -420,7 +433,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 100 200 0 0 {name=MPC
 L=2
 W=5
 nf=1
-mult=1
+mult=2
 ad=1.45
 as=1.45
 pd=10.58
@@ -444,7 +457,7 @@ nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 450 0 0 {name=CD model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 450 0 0 {name=CD model=cap_mim_m3_1 W=52 L=52 MF=1 spiceprefix=X}
 C {devices/capa.sym} 300 450 0 0 {name=C1 m=1 value=10f}
 C {devices/capa.sym} -40 260 0 0 {name=C2 m=1 value=8f}
 C {devices/capa.sym} 0 650 0 0 {name=C3 m=1 value=6f}
@@ -1001,6 +1014,38 @@ N 3540 400 3560 400 {}
 N 3560 400 3560 700 {}
 N 3390 250 3400 250 {}
 N 3480 400 3500 400 {}
+N 1940 1760 2020 1760 {}
+N 2020 1760 2040 1760 {}
+N 2040 1760 2180 1760 {}
+N 2180 1760 2200 1760 {}
+N 1940 2100 2020 2100 {}
+N 2020 2100 2040 2100 {}
+N 2040 2100 2180 2100 {}
+N 2180 2100 2200 2100 {}
+N 2020 1760 2020 1830 {}
+N 2020 1860 2040 1860 {}
+N 2040 1860 2040 1760 {}
+N 1960 1860 1980 1860 {}
+N 2020 1890 2020 1930 {}
+N 2020 1930 2020 1970 {}
+N 2020 2000 2040 2000 {}
+N 2040 2000 2040 2100 {}
+N 2020 2030 2020 2100 {}
+N 1960 2000 1980 2000 {}
+N 2020 1930 2100 1930 {}
+N 2100 1860 2100 1930 {}
+N 2100 1930 2100 2000 {}
+N 2100 1860 2140 1860 {}
+N 2100 2000 2140 2000 {}
+N 2180 1760 2180 1830 {}
+N 2180 1860 2200 1860 {}
+N 2200 1860 2200 1760 {}
+N 2180 1890 2180 1930 {}
+N 2180 1930 2180 1970 {}
+N 2180 1930 2260 1930 {}
+N 2180 2000 2200 2000 {}
+N 2200 2000 2200 2100 {}
+N 2180 2030 2180 2100 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3240 150 0 0 {name=MGIP W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.2600 ps=2.2600 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3240 400 0 0 {name=MGIN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.4200 ps=1.4200 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3420 150 0 0 {name=MGPA W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.2600 ps=2.2600 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -1014,3 +1059,81 @@ C {devices/lab_pin.sym} 3390 250 0 0 {name=l43 sig_type=std_logic lab=lost}
 C {devices/lab_pin.sym} 3480 400 0 0 {name=l44 sig_type=std_logic lab=lost}
 C {devices/opin.sym} 3600 320 0 0 {name=p7 lab=vdd_ok}
 C {devices/ipin.sym} -100 900 0 0 {name=p8 lab=vref}
+C {sky130_fd_pr/pfet_01v8.sym} 100 270 0 0 {name=MCD
+L=2
+W=5
+nf=1
+mult=2
+ad=1.45
+as=1.45
+pd=10.58
+ps=10.58
+nrd=0.058
+nrs=0.058
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1860 0 0 {name=MKP
+L=2
+W=2
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0.145
+nrs=0.145
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2000 0 0 {name=MKN
+L=1
+W=2
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0.145
+nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 1860 0 0 {name=MKIP
+L=1
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 2000 0 0 {name=MKIN
+L=1
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_wire.sym} 120 240 0 0 {name=l200 sig_type=std_logic lab=charge_mid}
+C {devices/lab_pin.sym} 1940 1760 0 0 {name=l201 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1940 2100 0 0 {name=l202 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1960 1860 0 0 {name=l203 sig_type=std_logic lab=ramp}
+C {devices/lab_pin.sym} 1960 2000 0 0 {name=l204 sig_type=std_logic lab=nbias}
+C {devices/lab_wire.sym} 2080 1930 0 0 {name=l205 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 2260 1930 0 1 {name=l206 sig_type=std_logic lab=sense_b}
+C {devices/lab_pin.sym} 2060 580 0 0 {name=l207 sig_type=std_logic lab=sense_b}
