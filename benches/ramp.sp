@@ -21,7 +21,8 @@ echo "release_us = $&release_us"
 * when it is held from the start
 let unheld = (share_rst gt 0.1) * (time lt tripped)
 let unheld_supply = v(vdd) * unheld
-meas tran hold_from_v max unheld_supply
+meas tran unheld_top max unheld_supply
+let hold_from_v = unheld_top
 echo "hold_from_v = $&hold_from_v"
 
 meas tran current_early find i(vimon) at=110u

@@ -94,7 +94,7 @@ switch -- $mode {
                 set values {}
                 set count 0
                 foreach sample [lsort -dictionary [glob -nocomplain -directory [file join $folder spec $bench] ${corner}_sample_*]] {
-                    set log [file join $sample [expr {$bench eq "trim" ? "command.log" : "run.log"}]]
+                    set log [file join $sample [switch -- $bench trim {string cat command.log} release {string cat post.log} default {string cat run.log}]]
                     if {![file exists $log]} {
                         lappend problems "$corner $bench: no log in $sample"
                         continue

@@ -34,9 +34,10 @@ long for low leakage
 mo3: drives 0.5 pf in about 2 ns} 2420 -180 0 0 0.2 0.2 {}
 T {mnd 1/0.5: empties the
 ramp in about 70 ns} 60 730 0 0 0.2 0.2 {}
-T {cd 52 x 52 um, 5.4 pf: the release
-at ss, -40 c and 1.98 v and at ff, 85 c
-and 1.71 v lie alike inside 15 to 60 us} 60 800 0 0 0.2 0.2 {}
+T {cd 52 x 52 um, 5.4 pf: at mean ± 3
+sigma the release keeps about 5 us from
+either end of 15 to 60 us at ss, -40 c
+and at ff, 85 c} 60 800 0 0 0.2 0.2 {}
 T {c1, c2, c3: ramp, pbias and ok wires,
 50, 40 and 30 um at 0.2 ff/um} 60 870 0 0 0.2 0.2 {}
 T {mne 1/0.15: strong,
