@@ -82,7 +82,9 @@ at 0.9 v} 1500 1420 0 0 0.2 0.2 {}
 N -100 0 3000 0 {}
 N -100 700 3000 700 {}
 N -100 1100 1300 1100 {}
+N 1300 1100 2500 1100 {}
 N -100 1600 1500 1600 {}
+N 1500 1600 2500 1600 {}
 N 120 0 120 70 {}
 N 120 130 120 150 {}
 N 120 150 120 170 {}
@@ -106,7 +108,7 @@ N -40 200 -40 230 {}
 N -40 290 -40 700 {}
 N -100 620 0 620 {}
 N 0 680 0 700 {}
-N 0 620 660 620 {}
+N 600 620 660 620 {}
 N 660 620 1060 620 {}
 N 120 300 220 300 {}
 N 220 300 220 420 {}
@@ -297,7 +299,10 @@ N 2700 200 2720 200 {}
 N 2700 200 2700 320 {}
 N 2700 320 2700 400 {}
 N 2700 400 2720 400 {}
-N 2760 0 2760 170 {}
+N 2760 0 2760 70 {}
+N 2760 130 2760 170 {}
+N 2760 100 2780 100 {}
+N 2700 100 2720 100 {}
 N 2760 200 2780 200 {}
 N 2780 200 2780 0 {}
 N 2760 230 2760 320 {}
@@ -308,6 +313,12 @@ N 2780 400 2780 700 {}
 N 2760 320 2860 320 {}
 N 2860 320 2960 320 {}
 N 2960 320 3040 320 {}
+N 3040 320 3140 320 {}
+N 3140 320 3140 420 {}
+N 3140 480 3140 700 {}
+N 3140 450 3160 450 {}
+N 3160 450 3160 700 {}
+N 3080 450 3100 450 {}
 N 2860 320 2860 420 {}
 N 2960 320 2960 420 {}
 N 2860 480 2860 700 {}
@@ -815,15 +826,15 @@ model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2740 200 0 0 {name=MO3P
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
+nrd=0.0725
+nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -969,8 +980,15 @@ nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 3000 0 3640 0 {}
-N 3000 700 3640 700 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2740 100 0 0 {name=MWP W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 450 0 0 {name=MWN W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 100 0 0 {name=l100 sig_type=std_logic lab=discharge}
+C {devices/lab_pin.sym} 3080 450 0 0 {name=l101 sig_type=std_logic lab=discharge}
+C {devices/lab_wire.sym} 2760 150 0 0 {name=l102 sig_type=std_logic lab=output_mid}
+C {devices/lab_pin.sym} 600 620 0 0 {name=l103 sig_type=std_logic lab=vdd_ok}
+N 3000 0 3700 0 {}
+N 3000 700 3700 700 {}
 N 3260 0 3260 120 {}
 N 3260 150 3280 150 {}
 N 3280 150 3280 0 {}
@@ -981,36 +999,107 @@ N 3260 430 3260 700 {}
 N 3260 400 3280 400 {}
 N 3280 400 3280 700 {}
 N 3260 280 3370 280 {}
-N 3370 150 3370 400 {}
+N 3370 150 3370 500 {}
 N 3370 150 3400 150 {}
-N 3370 400 3400 400 {}
+N 3370 500 3400 500 {}
 N 3440 0 3440 120 {}
 N 3440 150 3460 150 {}
 N 3440 250 3460 250 {}
-N 3460 250 3460 0 {}
+N 3440 350 3460 350 {}
+N 3460 350 3460 0 {}
 N 3440 180 3440 220 {}
-N 3440 280 3440 370 {}
-N 3440 320 3540 320 {}
-N 3540 320 3540 370 {}
-N 3540 320 3600 320 {}
-N 3440 430 3440 700 {}
-N 3540 430 3540 700 {}
-N 3440 400 3460 400 {}
-N 3460 400 3460 700 {}
-N 3540 400 3560 400 {}
-N 3560 400 3560 700 {}
+N 3440 280 3440 320 {}
+N 3440 380 3440 420 {}
+N 3440 420 3440 470 {}
+N 3440 420 3540 420 {}
+N 3540 420 3640 420 {}
+N 3640 420 3700 420 {}
+N 3540 420 3540 470 {}
+N 3640 420 3640 470 {}
+N 3440 530 3440 700 {}
+N 3540 530 3540 700 {}
+N 3640 530 3640 700 {}
+N 3440 500 3460 500 {}
+N 3460 500 3460 700 {}
+N 3540 500 3560 500 {}
+N 3560 500 3560 700 {}
+N 3640 500 3660 500 {}
+N 3660 500 3660 700 {}
 N 3390 250 3400 250 {}
-N 3480 400 3500 400 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3240 150 0 0 {name=MGIP W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.2600 ps=2.2600 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3240 400 0 0 {name=MGIN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.4200 ps=1.4200 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3420 150 0 0 {name=MGPA W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.2600 ps=2.2600 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3420 250 0 0 {name=MGPB W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.2600 ps=2.2600 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3420 400 0 0 {name=MGNA W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.4200 ps=1.4200 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3520 400 0 0 {name=MGNB W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.4200 ps=1.4200 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 280 0 0 {name=l40 sig_type=std_logic lab=ok}
-C {devices/lab_wire.sym} 3330 280 0 0 {name=l41 sig_type=std_logic lab=ok_b}
-C {devices/lab_wire.sym} 3440 200 0 0 {name=l42 sig_type=std_logic lab=gate_mid}
-C {devices/lab_pin.sym} 3390 250 0 0 {name=l43 sig_type=std_logic lab=lost}
-C {devices/lab_pin.sym} 3480 400 0 0 {name=l44 sig_type=std_logic lab=lost}
-C {devices/opin.sym} 3600 320 0 0 {name=p7 lab=vdd_ok}
-C {devices/ipin.sym} -100 900 0 0 {name=p8 lab=vref}
+N 3390 350 3400 350 {}
+N 3480 500 3500 500 {}
+N 3580 500 3600 500 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 150 0 0 {name=MGIP W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3240 400 0 0 {name=MGIN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3420 150 0 0 {name=MGPA W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3420 250 0 0 {name=MGPB W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3420 350 0 0 {name=MGPC W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3420 500 0 0 {name=MGNA W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3520 500 0 0 {name=MGNB W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3620 500 0 0 {name=MGNC W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3160 280 0 0 {name=l104 sig_type=std_logic lab=ok}
+C {devices/lab_wire.sym} 3330 280 0 0 {name=l105 sig_type=std_logic lab=ok_b}
+C {devices/lab_wire.sym} 3440 200 0 0 {name=l106 sig_type=std_logic lab=gate_mid}
+C {devices/lab_wire.sym} 3440 300 0 0 {name=l107 sig_type=std_logic lab=gate_low}
+C {devices/lab_pin.sym} 3390 250 0 0 {name=l108 sig_type=std_logic lab=lost}
+C {devices/lab_pin.sym} 3390 350 0 0 {name=l109 sig_type=std_logic lab=armed_n}
+C {devices/lab_pin.sym} 3480 500 0 0 {name=l110 sig_type=std_logic lab=lost}
+C {devices/lab_pin.sym} 3580 500 0 0 {name=l111 sig_type=std_logic lab=armed_n}
+C {devices/opin.sym} 3700 420 0 0 {name=p7 lab=vdd_ok}
+N 1820 1100 1820 1170 {}
+N 1820 1200 1840 1200 {}
+N 1840 1200 1840 1100 {}
+N 1760 1200 1780 1200 {}
+N 1820 1230 1820 1300 {}
+N 1820 1300 1820 1370 {}
+N 1820 1430 1820 1600 {}
+N 1820 1400 1840 1400 {}
+N 1840 1400 1840 1600 {}
+N 1720 1400 1780 1400 {}
+N 1820 1300 1960 1300 {}
+N 1960 1300 1960 1400 {}
+N 1960 1400 1980 1400 {}
+N 2020 1100 2020 1170 {}
+N 2020 1200 2040 1200 {}
+N 2040 1200 2040 1100 {}
+N 1960 1200 1980 1200 {}
+N 2020 1230 2020 1300 {}
+N 2020 1300 2020 1370 {}
+N 2020 1430 2020 1600 {}
+N 2020 1400 2040 1400 {}
+N 2040 1400 2040 1600 {}
+N 2020 1300 2120 1300 {}
+N 2120 1300 2120 1370 {}
+N 2120 1430 2120 1600 {}
+N 2120 1300 2220 1300 {}
+N 2220 1300 2220 1370 {}
+N 2220 1430 2220 1600 {}
+N 2220 1400 2240 1400 {}
+N 2240 1400 2240 1600 {}
+N 2160 1400 2180 1400 {}
+N 2220 1300 2380 1300 {}
+N 2380 1200 2380 1400 {}
+N 2420 1100 2420 1170 {}
+N 2420 1200 2440 1200 {}
+N 2440 1200 2440 1100 {}
+N 2420 1230 2420 1300 {}
+N 2420 1300 2420 1370 {}
+N 2420 1430 2420 1600 {}
+N 2420 1400 2440 1400 {}
+N 2440 1400 2440 1600 {}
+N 2420 1300 2500 1300 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=MVPA W=5 L=2 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1400 0 0 {name=MVNA W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MVPB W=5 L=2 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1400 0 0 {name=MVNB W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 1400 0 0 {name=MVC model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1400 0 0 {name=MVNL W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MVIP W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1400 0 0 {name=MVIN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/ipin.sym} 1720 1400 0 0 {name=p8 lab=vref}
+C {devices/lab_pin.sym} 1760 1200 0 0 {name=l112 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1960 1200 0 0 {name=l113 sig_type=std_logic lab=pbias}
+C {devices/lab_wire.sym} 1890 1300 0 0 {name=l114 sig_type=std_logic lab=absent}
+C {devices/lab_wire.sym} 2300 1300 0 0 {name=l115 sig_type=std_logic lab=armed}
+C {devices/lab_pin.sym} 2160 1400 0 0 {name=l116 sig_type=std_logic lab=lost}
+C {devices/lab_pin.sym} 2500 1300 0 1 {name=l117 sig_type=std_logic lab=armed_n}
