@@ -51,7 +51,7 @@ let returned = up + edge
 let next = start + slot
 set supply = "0 0 20u $&top"
 set pattern = "0 1 $&start 1 $&down 0 $&up 0 $&returned 1"
-echo "event name reference_lost kind reference start $&start down $&down back $&returned end $&next" >> reference_events.txt
+echo "event name reference_lost kind reference start $&start down $&down up $&up back $&returned end $&next" >> reference_events.txt
 let start = next
 
 * power cycles with the reference held off, released 5, 50 and 500 us
@@ -66,7 +66,7 @@ foreach wait 5u 50u 500u
   let next = arrived + 100u
   set supply = "$supply $&start $&top $&off 0 $&on 0 $&raised $&top"
   set pattern = "$pattern $&off 1 $&cut 0 $&arrives 0 $&arrived 1"
-  echo "event name reference_after_$wait kind cycle start $&start down $&off back $&arrived end $&next" >> reference_events.txt
+  echo "event name reference_after_{$wait} kind cycle start $&start down $&off up $&arrives back $&arrived end $&next" >> reference_events.txt
   let start = next
 end
 

@@ -177,36 +177,35 @@ proc events::lowest {times share from to} {
 
 # Window in which reset and vdd_ok must both be held low, as {from to}: for
 # a fall of the supply, from the assert budget after it passes the
-# threshold less the overdrive to its return; for a loss of the reference,
-# from the reference budget after its fall to its return; for a power cycle
-# with the reference held off, from the assert budget after the supply falls
-# past the threshold less the overdrive to the reference's arrival.
+# threshold less the overdrive until it is back; for a loss of the
+# reference, from the reference budget after its fall until it starts to
+# return; for a power cycle with the reference held off, from the assert
+# budget after the supply falls past the threshold less the overdrive until
+# the reference starts to arrive.
 proc events::held_window {times supply event threshold} {
     variable overdrive
     variable assert_budget
     variable reference_budget
     set below [expr {$threshold - $overdrive}]
-    switch -- [dict get $event kind] {
-        fall - cycle {
-            set crossed [first_crossing $times $supply $below fall [dict get $event start] [dict get $event back]]
-            if {$crossed eq {}} {
-                error "the supply never falls below [format %.3f $below] V"
-            }
-            return [list [expr {$crossed + $assert_budget}] [dict get $event back]]
-        }
-        reference {
-            return [list [expr {[dict get $event down] + $reference_budget}] [dict get $event back]]
-        }
-        default {
-            error "unknown kind of event: [dict get $event kind]"
-        }
+    set kind [dict get $event kind]
+    if {$kind ni {fall cycle reference}} {
+        error "unknown kind of event: $kind"
     }
+    if {$kind eq "reference"} {
+        return [list [expr {[dict get $event down] + $reference_budget}] [dict get $event up]]
+    }
+    set crossed [first_crossing $times $supply $below fall [dict get $event start] [dict get $event back]]
+    if {$crossed eq {}} {
+        error "the supply never falls below [format %.3f $below] V"
+    }
+    set to [dict get $event [expr {$kind eq "fall" ? "back" : "up"}]]
+    return [list [expr {$crossed + $assert_budget}] $to]
 }
 
 # Verdict on one event, as {good detail}. event is a dict with name, kind
-# (fall, reference or cycle), start (the disturbance begins), down (a
-# reference's fall ends), back (the supply or the reference is back) and end
-# (the next event starts). rst and ok are rst_n and vdd_ok as shares of the
+# (fall, reference or cycle), start (the disturbance begins), down (the
+# supply or the reference has fallen), up (it starts to return), back (it
+# is back) and end (the next event starts). rst and ok are rst_n and vdd_ok as shares of the
 # supply. Reset must be released before the event, held with vdd_ok in the
 # window above, and released exactly once in the event while the supply is
 # above the floor, 0.9 to 1.1 of the full delay after the last rise of
@@ -220,7 +219,7 @@ proc events::judge_hold {times supply rst ok event full_delay threshold} {
     set start [dict get $event start]
     set back [dict get $event back]
     set end [dict get $event end]
-    if {[lindex $times end] < $end} {
+    if {[lindex $times end] < $end - 1e-9} {
         return [list 0 "the run stops at [lindex $times end], before the event ends"]
     }
     set before [lowest $times $rst [expr {$start - 2e-6}] $start]
@@ -295,7 +294,7 @@ proc events::judge_power_up {times supply rst ok first threshold} {
 }
 
 # Events written by a bench's deck, one a line: "threshold V", then
-# "event KEY VALUE ..." with name, kind, start, down, back and end, and
+# "event KEY VALUE ..." with name, kind, start, down, up, back and end, and
 # "sweep KEY VALUE ..." with name, edge, start and end. Returns
 # {threshold events sweeps}.
 proc events::read_events {path} {
@@ -331,15 +330,22 @@ proc events::read_events {path} {
             lappend sweeps $event
             continue
         }
-        foreach key {name kind start down back end} {
+        foreach key {name kind start down up back end} {
             if {![dict exists $event $key]} {
                 error "event list $path has an event without $key: $line"
             }
         }
-        foreach key {start down back end} {
+        foreach key {start down up back end} {
             if {![string is double -strict [dict get $event $key]]} {
                 error "event list $path has a bad $key: $line"
             }
+        }
+        if {[dict get $event kind] ni {fall reference cycle}} {
+            error "event list $path has an event of unknown kind: $line"
+        }
+        set order [lmap key {start down up back end} {dict get $event $key}]
+        if {$order ne [lsort -real $order]} {
+            error "event list $path has an event out of order: $line"
         }
         lappend list $event
     }

@@ -141,6 +141,182 @@ check "dip of 0.3 us to 1.50 V need not" {events::must_assert 1.50 0.3e-6 0} 0
 check "dip to 1.56 V need not" {events::must_assert 1.56 20e-6 0} 0
 check "collapse must assert" {events::must_assert 0.9 0.3e-6 1} 1
 
+# event verdicts on sampled signals at 20 ns, full delay 30 us, falling
+# threshold 1.62 V; each output is a share of the supply given by its edges
+proc samples {from to step} {
+    set count [expr {round(($to - $from) / $step)}]
+    set list {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend list [expr {$from + $index * $step}]
+    }
+    return $list
+}
+proc pwl {times points} {
+    set values {}
+    set index 0
+    foreach moment $times {
+        while {$index < [llength $points] - 4 && $moment > [lindex $points $index+2]} {
+            incr index 2
+        }
+        lassign [lrange $points $index $index+3] t0 v0 t1 v1
+        if {$moment <= $t0} {
+            lappend values $v0
+        } elseif {$moment >= $t1} {
+            lappend values $v1
+        } else {
+            lappend values [expr {$v0 + ($v1 - $v0) * ($moment - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return $values
+}
+# share starting at first and changing at each moment, with 10 ns edges
+proc edges {times first changes} {
+    set points [list 0 $first]
+    set level $first
+    foreach moment [lsort -real $changes] {
+        set level [expr {1 - $level}]
+        lappend points $moment [expr {1 - $level}] [expr {$moment + 10e-9}] $level
+    }
+    lappend points 1 $level
+    return [pwl $times $points]
+}
+proc event {kind start down up back end} {
+    return [dict create name $kind kind $kind start $start down $down up $up back $back end $end]
+}
+set grid [samples 0 200e-6 20e-9]
+set supply_fall [pwl $grid {0 0 10e-6 1.8 60e-6 1.8 60.4e-6 0.9 80.4e-6 0.9 81.4e-6 1.8 1 1.8}]
+set supply_collapse [pwl $grid {0 0 10e-6 1.8 60e-6 1.8 60.4e-6 0.5 80.4e-6 0.5 81.4e-6 1.8 1 1.8}]
+set fall [event fall 60e-6 60.4e-6 80.4e-6 81.4e-6 160e-6]
+set ok_fall [edges $grid 0 {9.3e-6 60.15e-6 81.35e-6}]
+set rst_fall [edges $grid 0 {39.3e-6 60.15e-6 111.35e-6}]
+proc hold {supply rst ok event {full 30e-6} {times {}}} {
+    global grid
+    if {$times eq {}} {
+        set times $grid
+    }
+    return [lindex [events::judge_hold $times $supply $rst $ok $event $full 1.62] 0]
+}
+check "fall asserted and released once after the full delay" {hold $supply_fall $rst_fall $ok_fall $fall} 1
+check "fall with a runt of 0.15 us during the fall is a miss" {
+    hold $supply_fall [edges $grid 0 {39.3e-6 60.15e-6 60.5e-6 60.65e-6 111.35e-6}] $ok_fall $fall
+} 0
+check "fall released 20 us after vdd_ok is a miss" {hold $supply_fall [edges $grid 0 {39.3e-6 60.15e-6 101.35e-6}] $ok_fall $fall} 0
+check "fall released 40 us after vdd_ok is a miss" {hold $supply_fall [edges $grid 0 {39.3e-6 60.15e-6 121.35e-6}] $ok_fall $fall} 0
+check "fall that never asserts reset is a miss" {hold $supply_fall [edges $grid 0 {39.3e-6}] $ok_fall $fall} 0
+check "fall with vdd_ok left high while reset is held is a miss" {hold $supply_fall $rst_fall [edges $grid 0 {9.3e-6}] $fall} 0
+check "fall with vdd_ok high for 1 us in the held window is a miss" {
+    hold $supply_fall $rst_fall [edges $grid 0 {9.3e-6 60.15e-6 70e-6 71e-6 81.35e-6}] $fall
+} 0
+check "fall with reset low for 0.5 us just before the event is a miss" {hold $supply_fall [edges $grid 0 {39.3e-6 59e-6 59.5e-6 60.15e-6 111.35e-6}] $ok_fall $fall} 0
+check "fall never released is a miss" {hold $supply_fall [edges $grid 0 {39.3e-6 60.15e-6}] $ok_fall $fall} 0
+check "fall judged on a run that stops early is a miss" {
+    set cut [lsearch -sorted -real -bisect $grid 150e-6]
+    hold [lrange $supply_fall 0 $cut] [lrange $rst_fall 0 $cut] [lrange $ok_fall 0 $cut] $fall 30e-6 [lrange $grid 0 $cut]
+} 0
+check "fall judged with no full delay is a miss" {hold $supply_fall $rst_fall $ok_fall $fall {}} 0
+check "fall judged against a full delay twice as long is a miss" {hold $supply_fall $rst_fall $ok_fall $fall 60e-6} 0
+check "fall that stays above the threshold is a miss" {
+    hold [pwl $grid {0 0 10e-6 1.8 1 1.8}] $rst_fall $ok_fall $fall
+} 0
+check "collapse with reset high only below 0.8 V passes" {
+    hold $supply_collapse [edges $grid 0 {39.3e-6 60.15e-6 70e-6 80e-6 111.35e-6}] $ok_fall $fall
+} 1
+check "collapse with reset still high as the supply passes 0.8 V is a miss" {
+    hold $supply_collapse [edges $grid 0 {39.3e-6 60.15e-6 70e-6 81e-6 111.35e-6}] $ok_fall $fall
+} 0
+check "share already high as the supply passes 0.8 V counts as a rise there" {
+    events::rises $grid $supply_collapse [edges $grid 0 {39.3e-6 60.15e-6 70e-6 81e-6}] 60e-6 160e-6 1
+} 80.64e-6 0.02e-6
+check "share high only while the supply is below 0.8 V is no rise" {
+    events::rises $grid $supply_collapse [edges $grid 0 {39.3e-6 60.15e-6 70e-6 80e-6}] 60e-6 160e-6 1
+} {}
+check "release counted at the interpolated crossing" {
+    lindex [events::rises $grid $supply_fall [pwl $grid {0 0 100e-6 0 101e-6 1 1 1}] 90e-6 120e-6 0] 0
+} 100.5e-6 1e-12
+check "rises of a share in both directions" {
+    llength [events::rises $grid $supply_fall [edges $grid 0 {100e-6 101e-6 102e-6 103e-6}] 90e-6 120e-6 0]
+} 2
+
+# the reference lost with the supply up, and power cycles with it held off
+set supply_up [pwl $grid {0 0 10e-6 1.8 1 1.8}]
+set lost [event reference 60e-6 61e-6 81e-6 82e-6 160e-6]
+check "reference lost asserts and waits the full delay" {
+    hold $supply_up [edges $grid 0 {39.3e-6 61.2e-6 111.6e-6}] [edges $grid 0 {9.3e-6 61.2e-6 81.6e-6}] $lost
+} 1
+check "reference lost with reset left released is a miss" {
+    hold $supply_up [edges $grid 0 {39.3e-6}] [edges $grid 0 {9.3e-6 61.2e-6 81.6e-6}] $lost
+} 0
+check "reference lost with vdd_ok left high is a miss" {
+    hold $supply_up [edges $grid 0 {39.3e-6 61.2e-6 111.6e-6}] [edges $grid 0 {9.3e-6}] $lost
+} 0
+set supply_cycle [pwl $grid {0 0 10e-6 1.8 60e-6 1.8 70e-6 0 100e-6 0 120e-6 1.8 1 1.8}]
+set cycle [event cycle 60e-6 70e-6 125e-6 126e-6 200e-6]
+check "power cycle released the full delay after the reference arrives" {
+    hold $supply_cycle [edges $grid 0 {39.3e-6 61.3e-6 155.6e-6}] [edges $grid 0 {9.3e-6 61.3e-6 125.6e-6}] $cycle
+} 1
+check "power cycle with vdd_ok high before the reference arrives is a miss" {
+    hold $supply_cycle [edges $grid 0 {39.3e-6 61.3e-6 148.7e-6}] [edges $grid 0 {9.3e-6 61.3e-6 118.7e-6}] $cycle
+} 0
+check "power cycle released 23 us after the reference arrives is a miss" {
+    hold $supply_cycle [edges $grid 0 {39.3e-6 61.3e-6 148.7e-6}] [edges $grid 0 {9.3e-6 61.3e-6 125.6e-6}] $cycle
+} 0
+check "power cycle released while the reference is absent is a miss" {
+    hold $supply_cycle [edges $grid 0 {39.3e-6 61.3e-6 122e-6}] [edges $grid 0 {9.3e-6 61.3e-6 125.6e-6}] $cycle
+} 0
+check_error "event of an unknown kind" {events::held_window $grid $supply_up [event drift 60e-6 61e-6 81e-6 82e-6 160e-6] 1.62} "*unknown kind*"
+
+# power-up
+check "power-up held and released once" {lindex [events::judge_power_up $grid $supply_fall $rst_fall $ok_fall 60e-6 1.62] 0} 1
+check "power-up full delay from the last rise of vdd_ok" {lindex [events::judge_power_up $grid $supply_fall $rst_fall $ok_fall 60e-6 1.62] 2} 30e-6 1e-9
+check "power-up with vdd_ok high at 1.07 to 1.20 V is a miss" {
+    lindex [events::judge_power_up $grid $supply_fall $rst_fall [edges $grid 0 {5.94e-6 6.67e-6 9.3e-6}] 60e-6 1.62] 0
+} 0
+check "power-up with a reset runt at 1.0 V is a miss" {
+    lindex [events::judge_power_up $grid $supply_fall [edges $grid 0 {5.5e-6 5.7e-6 39.3e-6}] $ok_fall 60e-6 1.62] 0
+} 0
+check "power-up with reset high from the start is a miss" {
+    lindex [events::judge_power_up $grid $supply_fall [edges $grid 1 {}] $ok_fall 60e-6 1.62] 0
+} 0
+check "power-up never released is a miss" {
+    lindex [events::judge_power_up $grid $supply_fall [edges $grid 0 {}] $ok_fall 60e-6 1.62] 0
+} 0
+
+# presence level on a reference swept down from 1.0 V to 0 in 100 us
+set sweep_reference [pwl $grid {0 1.0 100e-6 0 1 0}]
+check "presence level where vdd_ok falls" {
+    events::sweep_level $grid $sweep_reference [edges $grid 1 {42e-6}] {name down edge fall start 0 end 100e-6}
+} 0.57995 1e-4
+check_error "sweep in which vdd_ok never falls" {
+    events::sweep_level $grid $sweep_reference [edges $grid 1 {}] {name down edge fall start 0 end 100e-6}
+} "*does not fall*"
+
+# event lists
+set folder [file join $root build tests]
+file mkdir $folder
+proc event_list {lines} {
+    global folder
+    set path [file join $folder events.txt]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+set good_line "event name a kind fall start 1e-4 down 1.1e-4 up 1.3e-4 back 1.31e-4 end 2e-4"
+check "event list read" {llength [lindex [events::read_events [event_list [list "threshold 1.62" $good_line]]] 1]} 1
+check_error "event list missing" {events::read_events [file join $folder none.txt]} "*does not exist*"
+check_error "event list without a threshold" {events::read_events [event_list [list $good_line]]} "*no falling threshold*"
+check_error "event list without events" {events::read_events [event_list [list "threshold 1.62"]]} "*no event*"
+check_error "event without up" {
+    events::read_events [event_list [list "threshold 1.62" "event name a kind fall start 1e-4 down 1.1e-4 back 1.31e-4 end 2e-4"]]
+} "*without up*"
+check_error "event out of order" {
+    events::read_events [event_list [list "threshold 1.62" "event name a kind fall start 1e-4 down 1.1e-4 up 1.4e-4 back 1.31e-4 end 2e-4"]]
+} "*out of order*"
+check_error "event with a garbled time" {
+    events::read_events [event_list [list "threshold 1.62" "event name a kind fall start 1e-4 down x up 1.3e-4 back 1.31e-4 end 2e-4"]]
+} "*bad down*"
+check_error "unreadable line in an event list" {events::read_events [event_list [list "threshold 1.62" $good_line "vth 1.62"]]} "*unreadable line*"
+
 # damaged files
 check_error "truncated binary file" {extract::read_raw $cases/truncated.rawbin} "*truncated*"
 check_error "truncated text file" {extract::read_raw $cases/truncated.rawtext} "*truncated*"

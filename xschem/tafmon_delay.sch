@@ -9,11 +9,24 @@ T {discharge latch, cleared once the ramp is empty} 420 -240 0 0 0.3 0.3 {}
 T {schmitt trigger} 2060 -240 0 0 0.3 0.3 {}
 T {output} 2420 -240 0 0 0.3 0.3 {}
 T {vdd_ok gate} 3200 -240 0 0 0.3 0.3 {}
-T {inverter and nor: minimum
-sizes, p twice n; drive one
-flip-flop input and 60 ff} 3200 -180 0 0 0.2 0.2 {}
+T {inverter and three-input nor:
+minimum sizes, p twice n; drive
+one flip-flop input and 60 ff} 3200 -180 0 0 0.2 0.2 {}
+T {mgnk 0.42/0.15: holds vdd_ok low
+from the collapse guard's reservoir,
+since the nor has no supply then} 3200 730 0 0 0.2 0.2 {}
 T {bias-loss detector, needs no bias current} -100 1020 0 0 0.3 0.3 {}
 T {collapse guard, runs from its own reservoir} 440 1020 0 0 0.3 0.3 {}
+T {reference guard, loads vref with one gate} 1720 1020 0 0 0.3 0.3 {}
+T {mvpa, mvpb 5/2: one bias unit each,
+like mpc} 1720 1640 0 0 0.2 0.2 {}
+T {mvna 1/1 on vref: present above
+0.53 v at ff, 85 c to 0.65 v at ss, -40 c} 1720 1710 0 0 0.2 0.2 {}
+T {mvc 5 x 5 um: keeps armed low until
+the bias runs, then delays it 0.3 us} 2060 1640 0 0 0.2 0.2 {}
+T {mvnl, mvnk 0.42/1: empty armed on
+a loss of bias or a collapse, so vdd_ok
+waits for the bias when the supply returns} 2060 1710 0 0 0.2 0.2 {}
 T {mps 1/0.15: switch,
 off while discharging} 60 -180 0 0 0.2 0.2 {}
 T {mpc 5/2: one bias mirror unit,
@@ -55,6 +68,10 @@ T {mny 1/0.15: beats mo3p at 0.9 v
 while vdd is down} 2700 730 0 0 0.2 0.2 {}
 T {mnlr 1/0.15: asserts reset once
 the bias is lost, beats mo3p} 2700 800 0 0 0.2 0.2 {}
+T {mwp, mwn: hold rst_n low while
+the latch is set; mo3p and mwp
+4/0.15 in series drive like the
+2/0.15 pull-up they replace} 2700 870 0 0 0.2 0.2 {}
 T {mpl lvt 0.42/20, gate on pbias:
 a quarter to a third of mnl's
 current while the bias runs, and
@@ -987,8 +1004,8 @@ C {devices/lab_pin.sym} 2700 100 0 0 {name=l100 sig_type=std_logic lab=discharge
 C {devices/lab_pin.sym} 3080 450 0 0 {name=l101 sig_type=std_logic lab=discharge}
 C {devices/lab_wire.sym} 2760 150 0 0 {name=l102 sig_type=std_logic lab=output_mid}
 C {devices/lab_pin.sym} 600 620 0 0 {name=l103 sig_type=std_logic lab=vdd_ok}
-N 3000 0 3700 0 {}
-N 3000 700 3700 700 {}
+N 3000 0 3860 0 {}
+N 3000 700 3860 700 {}
 N 3260 0 3260 120 {}
 N 3260 150 3280 150 {}
 N 3280 150 3280 0 {}
@@ -1013,7 +1030,13 @@ N 3440 380 3440 420 {}
 N 3440 420 3440 470 {}
 N 3440 420 3540 420 {}
 N 3540 420 3640 420 {}
-N 3640 420 3700 420 {}
+N 3640 420 3780 420 {}
+N 3780 420 3840 420 {}
+N 3780 420 3780 470 {}
+N 3780 530 3780 700 {}
+N 3780 500 3800 500 {}
+N 3800 500 3800 700 {}
+N 3720 500 3740 500 {}
 N 3540 420 3540 470 {}
 N 3640 420 3640 470 {}
 N 3440 530 3440 700 {}
@@ -1037,6 +1060,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 3420 350 0 0 {name=MGPC W=0.84 L=0.15 nf=1 mult=1
 C {sky130_fd_pr/nfet_01v8.sym} 3420 500 0 0 {name=MGNA W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3520 500 0 0 {name=MGNB W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3620 500 0 0 {name=MGNC W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3760 500 0 0 {name=MGNK W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 500 0 0 {name=l118 sig_type=std_logic lab=kill}
 C {devices/lab_pin.sym} 3160 280 0 0 {name=l104 sig_type=std_logic lab=ok}
 C {devices/lab_wire.sym} 3330 280 0 0 {name=l105 sig_type=std_logic lab=ok_b}
 C {devices/lab_wire.sym} 3440 200 0 0 {name=l106 sig_type=std_logic lab=gate_mid}
@@ -1045,7 +1070,7 @@ C {devices/lab_pin.sym} 3390 250 0 0 {name=l108 sig_type=std_logic lab=lost}
 C {devices/lab_pin.sym} 3390 350 0 0 {name=l109 sig_type=std_logic lab=armed_n}
 C {devices/lab_pin.sym} 3480 500 0 0 {name=l110 sig_type=std_logic lab=lost}
 C {devices/lab_pin.sym} 3580 500 0 0 {name=l111 sig_type=std_logic lab=armed_n}
-C {devices/opin.sym} 3700 420 0 0 {name=p7 lab=vdd_ok}
+C {devices/opin.sym} 3840 420 0 0 {name=p7 lab=vdd_ok}
 N 1820 1100 1820 1170 {}
 N 1820 1200 1840 1200 {}
 N 1840 1200 1840 1100 {}
@@ -1077,7 +1102,13 @@ N 2220 1430 2220 1600 {}
 N 2220 1400 2240 1400 {}
 N 2240 1400 2240 1600 {}
 N 2160 1400 2180 1400 {}
-N 2220 1300 2380 1300 {}
+N 2220 1300 2320 1300 {}
+N 2320 1300 2380 1300 {}
+N 2320 1300 2320 1370 {}
+N 2320 1430 2320 1600 {}
+N 2320 1400 2340 1400 {}
+N 2340 1400 2340 1600 {}
+N 2260 1400 2280 1400 {}
 N 2380 1200 2380 1400 {}
 N 2420 1100 2420 1170 {}
 N 2420 1200 2440 1200 {}
@@ -1094,6 +1125,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MVPB W=5 L=2 nf=1 mult=1 ad=1
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1400 0 0 {name=MVNB W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 1400 0 0 {name=MVC model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1400 0 0 {name=MVNL W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1400 0 0 {name=MVNK W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2260 1400 0 0 {name=l119 sig_type=std_logic lab=kill}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MVIP W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1400 0 0 {name=MVIN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/ipin.sym} 1720 1400 0 0 {name=p8 lab=vref}
