@@ -21,7 +21,7 @@ T {reference guard, loads vref with one gate} 1720 1020 0 0 0.3 0.3 {}
 T {mvpa, mvpb 5/2: one bias unit each,
 like mpc} 1720 1640 0 0 0.2 0.2 {}
 T {mvna 1/1 on vref: present above
-0.53 v at ff, 85 c to 0.65 v at ss, -40 c} 1720 1710 0 0 0.2 0.2 {}
+0.51 v at sf, 85 c to 0.67 v at fs, -40 c} 1720 1710 0 0 0.2 0.2 {}
 T {mvc 5 x 5 um: keeps armed low until
 the bias runs, then delays it 0.3 us} 2060 1640 0 0 0.2 0.2 {}
 T {mvnl, mvnk 0.42/1: empty armed on
@@ -73,8 +73,8 @@ the latch is set; mo3p and mwp
 4/0.15 in series drive like the
 2/0.15 pull-up they replace} 2700 870 0 0 0.2 0.2 {}
 T {mpl lvt 0.42/20, gate on pbias:
-a quarter to a third of mnl's
-current while the bias runs, and
+0.27 to 0.39 of mnl's current
+while the bias runs, and
 about 30 na at 0.9 v, ss, -40 c
 once it has gone} 260 1140 0 0 0.2 0.2 {}
 T {mnl 10/1 on nbias: one bias
