@@ -40,8 +40,9 @@ proc run_deck {name title body} {
     return [tester::simulate $deck [file join $folder $name.log]]
 }
 
-# the block bench's own deck, run at this corner
-proc block_bench {name} {
+# the block bench's own deck, run at this corner as run, with whole
+# lines of the deck replaced
+proc block_bench {name run {replace {}}} {
     global root
     set lines [split [string trimright [read_text [file join $root benches $name.sp]]] \n]
     set title [lindex $lines 0]
@@ -50,12 +51,19 @@ proc block_bench {name} {
         error "benches/$name.sp does not end with .end"
     }
     set body [lrange $body 0 end-1]
+    foreach {line replacement} $replace {
+        set found [lsearch -exact -all $body $line]
+        if {[llength $found] != 1} {
+            error "benches/$name.sp has [llength $found] lines '$line', not one"
+        }
+        lset body [lindex $found 0] $replacement
+    }
     set close [lsearch -exact -all $body .endc]
     if {[llength $close] != 1} {
         error "benches/$name.sp has [llength $close] control blocks, not one"
     }
     set body [lreplace $body $close $close "echo tester: end" .endc]
-    return [run_deck $name $title [join $body \n]]
+    return [run_deck $run $title [join $body \n]]
 }
 
 # figures of one kind from a log, in order
@@ -75,9 +83,10 @@ proc echoed {text pattern count what} {
 }
 
 # divider ratios at every code
-# The divider bench reports each code's trip, where the tap meets 1.000 V.
-if {[catch {
-    set text [block_bench divider]
+# The divider bench reports each code's trip, where the tap meets 1.000 V,
+# as a falling and a rising ratio.
+proc divider_ratios {text} {
+    global reference
     set k_fall {}
     set k_rise {}
     foreach {line code falling rising} [regexp -all -inline -line \
@@ -95,6 +104,30 @@ if {[catch {
     }
     if {[llength $k_fall] != 32} {
         error "the divider bench reported [llength $k_fall] codes, not 32"
+    }
+    return [list $k_fall $k_rise]
+}
+
+# The centred ratio is the falling one of a second run with the centring
+# segment in, which the deck otherwise holds shorted.
+if {[catch {
+    lassign [divider_ratios [block_bench divider divider]] k_fall k_rise
+    set centred [block_bench divider divider_centred \
+        [list "vcentre drive_centre 0 dc 0" "vcentre drive_centre 0 dc {vdd}"]]
+    set k_centre [lindex [divider_ratios $centred] 0]
+
+    # centring against the midpoint of each code's step below
+    set centre_share_min Inf
+    set centre_share_max -Inf
+    set centre_midpoint_mv 0.0
+    for {set code 1} {$code < 32} {incr code} {
+        set falling [expr {$reference / [lindex $k_fall $code]}]
+        set below [expr {$reference / [lindex $k_fall $code-1]}]
+        set centre [expr {$reference / [lindex $k_centre $code]}]
+        set share [expr {($falling - $centre) / ($falling - $below)}]
+        set centre_share_min [expr {min($centre_share_min, $share)}]
+        set centre_share_max [expr {max($centre_share_max, $share)}]
+        set centre_midpoint_mv [expr {max($centre_midpoint_mv, 1e3 * abs($centre - ($falling + $below) / 2.0))}]
     }
 } message]} {
     fail $message
@@ -213,7 +246,62 @@ if {[catch {
     fail $message
 }
 
-# reset delay: charging current, capacitance and Schmitt threshold
+# The divider's tap lags the supply through the string's resistance and
+# the comparator's input. Its time constant is taken from a step of 20 mV
+# down to the level of the dip bench's step, 50 mV below the target, at
+# code 16 with ok held high on the divider and the comparator on the tap.
+set dip_level [expr {1.62 - 0.05}]
+set body [string map [list @START@ [expr {$dip_level + 0.02}] @DIP@ $dip_level] {
+vsupply supply 0 pwl(0 0 10u @START@ 30u @START@ 30.001u @DIP@ 40u @DIP@)
+rsupply supply vdd 1
+bref refsource 0 v = min(v(vdd), 1.0)
+rref refsource vref 10k
+cref vref 0 20f
+bhigh high 0 v = v(vdd)
+rtrim4 high trim4 1k
+rok_hold high ok_hold 1k
+
+xdivider vdd 0 0 0 0 0 trim4 ok_hold 0 0 tap tafmon_divider
+xbias vdd 0 nbias pbias 0 tafmon_bias
+xcomparator vdd 0 tap vref nbias ok tafmon_comparator
+
+* the top level's wires on tap, ok and the bias
+ctap tap 0 12f
+cok ok 0 88f
+cnbias nbias 0 54f
+cpbias pbias 0 24f
+
+.control
+tran 10n 40u 0 10n
+meas tran before find v(tap) at=29.9u
+meas tran after find v(tap) at=39.9u
+let level = before - 0.632 * (before - after)
+let crossed = -1
+meas tran crossed when v(tap)=$&level fall=1 from=30u
+let tau = crossed - 30.0005u
+echo tap: before $&before after $&after tau $&tau
+echo tester: end
+.endc
+}]
+if {[catch {
+    set text [run_deck tap "divider tap's time constant at [format %.3f $dip_level] V" $body]
+    if {![regexp -line {^tap: before (\S+) after (\S+) tau (\S+)$} $text -> tap_before tap_after tap_tau]} {
+        error "the tap run reported no time constant"
+    }
+    foreach value [list $tap_before $tap_after $tap_tau] {
+        if {![string is double -strict $value]} {
+            error "tap figure '$value' is not a number"
+        }
+    }
+    if {$tap_before - $tap_after < 0.005 || $tap_tau <= 0 || $tap_tau > 2e-6} {
+        error "the tap fell from $tap_before to $tap_after V with a time constant of $tap_tau s"
+    }
+} message]} {
+    fail $message
+}
+
+# reset delay: charging current, capacitance, Schmitt threshold and the
+# propagation from a fall of ok to rst_n
 # The capacitor's size is read from the delay cell's netlist, and the
 # kit's model of it is measured on its own.
 if {[catch {
@@ -236,13 +324,15 @@ if {[catch {
     fail $message
 }
 
-set body [string map [list @VDD@ $vdd @CAPACITOR@ $capacitor] {
-vsupply supply 0 pwl(0 0 10u @VDD@)
+# The propagation is taken at the dip bench's level after a slow fall,
+# which leaves the collapse guard idle.
+set body [string map [list @VDD@ $vdd @CAPACITOR@ $capacitor @DIP@ $dip_level] {
+vsupply supply 0 pwl(0 0 10u @VDD@ 150u @VDD@ 170u @DIP@)
 rsupply supply vdd 1
 bref refsource 0 v = min(v(vdd), 1.0)
 rref refsource vref 10k
 cref vref 0 20f
-vok_pattern ok_pattern 0 pwl(0 0 60u 0 60.001u 1)
+vok_pattern ok_pattern 0 pwl(0 0 60u 0 60.001u 1 180u 1 180.001u 0)
 bok ok_drive 0 v = v(vdd) * v(ok_pattern)
 rok ok_drive ok 1k
 cok ok 0 5f
@@ -282,6 +372,15 @@ meas tran at_upper when v(xdelay.ramp)=$&upper rise=1 from=60u
 let slope = (upper - lower) / (at_upper - at_lower)
 let delay = released - 60.001u
 echo delay: schmitt $&schmitt slope $&slope delay $&delay
+let ok_share = v(ok) / (v(vdd) + 1e-3)
+let held = -1
+meas tran held find share at=179.9u
+let ok_fell = -1
+meas tran ok_fell when ok_share=0.5 fall=1 from=170u
+let asserted = -1
+meas tran asserted when share=0.5 fall=1 from=170u
+let propagation = asserted - ok_fell
+echo delay: held $&held ok_fell $&ok_fell propagation $&propagation
 destroy all
 
 * level below which the bias-loss detector trips, supply falling slowly
@@ -309,6 +408,20 @@ if {[catch {
         }
     }
     set charge_current [expr {$capacitance * $slope}]
+    if {![regexp -line {^delay: held (\S+) ok_fell (\S+) propagation (\S+)$} $text -> held ok_fell propagation]} {
+        error "the delay run reported no propagation"
+    }
+    foreach value [list $held $ok_fell $propagation] {
+        if {![string is double -strict $value]} {
+            error "delay figure '$value' is not a number"
+        }
+    }
+    if {$held < 0.9} {
+        error "reset was not released at [format %.3f $dip_level] V before ok fell"
+    }
+    if {$ok_fell < 170e-6 || $propagation <= 0} {
+        error "reset did not follow the fall of ok at [format %.3f $dip_level] V"
+    }
     set bias_loss [lindex [echoed $text {^delay: bias_loss (\S+)$} 1 "bias-loss level"] 0]
     if {$bias_loss <= 0} {
         error "the bias-loss detector did not trip on a slow fall of the supply"
@@ -340,8 +453,10 @@ puts $channel "    localparam string CORNER = \"[dict get $corner name]\";"
 puts $channel "    localparam real SUPPLY_V = [format %.6g $vdd];"
 puts $channel "    localparam logic \[32*32-1:0\] K_FALL_PPB = [ppb_words $k_fall];"
 puts $channel "    localparam logic \[32*32-1:0\] K_RISE_PPB = [ppb_words $k_rise];"
+puts $channel "    localparam logic \[32*32-1:0\] K_CENTRE_PPB = [ppb_words $k_centre];"
 foreach {name value} [list OFFSET_V $offset RESOLVE_TAU_S $tau RESOLVE_SWING_V $swing \
-        CHARGE_CURRENT_A $charge_current CAPACITANCE_F $capacitance SCHMITT_V $schmitt BIAS_LOSS_V $bias_loss] {
+        CHARGE_CURRENT_A $charge_current CAPACITANCE_F $capacitance SCHMITT_V $schmitt \
+        TAP_TAU_S $tap_tau PROPAGATION_S $propagation BIAS_LOSS_V $bias_loss] {
     puts $channel "    localparam real $name = [format %.6e $value];"
 }
 puts $channel "endpackage"
@@ -350,67 +465,136 @@ if {[dict get $options --package] ne {}} {
     file copy -force $package [dict get $options --package]
 }
 
-# the model's thresholds and delay
-if {[catch {
-    set image [file join $folder threshold.vvp]
-    exec iverilog -g2012 -o $image $package [file join $root model tafmon_model.sv] \
-        [file join $root benches model tafmon_model_corner.sv] [file join $root benches model tafmon_threshold_tb.sv] 2>@1
-    set text [exec vvp -n $image 2>@1]
-    set channel [open [file join $folder threshold.log] w]
-    puts $channel $text
-    close $channel
-    if {![regexp -line {^model: falling (\S+) rising (\S+) delay_us (\S+)$} $text -> model_falling model_rising model_delay_us]} {
-        error "the model's bench printed no thresholds (see $folder/threshold.log)"
-    }
-} message]} {
-    fail "model run: $message"
-}
-
-# transistor thresholds at code 16 on the whole macro
+# transistor thresholds on the whole macro, falling at codes 0, 16 and 31
+# and rising at code 16, then the dip bench's step at code 16: from the
+# corner's supply to 50 mV below the falling threshold in 100 ns
+set dip_from 150e-6
 set lines $header
 lappend lines ".include \"[file join $root spice tafmon.spice]\""
 lappend lines "" [tester::macro_bench {0 1.98} [dict create test_mode {0 1}] 0]
 lappend lines "" ".control"
+foreach code {0 31} {
+    lappend lines {*}[tester::force_code $code] {*}[tester::falling_lines code$code]
+}
 lappend lines {*}[tester::force_code 16]
 lappend lines "source benches/thresholds/falling.ngs"
 lappend lines {*}[tester::hold_patterns test_mode]
 lappend lines "source benches/thresholds/rising.ngs"
 lappend lines "echo \"tester: code16 falling \$falling_v rising \$rising_v\""
+lappend lines \
+    "let dip_low = \$falling_v - 0.05" \
+    "set dip_low = \"\$&dip_low\"" \
+    "alter @vsupply\[pwl\] = \[ 0 0 20e-6 $vdd [format %g $dip_from] $vdd [format %g [expr {$dip_from + 100e-9}]] \$dip_low 170e-6 \$dip_low \]" \
+    "tran 20n 170u 0 50n" \
+    "let share = v(rst_n) / (v(vdd) + 1e-3)" \
+    "let released = -1" \
+    "meas tran released find share at=[format %g [expr {$dip_from - 100e-9}]]" \
+    "let asserted = -1" \
+    "meas tran asserted when share=0.5 fall=1 from=[format %g $dip_from]" \
+    "echo \"dip: low \$dip_low released \$&released asserted \$&asserted\"" \
+    "destroy all"
 lappend lines "echo tester: end" ".endc"
 set deck [file join $folder macro.sp]
-tester::write_deck $deck "tafmon thresholds at code 16, [dict get $corner name]" $lines
+tester::write_deck $deck "tafmon thresholds at codes 0, 16 and 31 and the dip, [dict get $corner name]" $lines
 if {[catch {
     set text [tester::simulate $deck [file join $folder macro.log]]
     set reported [tester::reported $text]
-    if {![dict exists $reported code16]} {
-        error "no threshold was reported at code 16"
+    foreach code {0 16 31} {
+        if {![dict exists $reported code$code]} {
+            error "no threshold was reported at code $code"
+        }
     }
+    set falling0 [lindex [dict get $reported code0] 0]
+    set falling31 [lindex [dict get $reported code31] 0]
     lassign [dict get $reported code16] falling rising
+    if {![regexp -line {^dip: low (\S+) released (\S+) asserted (\S+)$} $text -> dip_low released asserted]} {
+        error "the dip reported nothing"
+    }
+    foreach value [list $dip_low $released $asserted] {
+        if {![string is double -strict $value]} {
+            error "dip figure '$value' is not a number"
+        }
+    }
+    if {$released < 0.9} {
+        error "reset was not released before the dip"
+    }
+    if {$asserted <= $dip_from} {
+        error "reset was not asserted in the dip"
+    }
+    set assert_transistor [expr {$asserted - $dip_from}]
 } message]} {
     fail "macro run: $message"
 }
 
+# the model's thresholds, delay and dip
+# The model plays the same supply pattern as the transistors' dip.
+if {[catch {
+    set dip [file join $folder dip_supply.txt]
+    set channel [open $dip w]
+    foreach {time level} [list 0 0 20e-6 $vdd $dip_from $vdd [expr {$dip_from + 100e-9}] $dip_low 170e-6 $dip_low] {
+        puts $channel "[format %.9g $time] [format %.9g $level]"
+    }
+    close $channel
+    set image [file join $folder threshold.vvp]
+    exec iverilog -g2012 -o $image $package [file join $root model tafmon_model.sv] \
+        [file join $root model tafmon_model_corner.sv] [file join $root benches model tafmon_threshold_tb.sv] 2>@1
+    set text [exec vvp -n $image +dip=$dip +dip_from_ns=[expr {round($dip_from * 1e9)}] 2>@1]
+    set channel [open [file join $folder threshold.log] w]
+    puts $channel $text
+    close $channel
+    foreach {name pattern} {
+        model_falling0 {^model: falling code 0 (\S+)$}
+        model_falling16 {^model: falling code 16 (\S+)$}
+        model_falling31 {^model: falling code 31 (\S+)$}
+        model_rising {^model: rising code 16 (\S+)$}
+        model_delay_us {^model: delay_us (\S+)$}
+        model_assert_us {^model: assert_us (\S+)$}
+    } {
+        set value [lindex [echoed $text $pattern 1 $name] 0]
+        if {$value <= 0} {
+            error "$name is $value (see $folder/threshold.log)"
+        }
+        set $name $value
+    }
+} message]} {
+    fail "model run: $message"
+}
+
 # figures
 puts "model at [dict get $corner name], in $folder; parameters in $package"
-puts [format "falling threshold at code 16: model %.5f V, transistors %.5f V" $model_falling $falling]
+foreach {code model transistor} [list 0 $model_falling0 $falling0 16 $model_falling16 $falling 31 $model_falling31 $falling31] {
+    puts [format "falling threshold at code %d: model %.5f V, transistors %.5f V" $code $model $transistor]
+}
 puts [format "rising threshold at code 16: model %.5f V, transistors %.5f V" $model_rising $rising]
 puts [format "resolve time: %.3f us * ln(1 + %.1f mV / overdrive), worst fit error %.1f %%" [expr {$tau * 1e6}] [expr {$swing * 1e3}] [expr {100 * $fit_error}]]
 foreach point $points {
     lassign $point overdrive time
     puts [format "  %5.1f mV: %.3f us, fitted %.3f us" [expr {$overdrive * 1e3}] [expr {$time * 1e6}] [expr {$tau * log(1.0 + $swing / $overdrive) * 1e6}]]
 }
-tester::figure vth_error_mv [expr {1e3 * abs($model_falling - $falling)}]
-tester::figure vth_model_v $model_falling
+puts [format "dip to %.4f V: reset asserted after %.3f us on transistors, %.3f us on the model" $dip_low [expr {1e6 * $assert_transistor}] $model_assert_us]
+tester::figure vth_error_mv [expr {1e3 * abs($model_falling16 - $falling)}]
+tester::figure vth_model_v $model_falling16
 tester::figure vth_transistor_v $falling
+tester::figure vth0_error_mv [expr {1e3 * abs($model_falling0 - $falling0)}]
+tester::figure vth31_error_mv [expr {1e3 * abs($model_falling31 - $falling31)}]
 tester::figure rise_error_mv [expr {1e3 * abs($model_rising - $rising)}]
 tester::figure offset_mv [expr {1e3 * $offset}]
+tester::figure centre_share_min $centre_share_min
+tester::figure centre_share_max $centre_share_max
+tester::figure centre_midpoint_mv $centre_midpoint_mv
 tester::figure resolve_tau_us [expr {1e6 * $tau}]
 tester::figure resolve_swing_mv [expr {1e3 * $swing}]
 tester::figure resolve_fit_pct [expr {100 * $fit_error}]
 tester::figure charge_current_na [expr {1e9 * $charge_current}]
 tester::figure capacitance_pf [expr {1e12 * $capacitance}]
 tester::figure schmitt_v $schmitt
+tester::figure tap_tau_us [expr {1e6 * $tap_tau}]
+tester::figure propagation_us [expr {1e6 * $propagation}]
 tester::figure bias_loss_v $bias_loss
 tester::figure delay_model_us $model_delay_us
 tester::figure delay_block_us [expr {1e6 * $delay_transistor}]
+tester::figure delay_error_pct [expr {100 * abs($model_delay_us - 1e6 * $delay_transistor) / (1e6 * $delay_transistor)}]
+tester::figure assert_model_us $model_assert_us
+tester::figure assert_transistor_us [expr {1e6 * $assert_transistor}]
+tester::figure assert_error_pct [expr {100 * abs($model_assert_us - 1e6 * $assert_transistor) / (1e6 * $assert_transistor)}]
 tester::figure run_s [expr {([clock milliseconds] - $started) / 1000.0}]

@@ -12,6 +12,7 @@ module tafmon_model_logic (
     output logic       rst_n,
     output logic [4:0] trim,
     output logic [4:0] fuse_code,
+    output logic       centre,
     output logic       done
 );
 
@@ -24,6 +25,7 @@ module tafmon_model_logic (
         .vref      (vref),
         .trim      (trim),
         .test_mode (test_mode),
+        .centre    (centre),
         .vdd_ok    (vdd_ok),
         .rst_n     (rst_n)
     );
@@ -32,11 +34,11 @@ module tafmon_model_logic (
         .clk        (clk),
         .test_rst_n (test_rst_n),
         .test_mode  (test_mode),
-        .rst_n      (rst_n),
         .vdd_ok     (vdd_ok),
         .fuse       (fuse),
         .trim       (trim),
         .fuse_code  (fuse_code),
+        .centre     (centre),
         .done       (done)
     );
 

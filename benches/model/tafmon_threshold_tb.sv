@@ -6,6 +6,7 @@ module tafmon_threshold_tb;
     real vref;
     logic [4:0] trim;
     logic test_mode;
+    logic centre = 1'b0;
     logic vdd_ok;
     logic rst_n;
 
@@ -14,6 +15,7 @@ module tafmon_threshold_tb;
         .vref(vref),
         .trim(trim),
         .test_mode(test_mode),
+        .centre(centre),
         .vdd_ok(vdd_ok),
         .rst_n(rst_n)
     );
@@ -30,14 +32,74 @@ module tafmon_threshold_tb;
         ok = vdd_ok;
     endtask
 
-    real low;
-    real high;
-    real middle;
-    real falling;
+    // falling threshold in test mode, from 1.98 V
+    task automatic falling_at(input logic [4:0] code, output real threshold);
+        real low;
+        real high;
+        real middle;
+        logic ok;
+        trim = code;
+        test_mode = 1'b1;
+        low = 1.45;
+        high = 1.98;
+        trial(1.98, high, ok);
+        if (!ok) $fatal(1, "model: ok is low at %.3f V in test mode, code %0d", high, code);
+        trial(1.98, low, ok);
+        if (ok) $fatal(1, "model: ok is high at %.3f V in test mode, code %0d", low, code);
+        repeat (24) begin
+            middle = (low + high) / 2.0;
+            trial(1.98, middle, ok);
+            if (ok) high = middle;
+            else low = middle;
+        end
+        threshold = (low + high) / 2.0;
+    endtask
+
+    // the dip bench's supply, as time and level points from a file, played
+    // in 10 ns steps half a step off the model's own
+    real dip_times [$];
+    real dip_levels [$];
+    real dip_origin;
+    real asserted_at = -1.0;
+    logic watching = 1'b0;
+
+    always @(negedge rst_n) begin
+        if (watching && asserted_at < 0.0) asserted_at = $realtime;
+    end
+
+    task automatic read_dip(input string path);
+        int file;
+        real time_s;
+        real level;
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "model: can't read %s", path);
+        while ($fscanf(file, "%f %f", time_s, level) == 2) begin
+            if (dip_times.size() > 0 && time_s * 1.0e9 <= dip_times[$]) $fatal(1, "model: dip times out of order in %s", path);
+            dip_times.push_back(time_s * 1.0e9);
+            dip_levels.push_back(level);
+        end
+        $fclose(file);
+        if (dip_times.size() < 2 || dip_times[0] != 0.0) $fatal(1, "model: %s holds no supply pattern from time 0", path);
+    endtask
+
+    function automatic real dip_level(input real at_ns);
+        for (int index = 1; index < dip_times.size(); index++) begin
+            if (at_ns <= dip_times[index]) begin
+                return dip_levels[index - 1] + (dip_levels[index] - dip_levels[index - 1])
+                    * (at_ns - dip_times[index - 1]) / (dip_times[index] - dip_times[index - 1]);
+            end
+        end
+        return dip_levels[$];
+    endfunction
+
+    real falling0;
+    real falling16;
+    real falling31;
     real rising;
     real ok_time;
     real released_time;
-    logic ok;
+    string dip_path;
+    int dip_from_ns;
 
     initial begin
         #100ms;
@@ -45,40 +107,36 @@ module tafmon_threshold_tb;
     end
 
     initial begin
-        trim = 5'd16;
+        if (!$value$plusargs("dip=%s", dip_path)) $fatal(1, "model: no +dip=FILE");
+        if (!$value$plusargs("dip_from_ns=%d", dip_from_ns)) $fatal(1, "model: no +dip_from_ns=N");
+        read_dip(dip_path);
 
-        // falling threshold in test mode, from 1.98 V
-        test_mode = 1'b1;
-        low = 1.45;
-        high = 1.98;
-        trial(1.98, high, ok);
-        if (!ok) $fatal(1, "model: ok is low at %.3f V in test mode", high);
-        trial(1.98, low, ok);
-        if (ok) $fatal(1, "model: ok is high at %.3f V in test mode", low);
-        repeat (24) begin
-            middle = (low + high) / 2.0;
-            trial(1.98, middle, ok);
-            if (ok) high = middle;
-            else low = middle;
-        end
-        falling = (low + high) / 2.0;
+        falling_at(5'd0, falling0);
+        falling_at(5'd31, falling31);
+        falling_at(5'd16, falling16);
 
         // rising threshold in normal mode, from below the falling one
-        test_mode = 1'b0;
-        low = falling;
-        high = 1.98;
-        trial(falling - 0.05, high, ok);
-        if (!ok) $fatal(1, "model: ok stays low at %.3f V", high);
-        repeat (24) begin
-            middle = (low + high) / 2.0;
-            trial(falling - 0.05, middle, ok);
-            if (ok) high = middle;
-            else low = middle;
+        begin
+            real low;
+            real high;
+            real middle;
+            logic ok;
+            test_mode = 1'b0;
+            low = falling16;
+            high = 1.98;
+            trial(falling16 - 0.05, high, ok);
+            if (!ok) $fatal(1, "model: ok stays low at %.3f V", high);
+            repeat (24) begin
+                middle = (low + high) / 2.0;
+                trial(falling16 - 0.05, middle, ok);
+                if (ok) high = middle;
+                else low = middle;
+            end
+            rising = (low + high) / 2.0;
         end
-        rising = (low + high) / 2.0;
 
         // reset delay on a step to the corner's supply
-        vdd = falling - 0.05;
+        vdd = falling16 - 0.05;
         #20us;
         if (rst_n) $fatal(1, "model: reset released below the falling threshold");
         vdd = tafmon_corner::SUPPLY_V;
@@ -87,8 +145,28 @@ module tafmon_threshold_tb;
         @(posedge rst_n);
         released_time = $realtime;
 
-        $display("model: falling %.7f rising %.7f delay_us %.4f", falling, rising,
-            (released_time - ok_time) / 1.0e3);
+        // the dip from a power-up, at code 16 in normal mode
+        vdd = 0.0;
+        #20us;
+        #5;
+        dip_origin = $realtime;
+        for (int at = 0; at <= dip_times[$]; at += 10) begin
+            vdd = dip_level(at);
+            if (at == dip_from_ns) begin
+                if (!rst_n) $fatal(1, "model: reset not released before the dip");
+                watching = 1'b1;
+            end
+            #10;
+        end
+        if (!watching) $fatal(1, "model: the dip's start at %0d ns is not on a 10 ns step", dip_from_ns);
+        if (asserted_at < 0.0) $fatal(1, "model: reset not asserted in the dip");
+
+        $display("model: falling code 0 %.7f", falling0);
+        $display("model: falling code 16 %.7f", falling16);
+        $display("model: falling code 31 %.7f", falling31);
+        $display("model: rising code 16 %.7f", rising);
+        $display("model: delay_us %.4f", (released_time - ok_time) / 1.0e3);
+        $display("model: assert_us %.4f", (asserted_at - dip_origin - dip_from_ns) / 1.0e3);
         $finish;
     end
 
