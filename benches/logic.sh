@@ -19,7 +19,7 @@ rm -rf "$folder/obj"
 # build
 verilator --binary --timing --threads 1 --build-jobs 1 --timescale 1ns/1ps --no-sched-zero-delay \
     --top-module tafmon_logic_bench -Mdir "$folder/obj" \
-    "$package" "$root/model/tafmon_model.sv" "$root/benches/model/tafmon_model_corner.sv" "$root/benches/model/tafmon_model_logic.sv" "$root/rtl/tafmon_trim.sv" \
+    "$package" "$root/model/tafmon_model.sv" "$root/model/tafmon_model_corner.sv" "$root/benches/model/tafmon_model_logic.sv" "$root/rtl/tafmon_trim.sv" \
     "$root/benches/logic/tafmon_logic_bench.sv" > "$folder/build.log" 2>&1 \
     || fail "verilator failed (see $folder/build.log)"
 

@@ -40,9 +40,8 @@ proc run_deck {name title body} {
     return [tester::simulate $deck [file join $folder $name.log]]
 }
 
-# the block bench's own deck, run at this corner as run, with whole
-# lines of the deck replaced
-proc block_bench {name run {replace {}}} {
+# the block bench's own deck, run at this corner
+proc block_bench {name} {
     global root
     set lines [split [string trimright [read_text [file join $root benches $name.sp]]] \n]
     set title [lindex $lines 0]
@@ -51,19 +50,12 @@ proc block_bench {name run {replace {}}} {
         error "benches/$name.sp does not end with .end"
     }
     set body [lrange $body 0 end-1]
-    foreach {line replacement} $replace {
-        set found [lsearch -exact -all $body $line]
-        if {[llength $found] != 1} {
-            error "benches/$name.sp has [llength $found] lines '$line', not one"
-        }
-        lset body [lindex $found 0] $replacement
-    }
     set close [lsearch -exact -all $body .endc]
     if {[llength $close] != 1} {
         error "benches/$name.sp has [llength $close] control blocks, not one"
     }
     set body [lreplace $body $close $close "echo tester: end" .endc]
-    return [run_deck $run $title [join $body \n]]
+    return [run_deck $name $title [join $body \n]]
 }
 
 # figures of one kind from a log, in order
@@ -84,9 +76,9 @@ proc echoed {text pattern count what} {
 
 # divider ratios at every code
 # The divider bench reports each code's trip, where the tap meets 1.000 V,
-# as a falling and a rising ratio.
-proc divider_ratios {text} {
-    global reference
+# falling, rising and centred (test mode with the centring segment in).
+if {[catch {
+    set text [block_bench divider]
     set k_fall {}
     set k_rise {}
     foreach {line code falling rising} [regexp -all -inline -line \
@@ -102,32 +94,19 @@ proc divider_ratios {text} {
         lappend k_fall [expr {$reference / (1.62 + $falling / 1e3)}]
         lappend k_rise [expr {$reference / (1.62 + $rising / 1e3)}]
     }
-    if {[llength $k_fall] != 32} {
-        error "the divider bench reported [llength $k_fall] codes, not 32"
+    set k_centre {}
+    foreach {line code centred} [regexp -all -inline -line \
+            {^divider: code (\d+) centred (\S+) mV from 1.620 V$} $text] {
+        if {$code != [llength $k_centre]} {
+            error "centred divider codes out of order at $code"
+        }
+        if {![string is double -strict $centred]} {
+            error "centred divider trip '$centred' at code $code is not a number"
+        }
+        lappend k_centre [expr {$reference / (1.62 + $centred / 1e3)}]
     }
-    return [list $k_fall $k_rise]
-}
-
-# The centred ratio is the falling one of a second run with the centring
-# segment in, which the deck otherwise holds shorted.
-if {[catch {
-    lassign [divider_ratios [block_bench divider divider]] k_fall k_rise
-    set centred [block_bench divider divider_centred \
-        [list "vcentre drive_centre 0 dc 0" "vcentre drive_centre 0 dc {vdd}"]]
-    set k_centre [lindex [divider_ratios $centred] 0]
-
-    # centring against the midpoint of each code's step below
-    set centre_share_min Inf
-    set centre_share_max -Inf
-    set centre_midpoint_mv 0.0
-    for {set code 1} {$code < 32} {incr code} {
-        set falling [expr {$reference / [lindex $k_fall $code]}]
-        set below [expr {$reference / [lindex $k_fall $code-1]}]
-        set centre [expr {$reference / [lindex $k_centre $code]}]
-        set share [expr {($falling - $centre) / ($falling - $below)}]
-        set centre_share_min [expr {min($centre_share_min, $share)}]
-        set centre_share_max [expr {max($centre_share_max, $share)}]
-        set centre_midpoint_mv [expr {max($centre_midpoint_mv, 1e3 * abs($centre - ($falling + $below) / 2.0))}]
+    if {[llength $k_fall] != 32 || [llength $k_centre] != 32} {
+        error "the divider bench reported [llength $k_fall] codes and [llength $k_centre] centred codes, not 32"
     }
 } message]} {
     fail $message
@@ -468,6 +447,8 @@ if {[dict get $options --package] ne {}} {
 # transistor thresholds on the whole macro, falling at codes 0, 16 and 31
 # and rising at code 16, then the dip bench's step at code 16: from the
 # corner's supply to 50 mV below the falling threshold in 100 ns
+# The dip runs at steps of at most 5 ns, because at 50 ns the assertion
+# reads 2 % early at tt.
 set dip_from 150e-6
 set lines $header
 lappend lines ".include \"[file join $root spice tafmon.spice]\""
@@ -485,7 +466,7 @@ lappend lines \
     "let dip_low = \$falling_v - 0.05" \
     "set dip_low = \"\$&dip_low\"" \
     "alter @vsupply\[pwl\] = \[ 0 0 20e-6 $vdd [format %g $dip_from] $vdd [format %g [expr {$dip_from + 100e-9}]] \$dip_low 170e-6 \$dip_low \]" \
-    "tran 20n 170u 0 50n" \
+    "tran 5n 170u 0 5n" \
     "let share = v(rst_n) / (v(vdd) + 1e-3)" \
     "let released = -1" \
     "meas tran released find share at=[format %g [expr {$dip_from - 100e-9}]]" \
@@ -579,9 +560,6 @@ tester::figure vth0_error_mv [expr {1e3 * abs($model_falling0 - $falling0)}]
 tester::figure vth31_error_mv [expr {1e3 * abs($model_falling31 - $falling31)}]
 tester::figure rise_error_mv [expr {1e3 * abs($model_rising - $rising)}]
 tester::figure offset_mv [expr {1e3 * $offset}]
-tester::figure centre_share_min $centre_share_min
-tester::figure centre_share_max $centre_share_max
-tester::figure centre_midpoint_mv $centre_midpoint_mv
 tester::figure resolve_tau_us [expr {1e6 * $tau}]
 tester::figure resolve_swing_mv [expr {1e3 * $swing}]
 tester::figure resolve_fit_pct [expr {100 * $fit_error}]

@@ -204,6 +204,49 @@ foreach bench {startup bias} {
     } same
 }
 
+# The model's defaults are the typical corner's package, so that the model
+# alone behaves like the macro at tt.
+proc model_values {text kind} {
+    set values [dict create]
+    foreach {line name value} [regexp -all -inline -line "$kind real (\\w+) = (\[^,;\]+)\[,;\]?\$" $text] {
+        dict set values $name [string trim $value]
+    }
+    foreach {line name words} [regexp -all -inline "$kind logic \\\[32\\*32-1:0\\\] (\\w+) = \\{(\[^\}\]*)\\}" $text] {
+        dict set values $name [regexp -all -inline {32'd\d+} $words]
+    }
+    return $values
+}
+proc model_default_differences {model package} {
+    set defaults [model_values $model parameter]
+    set typical [model_values $package localparam]
+    set differences {}
+    foreach name [dict keys $typical] {
+        if {$name in {CORNER SUPPLY_V}} {
+            continue
+        }
+        if {![dict exists $defaults $name]} {
+            lappend differences "$name missing"
+        } elseif {[llength [dict get $typical $name]] > 1} {
+            if {[dict get $typical $name] ne [dict get $defaults $name]} {
+                lappend differences $name
+            }
+        } elseif {[dict get $typical $name] != [dict get $defaults $name]} {
+            lappend differences $name
+        }
+    }
+    return [expr {[llength $differences] ? $differences : "none"}]
+}
+set model_text [read_text $root/model/tafmon_model.sv]
+set package_text [read_text $root/model/tafmon_corner_tt.sv]
+check "model defaults are the typical package" {model_default_differences $model_text $package_text} none
+check "model default off the typical package" {
+    model_default_differences [string map {"SCHMITT_V = " "SCHMITT_V = 0.5 + "} $model_text] $package_text
+} SCHMITT_V
+check "model ratio off the typical package" {
+    set words [lindex [dict get [model_values $package_text localparam] K_CENTRE_PPB] 0]
+    model_default_differences [string map [list $words "32'd1"] $model_text] $package_text
+} K_CENTRE_PPB
+
 foreach miss $misses {
     puts "listed miss: $miss"
 }

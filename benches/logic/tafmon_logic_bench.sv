@@ -18,17 +18,19 @@ module tafmon_logic_bench;
     // comparator has 14 of each trial's 16 cycles to answer.
     localparam real WINDOW_S = (SETTLE_CYCLES - 2) * PERIOD_NS * 1.0e-9;
 
-    // A threshold closer than this to the target may resolve to either
-    // neighbour. A comparator that answers 1 mV of supply in its 4 us budget
-    // answers 0.3 mV within the window, and a closer one may still be
-    // unresolved when the decision is sampled.
+    // A neighbour whose falling threshold is nearer the target than the
+    // found code's by no more than this is an answer as well.
     localparam real RESOLUTION_V = 0.3e-3;
 
-    // step on either side of a code boundary, outside the resolution
+    // step on either side of a code's centred threshold, where the search
+    // turns from the code below to the code
     localparam real BOUNDARY_V = 0.5e-3;
 
-    // code 16's threshold against the target
+    // code 16's centred threshold against the target
     localparam int NEAR_STEPS_UV[11] = '{-1000, -600, -300, -200, -100, 0, 100, 200, 300, 600, 1000};
+
+    // normal mode: cycles with the clock running after release
+    localparam int IDLE_CYCLES = 2 * TIMEOUT_CYCLES;
 
     // tester pins and the model's supply
     real vdd = 0.0;
@@ -40,6 +42,7 @@ module tafmon_logic_bench;
     logic rst_n;
     logic [4:0] trim;
     logic [4:0] fuse_code;
+    logic centre;
     logic done;
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
@@ -54,20 +57,32 @@ module tafmon_logic_bench;
         .rst_n      (rst_n),
         .trim       (trim),
         .fuse_code  (fuse_code),
+        .centre     (centre),
         .done       (done)
     );
 
     // thresholds from the corner's ratios
+    // The search runs on the centred ratio, and the code is judged on the
+    // falling threshold, which holds once the centring segment is out.
     function automatic real falling_ratio(input int code);
         return real'(K_FALL_PPB[32*code +: 32]) * 1.0e-9;
+    endfunction
+
+    function automatic real centred_ratio(input int code);
+        return real'(K_CENTRE_PPB[32*code +: 32]) * 1.0e-9;
     endfunction
 
     function automatic real threshold(input int code, input real offset);
         return (VREF_V + offset) / falling_ratio(code);
     endfunction
 
+    function automatic real centred_threshold(input int code, input real offset);
+        return (VREF_V + offset) / centred_ratio(code);
+    endfunction
+
+    // offset that puts a code's centred threshold at a level
     function automatic real offset_for(input int code, input real level);
-        return falling_ratio(code) * level - VREF_V;
+        return centred_ratio(code) * level - VREF_V;
     endfunction
 
     function automatic int code_of(input logic [4:0] word);
@@ -86,31 +101,43 @@ module tafmon_logic_bench;
         return longint'(level * 1.0e9);
     endfunction
 
-    // The search keeps the largest code whose falling threshold is at or
-    // below the target, and code 0 when there is none. A code whose threshold
-    // lies within the resolution of the target may go either way, which
-    // makes its lower neighbour an answer as well.
+    // The answer is the code whose falling threshold is nearest the target.
+    // A code is an answer as well when neither neighbour is nearer than it
+    // by more than the resolution, as the trim rows judge it.
+    function automatic longint distance_nv(input int code, input real offset);
+        return nanovolts(magnitude(threshold(code, offset) - TARGET_V));
+    endfunction
+
+    function automatic bit accepted(input int code, input real offset);
+        for (int side = -1; side <= 1; side += 2) begin
+            if (code + side >= 0 && code + side < 32
+                && distance_nv(code + side, offset) < distance_nv(code, offset) - nanovolts(RESOLUTION_V)) begin
+                return 1'b0;
+            end
+        end
+        return 1'b1;
+    endfunction
+
     function automatic void answers(input real offset, output int exact, output int other);
         exact = 0;
-        for (int code = 0; code < 32; code++) begin
-            if (threshold(code, offset) <= TARGET_V) exact = code;
+        for (int code = 1; code < 32; code++) begin
+            if (distance_nv(code, offset) < distance_nv(exact, offset)) exact = code;
         end
         other = exact;
         for (int code = 0; code < 32; code++) begin
-            if (nanovolts(magnitude(threshold(code, offset) - TARGET_V)) < nanovolts(RESOLUTION_V)) begin
-                other = threshold(code, offset) <= TARGET_V ? (code > 0 ? code - 1 : 0) : code;
-            end
+            if (code != exact && accepted(code, offset)) other = code;
         end
     endfunction
 
-    // resolve time of the comparator from saturation for a supply step at a code
+    // resolve time of the comparator from saturation for a supply step at a
+    // code, on the centred ratio of the search
     function automatic real resolve_s(input int code, input real step_v, input real tau_s, input real swing_v);
-        return tau_s * $ln(1.0 + swing_v / (falling_ratio(code) * step_v));
+        return tau_s * $ln(1.0 + swing_v / (centred_ratio(code) * step_v));
     endfunction
 
     // time constant that makes a 1 mV supply step at a code take the given time
     function automatic real tau_for(input int code, input real time_s);
-        return time_s / $ln(1.0 + RESOLVE_SWING_V / (falling_ratio(code) * 1.0e-3));
+        return time_s / $ln(1.0 + RESOLVE_SWING_V / (centred_ratio(code) * 1.0e-3));
     endfunction
 
     // bookkeeping
@@ -132,6 +159,36 @@ module tafmon_logic_bench;
         end
         problems = "";
     endfunction
+
+    // Outside test mode the search is held in reset: done low, fuse_code
+    // at midscale, centre low and trim the fuse word's code, checked at
+    // every clock edge and every change of an input or output.
+    bit idle_watch = 1'b0;
+    int idle_errors = 0;
+    int idle_checks = 0;
+
+    always @(posedge clk or negedge clk or done or fuse_code or centre or trim or fuse or test_rst_n or vdd_ok) begin
+        #0.1;
+        if (idle_watch) idle_checks++;
+        if (idle_watch && (done || fuse_code != MIDSCALE || centre || trim != (fuse ^ MIDSCALE))) begin
+            if (idle_errors == 0) begin
+                note($sformatf("in normal mode at %.1f ns: done %b, fuse_code %0d, centre %b, trim %0d, fuse %0d",
+                               $realtime, done, fuse_code, centre, trim, fuse));
+            end
+            idle_errors++;
+        end
+    end
+
+    task automatic idle_start();
+        idle_errors = 0;
+        idle_checks = 0;
+        idle_watch = 1'b1;
+    endtask
+
+    task automatic idle_stop();
+        idle_watch = 1'b0;
+        if (idle_errors > 1) note($sformatf("%0d checks failed in normal mode", idle_errors));
+    endtask
 
     // tester steps
     task automatic ramp_supply(input real level, input real duration_ns);
@@ -218,6 +275,8 @@ module tafmon_logic_bench;
         code = code_of(fuse_code);
         held = fuse_code;
 
+        if (!centre) note("centre low in test mode");
+
         if (edges >= TIMEOUT_CYCLES) begin
             note($sformatf("no done within %0d cycles", TIMEOUT_CYCLES));
         end else if (edges != DONE_CYCLES) begin
@@ -227,8 +286,8 @@ module tafmon_logic_bench;
             note($sformatf("trim %0d against fuse_code %0d", trim, fuse_code));
         end
         if (expect_wrong) begin
-            if (code == exact) note("exact code from a comparator slower than the wait");
-        end else if (code != exact && code != other) begin
+            if (accepted(code, offset)) note("an answer from a comparator slower than the wait");
+        end else if (!accepted(code, offset)) begin
             note("wrong code");
         end
 
@@ -288,6 +347,55 @@ module tafmon_logic_bench;
         close_case(name, $sformatf("fuse %0d, trim %0d, falling threshold %.4f V", word, trim, level));
     endtask
 
+    // Normal mode with the clock running: the tester's reset released and
+    // pulsed, the fuse word changed, and the supply dipped below the code's
+    // falling threshold, so that vdd_ok moves as a search would need.
+    task automatic idle_case(input string name, input logic [4:0] word);
+        real level;
+        int falls;
+
+        test_mode = 1'b0;
+        test_rst_n = 1'b0;
+        fuse = word;
+        ramp_supply(0.0, 1000.0);
+        #5000;
+        set_comparator(OFFSET_V, RESOLVE_TAU_S, RESOLVE_SWING_V);
+        idle_start();
+        ramp_supply(SUPPLY_V, 20000.0);
+        #(2.0 * CAPACITANCE_F * SCHMITT_V / CHARGE_CURRENT_A * 1.0e9);
+        if (!rst_n) note("reset asserted at the corner's supply after twice the delay");
+
+        @(negedge clk);
+        test_rst_n = 1'b1;
+        repeat (IDLE_CYCLES) @(posedge clk);
+
+        @(negedge clk);
+        test_rst_n = 1'b0;
+        @(negedge clk);
+        test_rst_n = 1'b1;
+        fuse = ~word;
+        repeat (IDLE_CYCLES / 2) @(posedge clk);
+
+        // supply across the fuse code's threshold at an 8 us period
+        level = threshold(code_of(fuse), OFFSET_V);
+        falls = 0;
+        repeat (IDLE_CYCLES / 8) begin
+            vdd = level - 20.0e-3;
+            repeat (4) @(posedge clk);
+            if (!vdd_ok) falls++;
+            vdd = SUPPLY_V;
+            repeat (4) @(posedge clk);
+        end
+        if (falls == 0) note("vdd_ok never fell in the supply dips");
+        fuse = word;
+        repeat (IDLE_CYCLES) @(posedge clk);
+        #1;
+        idle_stop();
+
+        close_case(name, $sformatf("fuse %0d, vdd_ok low in %0d of %0d dips, %0d checks in normal mode",
+                                   word, falls, IDLE_CYCLES / 8, idle_checks));
+    endtask
+
     // cases
     initial begin
         real offset;
@@ -300,7 +408,8 @@ module tafmon_logic_bench;
         // the corner's own offset
         search_case("corner_offset", OFFSET_V, RESOLVE_TAU_S, RESOLVE_SWING_V, 1'b0);
 
-        // code 16 within 1 mV of the target; under 0.3 mV either neighbour
+        // code 16's centred threshold within 1 mV of the target, where the
+        // step's midpoint leaves either code an answer
         foreach (NEAR_STEPS_UV[index]) begin
             offset = offset_for(16, TARGET_V + NEAR_STEPS_UV[index] * 1.0e-6);
             search_case($sformatf("near_c16_%s%.1fmV", NEAR_STEPS_UV[index] < 0 ? "-" : "+",
@@ -308,7 +417,7 @@ module tafmon_logic_bench;
                         offset, RESOLVE_TAU_S, RESOLVE_SWING_V, 1'b0);
         end
 
-        // every code boundary from both sides, so that every code is an answer
+        // every centred threshold from both sides, so that every code is an answer
         for (int code = 0; code < 32; code++) begin
             search_case($sformatf("boundary_c%02d_above", code), offset_for(code, TARGET_V + BOUNDARY_V),
                         RESOLVE_TAU_S, RESOLVE_SWING_V, 1'b0);
@@ -317,7 +426,7 @@ module tafmon_logic_bench;
         end
 
         // A slow comparator takes 85 % of the window for a 1 mV step; every
-        // boundary at 1 mV must still be exact.
+        // centred threshold 1 mV off the target must still give the answer.
         for (int code = 0; code < 32; code++) begin
             slow_tau = tau_for(code, 0.85 * WINDOW_S);
             search_case($sformatf("slow_c%02d_above", code), offset_for(code, TARGET_V + 1.0e-3),
@@ -352,17 +461,15 @@ module tafmon_logic_bench;
         test_mode = 1'b0;
         #1;
         if (trim != (fuse ^ MIDSCALE)) note($sformatf("trim %0d after test_mode fell, fuse %0d", trim, fuse));
+        idle_start();
         repeat (5) @(posedge clk);
         @(negedge clk);
         fuse = 5'b11111;
-        #1;
-        if (trim != (fuse ^ MIDSCALE)) note($sformatf("trim %0d in normal mode, fuse %0d", trim, fuse));
-        repeat (5) @(posedge clk);
-        #1;
-        if (trim != (fuse ^ MIDSCALE)) note($sformatf("trim %0d in normal mode, fuse %0d", trim, fuse));
+        repeat (IDLE_CYCLES) @(posedge clk);
+        @(negedge clk);
+        idle_stop();
         offset = offset_for(26, TARGET_V - BOUNDARY_V);
         chip.macro.model.offset_v = offset;
-        @(negedge clk);
         test_mode = 1'b1;
         pulse_reset();
         release_and_wait(edges);
@@ -371,6 +478,10 @@ module tafmon_logic_bench;
         // normal mode: blank and full fuse words
         fuse_case("fuse_blank", 5'b00000);
         fuse_case("fuse_full", 5'b11111);
+
+        // normal mode, clock running after release: no search
+        idle_case("idle_blank", 5'b00000);
+        idle_case("idle_word", 5'b01101);
 
         $display("%0d cases", cases);
         $display("failures = %0d", failures);

@@ -17,6 +17,7 @@ module tafmon_yield_tb;
     logic rst_n;
     logic [4:0] trim;
     logic [4:0] fuse_code;
+    logic centre;
     logic done;
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
@@ -31,6 +32,7 @@ module tafmon_yield_tb;
         .rst_n      (rst_n),
         .trim       (trim),
         .fuse_code  (fuse_code),
+        .centre     (centre),
         .done       (done)
     );
 

@@ -29,7 +29,9 @@ if {[catch {exec vvp -n $image 2>@1} log]} {
 }
 puts $log
 
-set counts [regexp -all -line {^unknown_outputs = \d+$} $log]
-if {$counts != 1} {
-    fail "expected one line 'unknown_outputs = N' from the testbench, found $counts"
+foreach name {unknown_outputs normal_mode_changes} {
+    set counts [regexp -all -line "^$name = \\d+\$" $log]
+    if {$counts != 1} {
+        fail "expected one line '$name = N' from the testbench, found $counts"
+    }
 }
