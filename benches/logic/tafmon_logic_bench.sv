@@ -353,6 +353,7 @@ module tafmon_logic_bench;
     task automatic idle_case(input string name, input logic [4:0] word);
         real level;
         int falls;
+        int rises;
 
         test_mode = 1'b0;
         test_rst_n = 1'b0;
@@ -379,21 +380,23 @@ module tafmon_logic_bench;
         // supply across the fuse code's threshold at an 8 us period
         level = threshold(code_of(fuse), OFFSET_V);
         falls = 0;
+        rises = 0;
         repeat (IDLE_CYCLES / 8) begin
             vdd = level - 20.0e-3;
             repeat (4) @(posedge clk);
             if (!vdd_ok) falls++;
             vdd = SUPPLY_V;
             repeat (4) @(posedge clk);
+            if (vdd_ok) rises++;
         end
-        if (falls == 0) note("vdd_ok never fell in the supply dips");
+        if (falls == 0 || rises == 0) note("vdd_ok did not follow the supply dips");
         fuse = word;
         repeat (IDLE_CYCLES) @(posedge clk);
         #1;
         idle_stop();
 
-        close_case(name, $sformatf("fuse %0d, vdd_ok low in %0d of %0d dips, %0d checks in normal mode",
-                                   word, falls, IDLE_CYCLES / 8, idle_checks));
+        close_case(name, $sformatf("fuse %0d, vdd_ok low in %0d and high after %0d of %0d dips, %0d checks in normal mode",
+                                   word, falls, rises, IDLE_CYCLES / 8, idle_checks));
     endtask
 
     // cases
@@ -480,8 +483,10 @@ module tafmon_logic_bench;
         fuse_case("fuse_full", 5'b11111);
 
         // normal mode, clock running after release: no search
+        // The words and their complements give codes 16 and 15, 13 and 18,
+        // whose rising thresholds are below the ss_cold supply.
         idle_case("idle_blank", 5'b00000);
-        idle_case("idle_word", 5'b01101);
+        idle_case("idle_word", 5'b11101);
 
         $display("%0d cases", cases);
         $display("failures = %0d", failures);
