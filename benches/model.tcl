@@ -225,11 +225,107 @@ if {[catch {
     fail $message
 }
 
+set dip_level [expr {1.62 - 0.05}]
+
+# supply kick: the comparator's falling decision on the same step, once at a
+# steady supply and once with the supply falling from the corner's level to
+# the dip's in 100 ns as the step arrives. The mirror's gate lags the fall,
+# which hastens the decision; the model's equation turns the time saved into
+# volts of input a volt of supply.
+set kick_overdrive 0.016
+set body [string map [list @VDD@ $vdd @DIP@ $dip_level @HIGH@ [expr {1.0 + $offset + 0.1}] \
+        @LOW@ [expr {1.0 + $offset - $kick_overdrive}]] {
+vsupply supply 0 dc @VDD@ pwl(0 @VDD@ 10u @VDD@)
+rsupply supply vdd 1
+bref refsource 0 v = min(v(vdd), 1.0)
+rref refsource vref 10k
+cref vref 0 20f
+vtap tapsource 0 pwl(0 @HIGH@ 5u @HIGH@ 5.001u @LOW@ 10u @LOW@)
+rtap tapsource tap 300k
+ctap tap 0 12f
+
+xbias vdd 0 nbias pbias 0 tafmon_bias
+xcomparator vdd 0 tap vref nbias ok tafmon_comparator
+cok ok 0 88f
+cnbias nbias 0 54f
+cpbias pbias 0 24f
+
+.control
+foreach fall 0 1
+  if $fall = 1
+    alter @vsupply[pwl] = [ 0 @VDD@ 5u @VDD@ 5.1u @DIP@ 10u @DIP@ ]
+  end
+  tran 2n 10u 0 2n
+  let share = v(ok) / (v(vdd) + 1e-3)
+  let resolved = -1
+  meas tran resolved when share=0.5 fall=1 from=5u
+  let time = resolved - 5.0005u
+  echo kick: fall $fall time $&time
+  destroy all
+end
+echo tester: end
+.endc
+}]
+
+# the model's resolve time on the kick run's step, with a supply fall of
+# fall volts and a kick of kick volts a volt, in 1 ns steps
+proc model_resolve {fall kick} {
+    global tau swing kick_overdrive
+    set state $swing
+    set shift 0.0
+    set supply 0.0
+    set decay [expr {exp(-1e-9 / $tau)}]
+    for {set step 1} {$step <= 20000} {incr step} {
+        set level [expr {-$fall * min($step / 100.0, 1.0)}]
+        set before [expr {$state + $shift}]
+        set state [expr {max(-$swing, min($swing, -$kick_overdrive + ($state + $kick_overdrive) * $decay))}]
+        set shift [expr {$shift * $decay + $kick * ($level - $supply)}]
+        set supply $level
+        set after [expr {$state + $shift}]
+        if {$after <= 0} {
+            return [expr {($step - 1 + $before / ($before - $after)) * 1e-9}]
+        }
+    }
+    error "the model did not resolve the kick run's step within 20 us"
+}
+
+if {[catch {
+    set text [run_deck kick "comparator's decision with and without the dip's supply fall" $body]
+    set kick_times [echoed $text {^kick: fall \d time (\S+)$} 2 "kick run time"]
+    lassign $kick_times kick_steady kick_falling
+    if {$kick_steady <= 0 || $kick_falling <= 0} {
+        error "the comparator did not resolve the kick run's step (times $kick_steady and $kick_falling s)"
+    }
+    set kick_fall [expr {$vdd - $dip_level}]
+    set kick_saved [expr {$kick_steady - $kick_falling}]
+
+    # bisection on the kick, the model's saving being monotonic in it
+    set model_steady [model_resolve 0.0 0.0]
+    set low -0.5
+    set high 0.5
+    foreach bound [list $low $high] {
+        lappend savings [expr {$model_steady - [model_resolve $kick_fall $bound]}]
+    }
+    if {$kick_saved < [lindex $savings 0] || $kick_saved > [lindex $savings 1]} {
+        error "a saving of [format %.4g $kick_saved] s lies outside the model's reach of $savings s"
+    }
+    for {set round 0} {$round < 30} {incr round} {
+        set supply_kick [expr {($low + $high) / 2}]
+        if {$model_steady - [model_resolve $kick_fall $supply_kick] > $kick_saved} {
+            set high $supply_kick
+        } else {
+            set low $supply_kick
+        }
+    }
+    set supply_kick [expr {($low + $high) / 2}]
+} message]} {
+    fail $message
+}
+
 # The divider's tap lags the supply through the string's resistance and
 # the comparator's input. Its time constant is taken from a step of 20 mV
 # down to the level of the dip bench's step, 50 mV below the target, at
 # code 16 with ok held high on the divider and the comparator on the tap.
-set dip_level [expr {1.62 - 0.05}]
 set body [string map [list @START@ [expr {$dip_level + 0.02}] @DIP@ $dip_level] {
 vsupply supply 0 pwl(0 0 10u @START@ 30u @START@ 30.001u @DIP@ 40u @DIP@)
 rsupply supply vdd 1
@@ -433,7 +529,7 @@ puts $channel "    localparam real SUPPLY_V = [format %.6g $vdd];"
 puts $channel "    localparam logic \[32*32-1:0\] K_FALL_PPB = [ppb_words $k_fall];"
 puts $channel "    localparam logic \[32*32-1:0\] K_RISE_PPB = [ppb_words $k_rise];"
 puts $channel "    localparam logic \[32*32-1:0\] K_CENTRE_PPB = [ppb_words $k_centre];"
-foreach {name value} [list OFFSET_V $offset RESOLVE_TAU_S $tau RESOLVE_SWING_V $swing \
+foreach {name value} [list OFFSET_V $offset RESOLVE_TAU_S $tau RESOLVE_SWING_V $swing SUPPLY_KICK $supply_kick \
         CHARGE_CURRENT_A $charge_current CAPACITANCE_F $capacitance SCHMITT_V $schmitt \
         TAP_TAU_S $tap_tau PROPAGATION_S $propagation BIAS_LOSS_V $bias_loss] {
     puts $channel "    localparam real $name = [format %.6e $value];"
@@ -567,6 +663,9 @@ tester::figure charge_current_na [expr {1e9 * $charge_current}]
 tester::figure capacitance_pf [expr {1e12 * $capacitance}]
 tester::figure schmitt_v $schmitt
 tester::figure tap_tau_us [expr {1e6 * $tap_tau}]
+tester::figure supply_kick_mv_per_v [expr {1e3 * $supply_kick}]
+tester::figure kick_steady_us [expr {1e6 * $kick_steady}]
+tester::figure kick_falling_us [expr {1e6 * $kick_falling}]
 tester::figure propagation_us [expr {1e6 * $propagation}]
 tester::figure bias_loss_v $bias_loss
 tester::figure delay_model_us $model_delay_us

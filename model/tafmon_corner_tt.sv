@@ -36,6 +36,7 @@ package tafmon_corner;
     localparam real OFFSET_V = 2.750000e-04;
     localparam real RESOLVE_TAU_S = 6.208541e-07;
     localparam real RESOLVE_SWING_V = 4.466836e-02;
+    localparam real SUPPLY_KICK = 1.575421e-02;
     localparam real CHARGE_CURRENT_A = 2.179812e-07;
     localparam real CAPACITANCE_F = 6.083050e-12;
     localparam real SCHMITT_V = 1.177910e+00;

@@ -39,6 +39,7 @@ module tafmon_model #(
     parameter real OFFSET_V = 2.750000e-04,
     parameter real RESOLVE_TAU_S = 6.208541e-07,
     parameter real RESOLVE_SWING_V = 4.466836e-02,
+    parameter real SUPPLY_KICK = 1.575421e-02,
     parameter real CHARGE_CURRENT_A = 2.179812e-07,
     parameter real CAPACITANCE_F = 6.083050e-12,
     parameter real SCHMITT_V = 1.177910e+00,
@@ -89,10 +90,17 @@ module tafmon_model #(
     // Its input-referred state relaxes toward the overdrive with time
     // constant tau and is clipped at +-swing, so that from saturation an
     // overdrive resolves in tau * ln(1 + swing / |overdrive|).
+    // A change of supply shifts the decision by SUPPLY_KICK volts a volt.
+    // The mirror's gate holds that shift outside the clipped state and lets
+    // it go with the same time constant.
     real k;
     real tap_v = 0.0;
     real overdrive;
     real state_v;
+    real kick_v;
+    real last_vdd;
+    real decision_v;
+    real fell_at_ns;
     logic ok;
     logic bias_lost;
 
@@ -104,9 +112,15 @@ module tafmon_model #(
     initial begin
         ok = 1'b0;
         state_v = -RESOLVE_SWING_V;
+        kick_v = 0.0;
+        last_vdd = 0.0;
+        decision_v = -RESOLVE_SWING_V;
+        fell_at_ns = 0.0;
     end
 
     always #(STEP_NS) begin
+        real previous_v;
+
         // The logic raises centre only in test mode, where the falling
         // ratio holds, so the centred ratio has no rising counterpart.
         if (centre) k = ratio(K_CENTRE_PPB, trim);
@@ -115,30 +129,43 @@ module tafmon_model #(
         if (TAP_TAU_S > 0.0) tap_v = k * vdd + (tap_v - k * vdd) * $exp(-STEP_NS * 1.0e-9 / TAP_TAU_S);
         else tap_v = k * vdd;
 
+        previous_v = decision_v;
         if (bias_lost) begin
             state_v = -resolve_swing_v;
+            kick_v = 0.0;
         end else begin
             overdrive = tap_v - (vref + offset_v);
             state_v = overdrive + (state_v - overdrive) * $exp(-STEP_NS * 1.0e-9 / resolve_tau_s);
             if (state_v > resolve_swing_v) state_v = resolve_swing_v;
             if (state_v < -resolve_swing_v) state_v = -resolve_swing_v;
+            kick_v = kick_v * $exp(-STEP_NS * 1.0e-9 / resolve_tau_s) + SUPPLY_KICK * (vdd - last_vdd);
         end
-        ok <= state_v > 0.0;
+        last_vdd = vdd;
+        decision_v = state_v + kick_v;
+
+        // instant of a falling decision within the step, for the reset's timing
+        if (ok && decision_v <= 0.0) begin
+            fell_at_ns = $realtime - STEP_NS;
+            if (previous_v > 0.0) fell_at_ns = fell_at_ns + STEP_NS * previous_v / (previous_v - decision_v);
+        end
+        ok <= decision_v > 0.0;
     end
 
     // reset delay: I_ch charges C to V_ST after the last rising trip
     // A fall of ok or a loss of bias empties the capacitor at once. Reset
     // follows a fall of ok after the delay cell's propagation even if ok
     // returns meanwhile, since the discharge latch holds until the capacitor
-    // is empty; a loss of bias asserts it at once.
+    // is empty; a loss of bias asserts it at once. The propagation is
+    // counted from the comparator's decision within its step, and reset is
+    // scheduled at the exact instant rather than on the next step.
     real ramp_v;
-    real assert_left_s;
+    real assert_at_ns;
     logic asserting;
 
     initial begin
         rst_n = 1'b0;
         ramp_v = 0.0;
-        assert_left_s = 0.0;
+        assert_at_ns = 0.0;
         asserting = 1'b0;
     end
 
@@ -154,14 +181,13 @@ module tafmon_model #(
             rst_n <= 1'b0;
         end else if (rst_n && !ok && !asserting) begin
             asserting = 1'b1;
-            assert_left_s = PROPAGATION_S - STEP_NS * 1.0e-9;
-        end else if (asserting) begin
-            assert_left_s = assert_left_s - STEP_NS * 1.0e-9;
+            assert_at_ns = fell_at_ns + PROPAGATION_S * 1.0e9;
         end
 
-        if (asserting && assert_left_s <= 0.0) begin
+        if (asserting && assert_at_ns < $realtime + STEP_NS) begin
             asserting = 1'b0;
-            rst_n <= 1'b0;
+            if (assert_at_ns <= $realtime) rst_n <= 1'b0;
+            else rst_n <= #(assert_at_ns - $realtime) 1'b0;
         end else if (!asserting && !bias_lost) begin
             rst_n <= ok && ramp_v >= SCHMITT_V;
         end

@@ -18,6 +18,7 @@ module tafmon_model_corner (
         .OFFSET_V         (tafmon_corner::OFFSET_V),
         .RESOLVE_TAU_S    (tafmon_corner::RESOLVE_TAU_S),
         .RESOLVE_SWING_V  (tafmon_corner::RESOLVE_SWING_V),
+        .SUPPLY_KICK      (tafmon_corner::SUPPLY_KICK),
         .CHARGE_CURRENT_A (tafmon_corner::CHARGE_CURRENT_A),
         .CAPACITANCE_F    (tafmon_corner::CAPACITANCE_F),
         .SCHMITT_V        (tafmon_corner::SCHMITT_V),

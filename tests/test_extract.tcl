@@ -422,6 +422,9 @@ check "model ratio off the typical package" {
     set words [lindex [dict get [model_values $package_text localparam] K_CENTRE_PPB] 0]
     model_default_differences [string map [list $words "32'd1"] $model_text] $package_text
 } K_CENTRE_PPB
+check "model without the supply kick" {
+    model_default_differences [regsub {\n\s*parameter real SUPPLY_KICK = [^\n]*} $model_text {}] $package_text
+} {{SUPPLY_KICK missing}}
 
 foreach miss $misses {
     puts "listed miss: $miss"
