@@ -21,7 +21,9 @@ set reference 1.0
 set started [clock milliseconds]
 
 # models and cells at the corner; by hand the supply and temperature are given here
-set header [dict get $run models]
+# Gear, as in the macro's harness: trapezoidal steps of 20 ns can flip the
+# delay's discharge latch while its clear input falls slowly.
+set header [concat [dict get $run models] [list ".option method=gear"]]
 if {![info exists env(SIGNOFF_HEADER)]} {
     lappend header ".param vdd = $vdd" ".temp [dict get $corner temp]"
 }
@@ -134,11 +136,14 @@ ctap tap 0 12f
 xbias vdd 0 nbias pbias 0 tafmon_bias
 xcomparator vdd 0 tap vref nbias ok tafmon_comparator
 
-* ok carries the top level's 36 fF of wire and the bench's 52 fF port load,
-* nbias its 54 fF of wire. The gates on ok, four 0.42/0.15 in the delay and
-* the divider's 0.84 and 0.42 NOR inputs (a few fF), are left out, and nbias
-* holds still while the comparator decides.
-cok ok 0 88f
+* ok carries the top level's 36 fF of wire and the gates that it drives,
+* the vdd_ok gate's input inverter and the divider's NOR input, here two
+* inverters of their sizes. nbias holds still while the comparator decides.
+xokp1 ok_load1 ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
+xokn1 ok_load1 ok 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+xokp2 ok_load2 ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
+xokn2 ok_load2 ok 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+cok ok 0 36f
 cnbias nbias 0 54f
 
 .control
@@ -246,7 +251,12 @@ ctap tap 0 12f
 
 xbias vdd 0 nbias pbias 0 tafmon_bias
 xcomparator vdd 0 tap vref nbias ok tafmon_comparator
-cok ok 0 88f
+* ok loaded as in the resolve run
+xokp1 ok_load1 ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
+xokn1 ok_load1 ok 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+xokp2 ok_load2 ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
+xokn2 ok_load2 ok 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+cok ok 0 36f
 cnbias nbias 0 54f
 cpbias pbias 0 24f
 
@@ -340,9 +350,14 @@ xdivider vdd 0 0 0 0 0 trim4 ok_hold 0 0 tap tafmon_divider
 xbias vdd 0 nbias pbias 0 tafmon_bias
 xcomparator vdd 0 tap vref nbias ok tafmon_comparator
 
-* the top level's wires on tap, ok and the bias
+* the top level's wires on tap and the bias, and ok loaded as in the
+* resolve run
 ctap tap 0 12f
-cok ok 0 88f
+xokp1 ok_load1 ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
+xokn1 ok_load1 ok 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+xokp2 ok_load2 ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
+xokn2 ok_load2 ok 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+cok ok 0 36f
 cnbias nbias 0 54f
 cpbias pbias 0 24f
 

@@ -5,8 +5,10 @@ The plan of tafmon was reviewed before any circuit was designed, by reviewers
 who had only the requirements and the plan. Each finding below was worked
 through a concrete case, and the plan carries its fix. A second reading of the
 plan later added the cases R2-1 to R2-3, and a review of the whole circuit on
-the schematic (CI run of 141cddb) added R3-1 to R3-8. No limit of the
-specification was eased for any of them.
+the schematic (CI run of 141cddb) added R3-1 to R3-8. A review of the drawn
+core, the model, the logic and the datasheet, with stimuli that the benches did
+not contain, added R4-1 to R4-13, and a review of the plan's changes for them
+added P4-1 to P4-5. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +194,170 @@ specification was eased for any of them.
      - The check is recorded in the failure log, and one small-step
        trapezoidal run of a dip stays among the benches.
      - ``trapezoid`` bench, row ``trapezoid_release``.
+   * - R4-1
+     - A reset runt during a fast brown-out. At tt and ff_hot, code 16, a fall
+       from the corner supply to 0.9 V in 0.4 us pulled ``rst_n`` low, and it
+       came back at the full supply for 0.03 to 0.2 us when the collapse
+       guard let go, before the comparator or the bias-loss detector took
+       over.
+     - serious
+     - The output stage is held asserted while the discharge latch is set
+       (MWP in series with the last stage's pull-up, MWN on ``discharge``),
+       so ``rst_n`` cannot rise until the latch is cleared.
+     - ``brownout`` bench, falls of 0.3 to 0.5 us to 0.9 V (row ``brownout``
+       at every corner); fault ``output_hold``, which leaves the hold out
+       and is released twice on three falls.
+   * - R4-2
+     - The brownout verdict missed that runt. It read ``rst_n`` only from
+       5 us after the crossing and only its first release after the return.
+     - serious
+     - The verdict (tcl/events.tcl) counts every rise of ``rst_n`` above half
+       the supply over the whole of each event while the supply is above
+       0.8 V. An event with more than one release, or a release sooner than
+       0.9 of the full delay after the return trip, is missed, and ``vdd_ok``
+       must be low wherever reset is held.
+     - Extraction tests with a 0.15 us runt, releases 20 and 40 us after the
+       return and ``vdd_ok`` left high, each of which must count a miss.
+   * - R4-3
+     - The search kept the largest code at or below 1.620 V, so it ended half
+       a step low: trimmed error −4.01 to +0.13 mV over 30 seeds a corner.
+     - serious
+     - A centring piece at the bottom of the string, shorted by an NMOS while
+       ``centre`` is low, raises the ratio by about half a step. The trim
+       logic drives ``centre`` high in test mode, so the search ends on the
+       code whose falling threshold is nearest 1.620 V. ``trim.code_error``
+       judges the nearest code within 0.3 mV.
+     - ``divider`` bench (``centre_share`` at codes 0, 16 and 31, row
+       ``centre_offset``); ``trim`` bench (rows ``trim_code`` and
+       ``vth_trimmed_centred``); runs/mismatch.md.
+   * - R4-4
+     - The trim logic searched in normal mode: with ``rst_n`` released and the
+       clock running, ``done`` rose and ``fuse_code`` changed six times.
+     - serious
+     - The search is held in reset whenever ``test_mode`` is low. ``done``
+       stays low, ``fuse_code`` at its reset value and ``centre`` low, and
+       ``trim`` follows the fuse word. The logic lost its ``rst_n`` port.
+     - ``reset`` bench, row ``reset_idle`` (120 cycles in normal mode with
+       ``vdd_ok`` toggling and the fuse word changed); logic bench cases
+       ``idle_blank``, ``idle_word`` and ``test_mode_dropped``; fault
+       ``search_in_normal_mode``.
+   * - R4-5
+     - The model was judged at code 16 only, with a limit wider than a step,
+       its timing was never compared, and its default parameters gave every
+       code the same ratio.
+     - serious
+     - The model carries the centred ratio, the divider tap's lag, the delay
+       from ``ok`` to ``rst_n`` and the comparator's faster decision while the
+       supply falls, each measured by the model bench on the blocks at its
+       corner, and its defaults are the typical corner's. The wrapper that
+       binds a corner's package lies beside it in model/.
+     - Rows ``model_vth0``, ``model_vth16``, ``model_vth31`` and
+       ``model_rise`` (1 mV), ``model_delay`` (5 %) and ``model_assert``
+       (20 %) at every corner; an extraction test that the defaults are the
+       typical package.
+   * - R4-6
+     - Nothing checked the common-centroid placement, and the one layout fault
+       is a wiring slip that LVS catches.
+     - serious
+     - Left to the drawing of the whole macro, which will carry a placement
+       check read from the extraction.
+     - Open item ``placement_check`` in signoff/pending.
+   * - R4-7
+     - The datasheet said nothing of the reference, which sets the threshold,
+       and lacked the absolute maximum ratings, current over corners, area,
+       input loads, fuse bit order and trim timing.
+     - serious (product)
+     - Left to the issue on the datasheet and tester that follows this one.
+       The README states what the reference guard does not catch.
+     - Open item ``datasheet_integration`` in signoff/pending.
+   * - R4-8
+     - Reset was released while the reference was absent and never asserted
+       after it.
+     - serious (product)
+     - A reference guard in the delay block: an NMOS with its gate on
+       ``vref`` against a pull-up of one bias unit sets the discharge latch
+       and holds ``vdd_ok`` low while ``vref`` is below its presence level,
+       so the full delay is counted from the reference's arrival. ``vref``
+       sees one gate only. ``vdd_ok`` is a gate after the comparator.
+     - ``reference`` bench (rows ``reference`` and ``reference_level`` at
+       every corner); fault ``reference_guard``.
+   * - R4-9
+     - ``vdd_ok`` was undefined below the bias-loss level and pulsed high
+       from 12.5 to 14.0 us of a 20 us power-up at ss_cold.
+     - minor
+     - ``vdd_ok`` is the NOR of the inverted comparator output, ``lost`` and
+       the guard's ``armed_n``, and a pull-down on the collapse guard's
+       ``kill`` empties it once the supply is too low for the gate.
+     - ``brownout`` bench, which judges ``vdd_ok`` in every held window and
+       over a 20 us power-up.
+   * - R4-10
+     - The ramp bench's ``hold_from_v`` printed the bench's floor, 0.500 V.
+     - minor
+     - It is now the highest supply before the trip at which ``rst_n`` is
+       above a tenth of the supply, or 0 V when reset is held from the start.
+     - ``ramp`` bench (row ``ramp_hold``).
+   * - R4-11
+     - The reset delay had 2 to 5 us left at the ends of its window off the
+       ramp bench's case (55.0 us at ss_cold after a step to 1.98 V).
+     - minor
+     - A sense stage (an lvt PMOS with its gate on the ramp against an
+       ``nbias`` sink) trips once the ramp is a Vsg below the supply, which
+       is largest where the current is least, so the corners draw together.
+       The capacitor is 52 × 52 um.
+     - ``release`` bench (row ``release``, steps in 10 ns and ramps over
+       1 ms to 1.71 and 1.98 V, every corner); ``release_slow`` bench
+       (100 ms ramps, runs/release_slow.md).
+   * - R4-12
+     - Smaller layout points: no end dummies on Rs or the comparator's load
+       mirror, one PMOS 14.4 um from the n-tap strip, metal2 over the pair.
+     - minor
+     - Left to the next drawing of the cells, with the whole macro.
+     - Open item ``layout_points`` in signoff/pending.
+   * - R4-13
+     - The delay's spread under mismatch left no margin: 30 seeds at ss_cold
+       gave a mean + 3 sigma of 59.5 us on the 1.8 V ramp, before a step to
+       1.98 V adds about 4 us.
+     - moderate
+     - The charging mirror is drawn on four units' area, and the sense stage
+       of R4-11 narrows the corners.
+     - ``make mismatch``: the release bench at ss_cold and ff_hot with 30
+       seeds, mean ± 3 sigma against the window (runs/mismatch.md).
+   * - P4-1
+     - A half-step piece switched by ``test_mode`` would move the falling
+       threshold of every bench that reads it in test mode, by 1.70 to
+       2.24 mV.
+     - serious
+     - The piece has its own pin, ``centre``. Every bench reads the falling
+       threshold with ``centre`` low, and only the trim logic drives it.
+     - ``divider`` bench, which reads both states; ``model`` rows at codes 0,
+       16 and 31.
+   * - P4-2
+     - A resistor at the bottom moves the threshold by (1 − k) of what it does
+       at the tap, so half a segment there gives 0.75 mV, not 1.97 mV.
+     - serious
+     - The piece is sized on the mean of the string's end ratios with the
+       switch's on-resistance: 0.43 to 0.57 of the local step at every
+       corner.
+     - Row ``centre_offset`` (0.4 to 0.6 of the local step, every corner).
+   * - P4-3
+     - Without a centred ratio in the model the logic bench and the yield run
+       would still do the old search.
+     - serious
+     - The model bench reads k_c(code) from the divider bench's centred lines
+       and writes it to the corner's package; the logic bench and ``make
+       yield`` search on it.
+     - Logic bench (nearest-code answers), fault ``trim_centre_held_low``;
+       ``make yield``.
+   * - P4-4
+     - Holding ``vdd_ok`` low through ``ok`` would fight the comparator's
+       output stage, which at fs either loses or draws about 250 uA.
+     - moderate
+     - ``vdd_ok`` is driven by a gate after the comparator.
+     - ``reference`` and ``brownout`` benches, which read ``vdd_ok``.
+   * - P4-5
+     - A capacitor alone could leave at most 2.95 us at each end of the 15 to
+       60 us window.
+     - moderate
+     - The spread is reduced by the sense stage of R4-11. The smallest margin
+       is stated as a figure.
+     - ``release`` bench and ``release_slow`` record.

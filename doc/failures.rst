@@ -120,6 +120,30 @@ Reset only half asserted after a loss of bias at fs, −40 C
    output stage itself asserts reset (brownout bench at fs_cold, ss_cold and
    ff_hot).
 
+vdd_ok above a collapsed supply at ss, −40 C
+   After falls to 0.5 and 0 V in 0.1 to 1 us, ``vdd_ok`` stayed at 0.53 to
+   0.75 V, above the supply, and read 0.56 to 0.64 of the supply on the way
+   back through 0.8 to 1.3 V. Below about 1 V the gate's pull-downs had no
+   drive, ``nbias`` held near 0.45 V kept ``lost`` low, and the guard's
+   ``armed`` node kept its charge, so the gate followed the comparator's
+   floating output. Pull-downs on ``kill``, which runs from the collapse
+   guard's reservoir, now empty ``vdd_ok`` (MGNK) and ``armed`` (MVNK).
+
+Reset delay of 65 us under mismatch at ss, −40 C
+   Over 30 seeds the release after a step to 1.98 V had a mean + 3 sigma of
+   65.2 us, outside the 60 us limit. The Schmitt trigger's threshold followed
+   the supply upward at the corner with the least current, and the single
+   5/2 charging mirror added its own mismatch to the Widlar current's. A
+   sense stage now trips once the ramp is a PMOS Vsg below the supply, the
+   charging mirror has four units' area, and the capacitor is 52 × 52 um:
+   mean + 3 sigma is 55.3 us.
+
+Reset released for 10 ns on a supply step
+   The first sense stage had a regular-vt detector and an lvt inverter. On a
+   10 ns step at tt and ff_hot the inverter drove ``sense_b`` high before the
+   detector held ``sense`` up. The detector is lvt and the inverter's PMOS
+   regular-vt.
+
 Benches and measurements
 ------------------------
 
@@ -246,6 +270,55 @@ Boundary cases counted inside the resolution
    1.620 V. Cases set exactly 0.3 mV away came out a few attovolts inside
    after the offset was turned into a threshold, and were judged loosely.
    Distances are now compared in whole nanovolts.
+
+Bias-loss fault that stopped the run
+   The planted fault put the detector's pull-up gate on ``nbias``, which
+   drives ``lost`` high while the bias runs. Once ``vdd_ok`` was gated by
+   ``lost``, it stayed low at every supply, the threshold search ended in an
+   error and the run gave no figure, which is not a catch. The patch now
+   ties the gate to ``vdd``, so the detector never fires, and the brownout
+   bench counts 5 missed falls at ss_cold.
+
+Event names and edges lost in ngspice lists
+   A list made with ``set x = ( 100n ... )`` holds numbers, so names built
+   from it read ``1E-07``, and ``$&`` prints six significant digits, so a
+   1 ns trim edge at 4.6 ms collapsed into a non-increasing PWL. The loops
+   run over the words, and the code edges are 10 ns long and start on
+   multiples of 5 us.
+
+Reference window that flagged every event
+   The window in which reset must stay held ran to the end of the
+   reference's return, and ``vdd_ok`` rises, as it should, partway up that
+   1 us edge. The window now ends where the reference starts to return.
+
+Transistor assertion read 2 % early
+   With a 50 ns maximum step the macro's assertion after the dip bench's step
+   read 0.823 us at tt. The model bench runs that dip at 5 ns and reads
+   0.842 us. The ``dip`` bench itself keeps 50 ns, since its row has a 5 us
+   limit.
+
+Hand-run decks that differ from signoff's
+   The same dip deck run without the tester's ``.spiceinit`` (``ngbehavior=hsa``)
+   asserts in 0.918 us instead of 0.842 us. Decks run by hand take that file.
+
+Normal-mode logic case that never released at ss_cold
+   Fuse code 29 puts the rising threshold above the 1.71 V supply of the
+   case, so reset never released. The case uses codes 13 and 18, and 16 and
+   15.
+
+Model asserting 22 % late at ff_hot
+   After the dip bench's step the model asserted reset 0.975 us after the
+   step against 0.797 us on the transistors. The model counted the 42 ns
+   from ``ok`` to ``rst_n`` in whole 10 ns steps from the step after the
+   decision, which added about 13 ns, and its comparator ignored the faster
+   decision while the supply falls, since the load mirror's gate lags the
+   supply. The propagation now runs from the decision's own instant, and a
+   supply kick, measured on the comparator at each corner with a steady and a
+   falling supply, shifts the decision outside the clipped state: 17.6 % at
+   ff_hot. The rest of the gap is the one-pole comparator's slower answer to
+   the tap's slow approach. Two-pole, tanh-limited, integrating and
+   slew-limited forms fitted to the same step resolve times were no faster
+   on that approach (0.58 to 0.64 us against 0.534 us).
 
 Layout
 ------

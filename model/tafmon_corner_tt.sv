@@ -37,10 +37,10 @@ package tafmon_corner;
     localparam real RESOLVE_TAU_S = 6.208541e-07;
     localparam real RESOLVE_SWING_V = 4.466836e-02;
     localparam real SUPPLY_KICK = 1.575421e-02;
-    localparam real CHARGE_CURRENT_A = 2.179812e-07;
-    localparam real CAPACITANCE_F = 6.083050e-12;
-    localparam real SCHMITT_V = 1.177910e+00;
+    localparam real CHARGE_CURRENT_A = 2.353052e-07;
+    localparam real CAPACITANCE_F = 5.439250e-12;
+    localparam real SCHMITT_V = 1.379230e+00;
     localparam real TAP_TAU_S = 1.848900e-07;
-    localparam real PROPAGATION_S = 4.170000e-08;
-    localparam real BIAS_LOSS_V = 9.492510e-01;
+    localparam real PROPAGATION_S = 2.400000e-09;
+    localparam real BIAS_LOSS_V = 9.490490e-01;
 endpackage

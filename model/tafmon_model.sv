@@ -40,12 +40,12 @@ module tafmon_model #(
     parameter real RESOLVE_TAU_S = 6.208541e-07,
     parameter real RESOLVE_SWING_V = 4.466836e-02,
     parameter real SUPPLY_KICK = 1.575421e-02,
-    parameter real CHARGE_CURRENT_A = 2.179812e-07,
-    parameter real CAPACITANCE_F = 6.083050e-12,
-    parameter real SCHMITT_V = 1.177910e+00,
+    parameter real CHARGE_CURRENT_A = 2.353052e-07,
+    parameter real CAPACITANCE_F = 5.439250e-12,
+    parameter real SCHMITT_V = 1.379230e+00,
     parameter real TAP_TAU_S = 1.848900e-07,
-    parameter real PROPAGATION_S = 4.170000e-08,
-    parameter real BIAS_LOSS_V = 9.492510e-01,
+    parameter real PROPAGATION_S = 2.400000e-09,
+    parameter real BIAS_LOSS_V = 9.490490e-01,
     parameter real STEP_NS = 10.0
 ) (
     input  real        vdd,

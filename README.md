@@ -1,8 +1,8 @@
 # tafmon
 
-tafmon is a brown-out and power-on-reset hard macro for the 1.8 V domain of a SKY130 image-sensor readout chip. It compares a trimmed fraction of its own supply with the chip's 1.000 V reference, holds `rst_n` low while the supply is below a falling threshold of 1.620 V, and releases it a fixed delay after the supply has risen past the threshold plus its hysteresis.
+tafmon is a brown-out and power-on-reset hard macro for the 1.8 V domain of a SKY130 image-sensor readout chip. It compares a trimmed fraction of its own supply with the chip's 1.000 V reference, holds `rst_n` low while the supply is below a falling threshold of 1.620 V, and releases it a fixed delay after the supply has risen past the threshold plus its hysteresis. While the reference is absent, reset is held and the delay is counted from its arrival. `vdd_ok` gives the comparator's decision without the delay, and is held low whenever reset is held by a loss of bias or of the reference.
 
-A 5-bit code moves the threshold in steps of 3.941 mV (CI run of 9f9f3d4; see Results). On the tester, a successive-approximation search in the trim logic finds the code at 27 C with the supply held at 1.620 V, and the code is kept in fuses.
+A 5-bit code moves the threshold in steps of 3.941 mV (CI run of 9f9f3d4; see Results). On the tester, a successive-approximation search in the trim logic finds the code at 27 C with the supply held at 1.620 V, and the code is kept in fuses. During the search the logic drives `centre` high, which adds a centring segment at the bottom of the divider and lowers every code's threshold by half a step, so that the search ends on the code whose falling threshold is nearest 1.620 V. Outside test mode the search is held in reset and `trim` follows the fuse word.
 
 The datasheet (doc/datasheet.md) gives the block diagram, the pins, the operating conditions, the electrical characteristics over corners, seeds and temperature, the errors before and after trim, the tester procedure and fuse map, the trim logic's timing and the layout.
 
@@ -11,11 +11,11 @@ The datasheet (doc/datasheet.md) gives the block diagram, the pins, the operatin
 | block | file | circuit |
 |---|---|---|
 | tafmon_bias | xschem/tafmon_bias.sch, layout/tafmon_bias.tcl | Self-biased Widlar pair in weak inversion: M1 one unit of nfet_01v8 10/1, M2 eight units, Rs of 8 × 82.3 um res_high_po_1p41 pieces (154 kohm), 1:1 pfet_01v8 mirror, a start-up branch that returns through its own diode, and a 1:1 copy on `imon`. Drawn with the nine Widlar units in a 3 × 3 array round M1 inside a ring of dummies, and the mirror row interdigitated |
-| tafmon_divider | xschem/tafmon_divider.sch | 1.2 Mohm res_high_po string of 1 um pieces, 31 graded segments, a 5-level transmission-gate tree with lvt PMOS, and a 50 kohm hysteresis segment shorted while neither `ok` nor `test_mode` is high |
+| tafmon_divider | xschem/tafmon_divider.sch | 1.2 Mohm res_high_po string of 1 um pieces, 31 graded segments, a 5-level transmission-gate tree with lvt PMOS, a 50 kohm hysteresis segment shorted while neither `ok` nor `test_mode` is high, and a 2.46 kohm centring piece at the bottom of the string shorted by an NMOS while `centre` is low |
 | tafmon_comparator | xschem/tafmon_comparator.sch, layout/tafmon_comparator.tcl | nfet_01v8_lvt pair (two 6/4 halves a side) with an nbias tail, pfet_01v8_lvt self-cascoded mirror load, lvt common-source second stage with an nbias sink, and an inverter. Drawn with the pair's halves in a 2 × 2 common centroid with dummies at the row ends inside a guard ring |
-| tafmon_delay | xschem/tafmon_delay.sch | Half the Widlar current, from four mirror units, into a 52 × 52 um (5.4 pF) cap_mim_m3_1, a latched discharge that holds until the capacitor is empty, a sense stage that trips once the capacitor is a PMOS Vsg below the supply, a CMOS Schmitt trigger, output inverters, a collapse guard that runs from its own reservoir, and a bias-loss detector (one bias unit against an lvt pull-up gated by `pbias`) that sets the discharge and pulls `rst_n` low once the bias is gone |
+| tafmon_delay | xschem/tafmon_delay.sch | Half the Widlar current, from four mirror units, into a 52 × 52 um (5.4 pF) cap_mim_m3_1, a latched discharge that holds until the capacitor is empty, a sense stage that trips once the capacitor is a PMOS Vsg below the supply, a CMOS Schmitt trigger, output inverters, an output stage held asserted while the discharge latch is set, a collapse guard that runs from its own reservoir, a bias-loss detector (one bias unit against an lvt pull-up gated by `pbias`) and a reference guard (an NMOS with its gate on `vref` against one bias unit), either of which sets the discharge, and a NOR gate after the comparator that drives `vdd_ok` |
 | tafmon | spice/tafmon.spice | The four leaves with the estimated wire loads of the routes between them |
-| tafmon_trim | rtl/tafmon_trim.sv | Successive-approximation search, two-flop synchroniser on `vdd_ok`, 16 cycles a bit, fuse map |
+| tafmon_trim | rtl/tafmon_trim.sv | Successive-approximation search, held in reset outside test mode, two-flop synchroniser on `vdd_ok`, 16 cycles a bit, fuse map, `centre` high in test mode |
 
 The divider's regular string and tap tree are typed out with their wires by xschem/tafmon_divider.tcl, which also holds the string's sizing; its hysteresis short and trim complements are drawn by hand in xschem/tafmon_divider_control.sch, which the script copies into the sheet. The other three schematics are drawn by hand. The comparator and the bias are drawn in Magic by layout/core.tcl, which `make` runs, and every bench that includes them simulates their extracted netlists.
 
@@ -148,20 +148,21 @@ The figures come from one run of each bench by `signoff sim` on commit b7d2cbf. 
 
 ## Trim logic bench
 
-The `logic` bench (benches/logic.sh, `make logic`) builds rtl/tafmon_trim.sv with the real-number model and its typical corner's parameters (model/tafmon_corner_tt.sv) under Verilator, and plays the tester: power-up, test mode, the supply held at 1.620 V, the logic's reset released from `test_rst_n`, and a 1 MHz clock. Each case sets the model's offset or resolve time and computes its own answer from the corner's divider ratios, which is the largest code whose falling threshold is at or below 1.620 V. The bench prints a line for each case and ends with `failures = N`, which the logic_bench row holds at 0.
+The `logic` bench (benches/logic.sh, `make logic`) builds rtl/tafmon_trim.sv with the real-number model and its typical corner's parameters (model/tafmon_corner_tt.sv) under Verilator, and plays the tester: power-up, test mode, the supply held at 1.620 V, the logic's reset released from `test_rst_n`, and a 1 MHz clock. Each case sets the model's offset or resolve time and computes its own answer from the corner's centred ratios, which is the code whose falling threshold is nearest 1.620 V. A found code whose threshold is no more than 0.3 mV farther from 1.620 V than the answer's is taken, as `trim.code_error` takes it. The bench prints a line for each case and ends with `failures = N`, which the logic_bench row holds at 0.
 
 | cases | set up | must hold |
 |---|---|---|
 | corner_offset | the corner's own offset | the answer |
-| near_c16 | code 16's threshold at 0, 0.1, 0.2, 0.3, 0.6 and 1.0 mV on either side of 1.620 V | the answer, or its neighbour within 0.3 mV |
-| boundary | each code's threshold 0.5 mV above and below 1.620 V | the answer, so that every code 0 to 31 is found |
-| slow | comparator slowed until 1 mV takes 85 % of its window, each code's threshold 1 mV above and below | the answer |
+| near_c16 | code 16's centred threshold at 0, 0.1, 0.2, 0.3, 0.6 and 1.0 mV on either side of 1.620 V | the answer, or its neighbour within 0.3 mV |
+| boundary | each code's centred threshold 0.5 mV above and below 1.620 V | the answer, so that every code 0 to 31 is found |
+| slow | comparator slowed until 1 mV takes 85 % of its window, each code's centred threshold 1 mV above and below | the answer |
 | too_slow | comparator four times slower than its window, code 24 1 mV above and code 20 1 mV below | a wrong code |
 | reset_in_search | `test_rst_n` pulsed in the third trial, with a new offset | `done` low, then the new answer |
-| test_mode_dropped | `test_mode` low in the third trial and the fuse word changed, then test mode and a reset | `trim = fuse ^ 5'b10000` at once, then the new answer |
+| test_mode_dropped | `test_mode` low in the third trial and the fuse word changed, the clock running, then test mode and a reset | `trim = fuse ^ 5'b10000` at once and through the idle cycles, then the new answer |
 | fuse_blank, fuse_full | normal mode with fuse words 0 and 31 | trim 16 and 15, and the model falls within 0.5 mV of that code's threshold |
+| idle_blank, idle_word | normal mode, clock running, `test_rst_n` released and pulsed, the fuse word changed, and the supply dipped across the code's threshold so that `vdd_ok` moves | `done` low, `fuse_code` at its reset value, `centre` low and `trim = fuse ^ 5'b10000` at every clock edge and every change |
 
-The synchroniser leaves the comparator 14 of the 16 cycles of each trial. A comparator that resolves 1 mV of supply in its 4 us budget resolves 0.3 mV in that window, so a threshold closer than 0.3 mV to 1.620 V may give either neighbour. The too_slow cases show that the model's resolve time reaches the logic. Every search must also raise `done` exactly 82 clock edges after the reset is released (two for the reset synchroniser, then five trials of 16), with `fuse_code = code ^ 5'b10000` and both held afterwards. The planted fault trim_inverted_decision keeps a bit when the synchronised `vdd_ok` is low, and the bench fails on it.
+Every search case also checks that `centre` is high in test mode. The synchroniser leaves the comparator 14 of the 16 cycles of each trial. A comparator that resolves 1 mV of supply in its 4 us budget resolves 0.3 mV in that window, so a threshold closer than 0.3 mV to a decision boundary may give either neighbour. The too_slow cases show that the model's resolve time reaches the logic. Every search must also raise `done` exactly 82 clock edges after the reset is released (two for the reset synchroniser, then five trials of 16), with `fuse_code = code ^ 5'b10000` and both held afterwards. The planted faults trim_inverted_decision (a bit kept when the synchronised `vdd_ok` is low), search_in_normal_mode (the search's reset follows `test_rst_n` alone) and trim_centre_held_low (`centre` held low in test mode) each fail the bench.
 
 ## Tools
 
