@@ -291,6 +291,17 @@ Reference window that flagged every event
    reference's return, and ``vdd_ok`` rises, as it should, partway up that
    1 us edge. The window now ends where the reference starts to return.
 
+Model delay 20 % long at ff_hot
+   After the delay was centred, the model bench's delay run at ff_hot read
+   33.2 us against the model's 40 us. Under the default trapezoidal
+   integration at 20 ns steps, the discharge latch flipped 8 us into the
+   ramp while its clear input ``empty`` fell slowly through mid-rail, so the
+   ramp restarted and the slope between a quarter and three quarters of the
+   trip level was read across the restart. With 1 ns steps the latch held.
+   The model bench runs under Gear, as the macro's harness does, and the
+   error is 0.31 %. The ``trapezoid`` bench keeps the 5 ns trapezoidal
+   check of a dip.
+
 Transistor assertion read 2 % early
    With a 50 ns maximum step the macro's assertion after the dip bench's step
    read 0.823 us at tt. The model bench runs that dip at 5 ns and reads
