@@ -114,20 +114,17 @@ if {[catch {
     fail $message
 }
 
-# comparator offset and resolve time
+# comparator offset
 # At 1.62 V, where it decides, with its own bias. The tap is driven
-# through the divider's source resistance at mid-code, and each overdrive
-# is stepped to from 100 mV on the other side of the trip, where the
-# comparator is saturated.
-set overdrives_mv {0.5 1 2 4 8 16 32}
-set body [string map [list @OVERDRIVES@ [lmap value $overdrives_mv {expr {$value / 1e3}}]] {
+# through the divider's source resistance at mid-code.
+set body {
 .param vhold = 1.62
 vsupply supply 0 dc {vhold}
 rsupply supply vdd 1
 bref refsource 0 v = min(v(vdd), 1.0)
 rref refsource vref 10k
 cref vref 0 20f
-vtap tapsource 0 dc 1.0 pwl(0 1.0 1 1.0)
+vtap tapsource 0 dc 1.0
 * source resistance at code 16: 1.2 Mohm x 0.62 x 0.38 of string plus the
 * tree's gates; the tap's wire as in the top level
 rtap tapsource tap 300k
@@ -154,40 +151,105 @@ meas dc trip_down find v(tapsource) when v(ok)=0.81 fall=1
 let trip = (dc1.trip_up + dc2.trip_down) / 2
 let offset = trip - 1.0
 echo comparator: offset $&offset
-set trip = "$&trip"
+echo tester: end
+.endc
+}
+if {[catch {
+    set text [run_deck comparator "comparator offset at 1.62 V" $body]
+    set offset [lindex [echoed $text {^comparator: offset (\S+)$} 1 "comparator offset"] 0]
+} message]} {
+    fail $message
+}
 
+# comparator resolve time
+# The tap is stepped by the divider itself at code 16, its string on a
+# supply of its own, so that each step reaches the comparator through the
+# divider's own source impedance and capacitance as in the macro, while
+# the comparator and its bias hold at 1.62 V. Each overdrive is stepped to
+# from 100 mV on the other side of the trip, where the comparator is
+# saturated. ok is held high on the divider, so its ratio stays put.
+set overdrives_mv {0.5 1 2 4 8 16 32}
+set trip_guess [expr {(1.0 + $offset) / [lindex $k_fall 16]}]
+set body [string map [list @OVERDRIVES@ [lmap value $overdrives_mv {expr {$value / 1e3}}] \
+        @FROM@ [format %.6f [expr {$trip_guess - 0.004}]] @TO@ [format %.6f [expr {$trip_guess + 0.004}]]] {
+.param vhold = 1.62
+vsupply supply 0 dc {vhold}
+rsupply supply vdd 1
+bref refsource 0 v = min(v(vdd), 1.0)
+rref refsource vref 10k
+cref vref 0 20f
+vstring string 0 dc @FROM@ pwl(0 @FROM@ 1 @FROM@)
+bhigh high 0 v = v(string)
+rtrim4 high trim4 1k
+rok_hold high ok_hold 1k
+
+xdivider string 0 0 0 0 0 trim4 ok_hold 0 0 tap tafmon_divider
+xbias vdd 0 nbias pbias 0 tafmon_bias
+xcomparator vdd 0 tap vref nbias ok tafmon_comparator
+
+* the tap's wire, and ok loaded as in the offset run
+ctap tap 0 12f
+xokp1 ok_load1 ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
+xokn1 ok_load1 ok 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+xokp2 ok_load2 ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
+xokn2 ok_load2 ok 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+cok ok 0 36f
+cnbias nbias 0 54f
+
+.control
+dc vstring @FROM@ @TO@ 0.01m
+meas dc trip_up find v(string) when v(ok)=0.81 rise=1
+meas dc tap_up find v(tap) when v(ok)=0.81 rise=1
+dc vstring @TO@ @FROM@ -0.01m
+meas dc trip_down find v(string) when v(ok)=0.81 fall=1
+meas dc tap_down find v(tap) when v(ok)=0.81 fall=1
+let trip = (dc1.trip_up + dc2.trip_down) / 2
+let ratio = (dc1.tap_up + dc2.tap_down) / (dc1.trip_up + dc2.trip_down)
+echo resolve: trip $&trip ratio $&ratio
+set trip = "$&trip"
+set ratio = "$&ratio"
+destroy all
+
+* 2 us before each step, because each run starts from the operating point at the sweep's first level
 foreach overdrive @OVERDRIVES@
-  let low = $trip - 0.1
-  let high = $trip + $overdrive
-  alter @vtap[pwl] = [ 0 $&low 1u $&low 1.001u $&high 41u $&high ]
-  tran 10n 41u
+  let low = $trip - 0.1 / $ratio
+  let high = $trip + $overdrive / $ratio
+  alter @vstring[pwl] = [ 0 $&low 2u $&low 2.001u $&high 42u $&high ]
+  tran 10n 42u
   let resolved = -1
-  meas tran resolved when v(ok)=0.81 rise=1 from=1u
-  let up = resolved - 1.001u
+  meas tran resolved when v(ok)=0.81 rise=1 from=2u
+  let up = resolved - 2.0005u
   set up = "$&up"
   destroy all
-  let high = $trip + 0.1
-  let low = $trip - $overdrive
-  alter @vtap[pwl] = [ 0 $&high 1u $&high 1.001u $&low 41u $&low ]
-  tran 10n 41u
+  let high = $trip + 0.1 / $ratio
+  let low = $trip - $overdrive / $ratio
+  alter @vstring[pwl] = [ 0 $&high 2u $&high 2.001u $&low 42u $&low ]
+  tran 10n 42u
   let resolved = -1
-  meas tran resolved when v(ok)=0.81 fall=1 from=1u
-  let down = resolved - 1.001u
+  meas tran resolved when v(ok)=0.81 fall=1 from=2u
+  let down = resolved - 2.0005u
   set down = "$&down"
   destroy all
-  echo comparator: overdrive $overdrive up $up down $down
+  echo resolve: overdrive $overdrive up $up down $down
 end
 echo tester: end
 .endc
 }]
 if {[catch {
-    set text [run_deck comparator "comparator offset and resolve time at 1.62 V" $body]
-    set offset [lindex [echoed $text {^comparator: offset (\S+)$} 1 "comparator offset"] 0]
+    set text [run_deck resolve "comparator resolve time at 1.62 V, stepped by the divider at code 16" $body]
+    if {![regexp -line {^resolve: trip (\S+) ratio (\S+)$} $text -> resolve_trip resolve_ratio]} {
+        error "the resolve run reported no trip"
+    }
+    foreach value [list $resolve_trip $resolve_ratio] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "resolve figure '$value' is not a positive number"
+        }
+    }
     set points {}
-    foreach {line overdrive up down} [regexp -all -inline -line {^comparator: overdrive (\S+) up (\S+) down (\S+)$} $text] {
+    foreach {line overdrive up down} [regexp -all -inline -line {^resolve: overdrive (\S+) up (\S+) down (\S+)$} $text] {
         foreach value [list $overdrive $up $down] {
             if {![string is double -strict $value]} {
-                error "comparator figure '$value' is not a number"
+                error "resolve figure '$value' is not a number"
             }
         }
         if {$up <= 0 || $down <= 0} {
@@ -198,39 +260,156 @@ if {[catch {
     if {[llength $points] != [llength $overdrives_mv]} {
         error "resolve times at [llength $points] overdrives, not [llength $overdrives_mv]"
     }
+} message]} {
+    fail $message
+}
 
-    # t = tau * ln(1 + swing / overdrive), fitted on the slower direction:
-    # for each swing on a fine grid, tau by least squares, and the swing
-    # with the smallest worst relative error kept
+set dip_level [expr {1.62 - 0.05}]
+
+# The divider's tap lags the supply through the string's resistance and
+# the comparator's input. Its time constant is taken from a step of 20 mV
+# down to the level of the dip bench's step, 50 mV below the target, at
+# code 16 with ok held high on the divider and the comparator on the tap.
+set body [string map [list @START@ [expr {$dip_level + 0.02}] @DIP@ $dip_level] {
+vsupply supply 0 pwl(0 0 10u @START@ 30u @START@ 30.001u @DIP@ 40u @DIP@)
+rsupply supply vdd 1
+bref refsource 0 v = min(v(vdd), 1.0)
+rref refsource vref 10k
+cref vref 0 20f
+bhigh high 0 v = v(vdd)
+rtrim4 high trim4 1k
+rok_hold high ok_hold 1k
+
+xdivider vdd 0 0 0 0 0 trim4 ok_hold 0 0 tap tafmon_divider
+xbias vdd 0 nbias pbias 0 tafmon_bias
+xcomparator vdd 0 tap vref nbias ok tafmon_comparator
+
+* the top level's wires on tap and the bias, and ok loaded as in the
+* resolve run
+ctap tap 0 12f
+xokp1 ok_load1 ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
+xokn1 ok_load1 ok 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+xokp2 ok_load2 ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
+xokn2 ok_load2 ok 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+cok ok 0 36f
+cnbias nbias 0 54f
+cpbias pbias 0 24f
+
+.control
+tran 10n 40u 0 10n
+meas tran before find v(tap) at=29.9u
+meas tran after find v(tap) at=39.9u
+let level = before - 0.632 * (before - after)
+let crossed = -1
+meas tran crossed when v(tap)=$&level fall=1 from=30u
+let tau = crossed - 30.0005u
+echo tap: before $&before after $&after tau $&tau
+echo tester: end
+.endc
+}]
+if {[catch {
+    set text [run_deck tap "divider tap's time constant at [format %.3f $dip_level] V" $body]
+    if {![regexp -line {^tap: before (\S+) after (\S+) tau (\S+)$} $text -> tap_before tap_after tap_tau]} {
+        error "the tap run reported no time constant"
+    }
+    foreach value [list $tap_before $tap_after $tap_tau] {
+        if {![string is double -strict $value]} {
+            error "tap figure '$value' is not a number"
+        }
+    }
+    if {$tap_before - $tap_after < 0.005 || $tap_tau <= 0 || $tap_tau > 2e-6} {
+        error "the tap fell from $tap_before to $tap_after V with a time constant of $tap_tau s"
+    }
+} message]} {
+    fail $message
+}
+
+# The model's time from a step of the tap, 100 mV above the trip to the
+# overdrive below it: the tap's first-order lag feeds the comparator's
+# first-order stage, which leaves its clip when the tap passes the swing.
+# After that the state is -overdrive + p e^(-t/lag) + q e^(-t/tau).
+proc lagged_resolve {tau swing lag overdrive} {
+    set start 0.1
+    set held [expr {min($swing, $start)}]
+    set left [expr {$held + $overdrive}]
+    if {$lag <= 0} {
+        return [expr {$tau * log($left / $overdrive)}]
+    }
+    set unclipped [expr {$lag * log(($start + $overdrive) / $left)}]
+    if {abs($lag - $tau) < 1e-4 * $tau} {
+        set lag [expr {$tau * 1.0001}]
+    }
+    set p [expr {$left * $lag / ($lag - $tau)}]
+    set q [expr {$left - $p}]
+    set low 0.0
+    set high [expr {$tau * log($left / $overdrive) + 2 * $lag}]
+    while {-$overdrive + $p * exp(-$high / $lag) + $q * exp(-$high / $tau) > 0} {
+        set high [expr {2 * $high}]
+    }
+    for {set round 0} {$round < 40} {incr round} {
+        set middle [expr {($low + $high) / 2}]
+        if {-$overdrive + $p * exp(-$middle / $lag) + $q * exp(-$middle / $tau) > 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {$unclipped + ($low + $high) / 2}]
+}
+
+proc worst_fit {tau swing lag points} {
+    set worst 0.0
+    foreach point $points {
+        lassign $point overdrive time
+        set fitted [lagged_resolve $tau $swing $lag $overdrive]
+        set worst [expr {max($worst, abs($fitted - $time) / $time)}]
+    }
+    return $worst
+}
+
+# tau and swing fitted on the slower direction with the measured tap lag
+# in front: for each swing on a grid, tau by golden section on the worst
+# relative error, and the pair with the smallest worst error kept
+if {[catch {
     set fit_error Inf
-    for {set step 0} {$step <= 600} {incr step} {
-        set trial_swing [expr {1e-3 * 10 ** ($step / 200.0)}]
-        set sum_tl 0.0
-        set sum_ll 0.0
-        foreach point $points {
-            lassign $point overdrive time
-            set logarithm [expr {log(1.0 + $trial_swing / $overdrive)}]
-            set sum_tl [expr {$sum_tl + $time * $logarithm}]
-            set sum_ll [expr {$sum_ll + $logarithm * $logarithm}]
+    set golden [expr {(sqrt(5.0) - 1) / 2}]
+    for {set step 0} {$step <= 300} {incr step} {
+        set trial_swing [expr {1e-3 * 10 ** ($step / 100.0)}]
+        set low [expr {log(2e-8)}]
+        set high [expr {log(2e-5)}]
+        set left [expr {$high - $golden * ($high - $low)}]
+        set right [expr {$low + $golden * ($high - $low)}]
+        set left_error [worst_fit [expr {exp($left)}] $trial_swing $tap_tau $points]
+        set right_error [worst_fit [expr {exp($right)}] $trial_swing $tap_tau $points]
+        for {set round 0} {$round < 40} {incr round} {
+            if {$left_error < $right_error} {
+                set high $right
+                set right $left
+                set right_error $left_error
+                set left [expr {$high - $golden * ($high - $low)}]
+                set left_error [worst_fit [expr {exp($left)}] $trial_swing $tap_tau $points]
+            } else {
+                set low $left
+                set left $right
+                set left_error $right_error
+                set right [expr {$low + $golden * ($high - $low)}]
+                set right_error [worst_fit [expr {exp($right)}] $trial_swing $tap_tau $points]
+            }
         }
-        set trial_tau [expr {$sum_tl / $sum_ll}]
-        set worst 0.0
-        foreach point $points {
-            lassign $point overdrive time
-            set fitted [expr {$trial_tau * log(1.0 + $trial_swing / $overdrive)}]
-            set worst [expr {max($worst, abs($fitted - $time) / $time)}]
-        }
+        set trial_tau [expr {exp(($low + $high) / 2)}]
+        set worst [worst_fit $trial_tau $trial_swing $tap_tau $points]
         if {$worst < $fit_error} {
             set fit_error $worst
             set tau $trial_tau
             set swing $trial_swing
         }
     }
+    if {$fit_error == Inf} {
+        error "no resolve fit was found"
+    }
 } message]} {
     fail $message
 }
-
-set dip_level [expr {1.62 - 0.05}]
 
 # supply kick: the comparator's falling decision on the same step, once at a
 # steady supply and once with the supply falling from the corner's level to
@@ -328,64 +507,6 @@ if {[catch {
         }
     }
     set supply_kick [expr {($low + $high) / 2}]
-} message]} {
-    fail $message
-}
-
-# The divider's tap lags the supply through the string's resistance and
-# the comparator's input. Its time constant is taken from a step of 20 mV
-# down to the level of the dip bench's step, 50 mV below the target, at
-# code 16 with ok held high on the divider and the comparator on the tap.
-set body [string map [list @START@ [expr {$dip_level + 0.02}] @DIP@ $dip_level] {
-vsupply supply 0 pwl(0 0 10u @START@ 30u @START@ 30.001u @DIP@ 40u @DIP@)
-rsupply supply vdd 1
-bref refsource 0 v = min(v(vdd), 1.0)
-rref refsource vref 10k
-cref vref 0 20f
-bhigh high 0 v = v(vdd)
-rtrim4 high trim4 1k
-rok_hold high ok_hold 1k
-
-xdivider vdd 0 0 0 0 0 trim4 ok_hold 0 0 tap tafmon_divider
-xbias vdd 0 nbias pbias 0 tafmon_bias
-xcomparator vdd 0 tap vref nbias ok tafmon_comparator
-
-* the top level's wires on tap and the bias, and ok loaded as in the
-* resolve run
-ctap tap 0 12f
-xokp1 ok_load1 ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
-xokn1 ok_load1 ok 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-xokp2 ok_load2 ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
-xokn2 ok_load2 ok 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-cok ok 0 36f
-cnbias nbias 0 54f
-cpbias pbias 0 24f
-
-.control
-tran 10n 40u 0 10n
-meas tran before find v(tap) at=29.9u
-meas tran after find v(tap) at=39.9u
-let level = before - 0.632 * (before - after)
-let crossed = -1
-meas tran crossed when v(tap)=$&level fall=1 from=30u
-let tau = crossed - 30.0005u
-echo tap: before $&before after $&after tau $&tau
-echo tester: end
-.endc
-}]
-if {[catch {
-    set text [run_deck tap "divider tap's time constant at [format %.3f $dip_level] V" $body]
-    if {![regexp -line {^tap: before (\S+) after (\S+) tau (\S+)$} $text -> tap_before tap_after tap_tau]} {
-        error "the tap run reported no time constant"
-    }
-    foreach value [list $tap_before $tap_after $tap_tau] {
-        if {![string is double -strict $value]} {
-            error "tap figure '$value' is not a number"
-        }
-    }
-    if {$tap_before - $tap_after < 0.005 || $tap_tau <= 0 || $tap_tau > 2e-6} {
-        error "the tap fell from $tap_before to $tap_after V with a time constant of $tap_tau s"
-    }
 } message]} {
     fail $message
 }
@@ -658,10 +779,10 @@ foreach {code model transistor} [list 0 $model_falling0 $falling0 16 $model_fall
     puts [format "falling threshold at code %d: model %.5f V, transistors %.5f V" $code $model $transistor]
 }
 puts [format "rising threshold at code 16: model %.5f V, transistors %.5f V" $model_rising $rising]
-puts [format "resolve time: %.3f us * ln(1 + %.1f mV / overdrive), worst fit error %.1f %%" [expr {$tau * 1e6}] [expr {$swing * 1e3}] [expr {100 * $fit_error}]]
+puts [format "resolve time behind the tap's %.3f us lag: %.3f us * ln(1 + %.1f mV / overdrive) from an ideal step, worst fit error %.1f %%" [expr {$tap_tau * 1e6}] [expr {$tau * 1e6}] [expr {$swing * 1e3}] [expr {100 * $fit_error}]]
 foreach point $points {
     lassign $point overdrive time
-    puts [format "  %5.1f mV: %.3f us, fitted %.3f us" [expr {$overdrive * 1e3}] [expr {$time * 1e6}] [expr {$tau * log(1.0 + $swing / $overdrive) * 1e6}]]
+    puts [format "  %5.1f mV: %.3f us, fitted %.3f us" [expr {$overdrive * 1e3}] [expr {$time * 1e6}] [expr {[lagged_resolve $tau $swing $tap_tau $overdrive] * 1e6}]]
 }
 puts [format "dip to %.4f V: reset asserted after %.3f us on transistors, %.3f us on the model" $dip_low [expr {1e6 * $assert_transistor}] $model_assert_us]
 tester::figure vth_error_mv [expr {1e3 * abs($model_falling16 - $falling)}]

@@ -34,13 +34,13 @@ package tafmon_corner;
         32'd637404692, 32'd639002134, 32'd640607193, 32'd642219511
     };
     localparam real OFFSET_V = 2.750000e-04;
-    localparam real RESOLVE_TAU_S = 6.208541e-07;
-    localparam real RESOLVE_SWING_V = 4.466836e-02;
-    localparam real SUPPLY_KICK = 1.575421e-02;
-    localparam real CHARGE_CURRENT_A = 2.353052e-07;
+    localparam real RESOLVE_TAU_S = 6.270500e-07;
+    localparam real RESOLVE_SWING_V = 3.162278e-02;
+    localparam real SUPPLY_KICK = 1.246833e-02;
+    localparam real CHARGE_CURRENT_A = 2.353020e-07;
     localparam real CAPACITANCE_F = 5.439250e-12;
-    localparam real SCHMITT_V = 1.379230e+00;
-    localparam real TAP_TAU_S = 1.848900e-07;
-    localparam real PROPAGATION_S = 2.400000e-09;
+    localparam real SCHMITT_V = 1.379280e+00;
+    localparam real TAP_TAU_S = 1.848800e-07;
+    localparam real PROPAGATION_S = 2.500000e-09;
     localparam real BIAS_LOSS_V = 9.490490e-01;
 endpackage

@@ -37,14 +37,14 @@ module tafmon_model #(
         32'd637404692, 32'd639002134, 32'd640607193, 32'd642219511
     },
     parameter real OFFSET_V = 2.750000e-04,
-    parameter real RESOLVE_TAU_S = 6.208541e-07,
-    parameter real RESOLVE_SWING_V = 4.466836e-02,
-    parameter real SUPPLY_KICK = 1.575421e-02,
-    parameter real CHARGE_CURRENT_A = 2.353052e-07,
+    parameter real RESOLVE_TAU_S = 6.270500e-07,
+    parameter real RESOLVE_SWING_V = 3.162278e-02,
+    parameter real SUPPLY_KICK = 1.246833e-02,
+    parameter real CHARGE_CURRENT_A = 2.353020e-07,
     parameter real CAPACITANCE_F = 5.439250e-12,
-    parameter real SCHMITT_V = 1.379230e+00,
-    parameter real TAP_TAU_S = 1.848900e-07,
-    parameter real PROPAGATION_S = 2.400000e-09,
+    parameter real SCHMITT_V = 1.379280e+00,
+    parameter real TAP_TAU_S = 1.848800e-07,
+    parameter real PROPAGATION_S = 2.500000e-09,
     parameter real BIAS_LOSS_V = 9.490490e-01,
     parameter real STEP_NS = 10.0
 ) (

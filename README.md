@@ -102,7 +102,7 @@ One run of each bench at tt, on the circuits of c131dfb, user time including ngs
 
 model/tafmon_model.sv is a real-number model of the macro with its pins, in SystemVerilog that both Icarus and Verilator run. The divider's falling and rising ratios k_f(code) and k_r(code) are parameters, one 32-bit word a code in parts per billion. The comparator sees k·vdd against vref plus its offset and is a first-order stage clipped at its input-referred swing, so that from saturation an overdrive resolves in τ·ln(1 + swing/|overdrive|). The delay charges C from I_ch after the last rising trip and releases reset at the Schmitt threshold V_ST, so the delay is C·V_ST/I_ch, and a fall of `vdd_ok` empties it at once. Below the bias-loss level reset is asserted whatever the comparator's inputs. The model steps in 10 ns.
 
-The `model` bench (benches/model.tcl) measures the parameters on the blocks at its corner, through the netlists that signoff gives (comparator and bias extracted): k_f and k_r at all 32 codes from the divider bench's own deck, the comparator's offset at 1.62 V and its resolve time at seven overdrives from 0.5 to 32 mV (to which τ and the swing are fitted), the delay's capacitor from the kit's model at its drawn size, the ramp's slope and V_ST from a release, and the bias-loss level from a slow fall of the supply. It writes the parameters as a package (tafmon_corner), runs the model's falling and rising thresholds and delay in Icarus, finds the transistors' thresholds at code 16 on the whole macro, and prints `model.vth_error_mv`. The typical corner's package is committed as model/tafmon_corner_tt.sv, written by `make model-params`, for the logic bench.
+The `model` bench (benches/model.tcl) measures the parameters on the blocks at its corner, through the netlists that signoff gives (comparator and bias extracted): k_f and k_r at all 32 codes from the divider bench's own deck, the comparator's offset at 1.62 V, its resolve time at seven overdrives from 0.5 to 32 mV on steps that the divider itself makes at code 16 (to which τ and the swing are fitted with the model's own tap lag in front), the delay's capacitor from the kit's model at its drawn size, the ramp's slope and V_ST from a release, and the bias-loss level from a slow fall of the supply. It writes the parameters as a package (tafmon_corner), runs the model's falling and rising thresholds and delay in Icarus, finds the transistors' thresholds at code 16 on the whole macro, and prints `model.vth_error_mv`. The typical corner's package is committed as model/tafmon_corner_tt.sv, written by `make model-params`, for the logic bench.
 
 | figure, model bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
