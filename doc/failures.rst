@@ -326,10 +326,20 @@ Model asserting 22 % late at ff_hot
    supply. The propagation now runs from the decision's own instant, and a
    supply kick, measured on the comparator at each corner with a steady and a
    falling supply, shifts the decision outside the clipped state: 17.6 % at
-   ff_hot. The rest of the gap is the one-pole comparator's slower answer to
-   the tap's slow approach. Two-pole, tanh-limited, integrating and
-   slew-limited forms fitted to the same step resolve times were no faster
-   on that approach (0.58 to 0.64 us against 0.534 us).
+   ff_hot before the delay's output stage was held from the latch. Once it
+   was, the transistors asserted 50 ns sooner and the error rose to 22.8 %.
+   Two-pole, tanh-limited, integrating and slew-limited forms fitted to the
+   same step resolve times were no faster on the tap's slow approach (0.58
+   to 0.64 us against 0.534 us), and loading ``ok`` in the comparator runs
+   with the gates it drives in place of the old port load changed nothing.
+   The comparator's tau and swing had been fitted on near-ideal steps from
+   300 kohm and 12 fF, while in the macro the tap approaches the trip
+   through the divider's own lag, and the comparator leaves its saturated
+   state sooner on that approach. The resolve steps are now made by the
+   divider at code 16 on a string supply of its own, and tau and swing are
+   fitted with the model's own tap lag in front. The swing fell from 44.7 to
+   31.6 mV at tt, and the error is 6.4 % at tt, 2.5 % at ss_cold and 13.4 %
+   at ff_hot.
 
 Layout
 ------
