@@ -23,6 +23,20 @@ foreach code 0 16 31
   let hyst = 1000 * ($rising_v - $falling_v)
   echo "code $code: falling $falling_v V, rising $rising_v V"
   echo "hyst_mv = $&hyst"
+  if $code = 0
+    set low_v = "$falling_v"
+  end
+  if $code = 16
+    set mid_v = "$falling_v"
+  end
+  if $code = 31
+    set high_v = "$falling_v"
+  end
 end
+
+* code 16 on the pins lies about half way from code 0 to code 31 only if the
+* trim bus reaches the divider in its own bit order
+let order = ($mid_v - $low_v) / ($high_v - $low_v)
+echo "trim_order = $&order"
 .endc
 .end

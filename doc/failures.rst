@@ -144,6 +144,17 @@ Reset released for 10 ns on a supply step
    detector held ``sense`` up. The detector is lvt and the inverter's PMOS
    regular-vt.
 
+Reset dropped for 1.5 us by a missed dip at ff_hot
+   Once the sense stage tripped a Vsg below the supply, a 0.3 us dip from
+   1.98 to 1.50 V, too short for the comparator, left ``rst_n`` low for about
+   1.5 us with no trip and no full delay after it. During the dip the ramp,
+   charged to the supply, was pulled down to the dip plus a diode through the
+   charging PMOS's drain, 1.64 V, which lay below the sense level of 1.73 V
+   once the supply was back. A keeper gate now holds ``sense_b`` high from
+   the release until the discharge latch is set (MKRP, MKDP, MKRN, MKDN), so
+   only a trip of the latch can assert reset and every assertion waits the
+   full delay. The macro bench's 0.3 us dip at ff_hot found it.
+
 Benches and measurements
 ------------------------
 

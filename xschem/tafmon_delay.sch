@@ -103,10 +103,16 @@ T {mkp lvt 2/2 against mkn 2/1 on nbias,
 a fifth of a unit: sense falls once the
 ramp is a vsg below vdd, and that vsg is
 largest where the current is least (ss,
--40 c), so the corners' delays draw in} 2280 1740 0 0 0.2 0.2 {}
+-40 c), so the corners' delays draw in} 2560 1740 0 0 0.2 0.2 {}
 T {mkip, mkin 0.42/1: regular p, so
 sense_b stays low at a low supply,
-where mkp holds sense at vdd} 2280 1960 0 0 0.2 0.2 {}
+where mkp holds sense at vdd} 2560 1900 0 0 0.2 0.2 {}
+T {mkrp, mkdp, mkrn, mkdn 0.42/1: hold sense_b
+high from the release until the latch
+discharges. A dip that the comparator misses
+pulls the ramp down to the dip plus a diode
+through mcd's drain, below the sense level
+once the supply is back} 2560 2000 0 0 0.2 0.2 {}
 N -100 0 3000 0 {}
 N -100 700 3000 700 {}
 N -100 1100 1300 1100 {}
@@ -1179,9 +1185,31 @@ N 2200 1860 2200 1760 {}
 N 2180 1890 2180 1930 {}
 N 2180 1930 2180 1970 {}
 N 2180 1930 2260 1930 {}
+N 2200 1760 2320 1760 {}
+N 2320 1760 2340 1760 {}
+N 2320 1760 2320 1790 {}
+N 2320 1820 2340 1820 {}
+N 2340 1820 2340 1760 {}
+N 2320 1850 2320 1870 {}
+N 2260 1930 2320 1930 {}
+N 2260 1820 2280 1820 {}
+N 2260 1900 2280 1900 {}
+N 2320 1900 2340 1900 {}
 N 2180 2000 2200 2000 {}
-N 2200 2000 2200 2100 {}
-N 2180 2030 2180 2100 {}
+N 2180 2030 2320 2030 {}
+N 2320 2030 2480 2030 {}
+N 2320 2090 2320 2100 {}
+N 2480 2090 2480 2100 {}
+N 2200 2100 2320 2100 {}
+N 2320 2100 2340 2100 {}
+N 2340 2100 2480 2100 {}
+N 2480 2100 2500 2100 {}
+N 2320 2060 2340 2060 {}
+N 2340 2060 2340 2100 {}
+N 2480 2060 2500 2060 {}
+N 2500 2060 2500 2100 {}
+N 2260 2060 2280 2060 {}
+N 2400 2060 2440 2060 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 270 0 0 {name=MCD
 L=2
 W=5
@@ -1260,3 +1288,67 @@ C {devices/lab_pin.sym} 1960 2000 0 0 {name=l204 sig_type=std_logic lab=nbias}
 C {devices/lab_wire.sym} 2080 1930 0 0 {name=l205 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 2260 1930 0 1 {name=l206 sig_type=std_logic lab=sense_b}
 C {devices/lab_pin.sym} 2060 580 0 0 {name=l207 sig_type=std_logic lab=sense_b}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1820 0 0 {name=MKRP
+L=1
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1900 0 0 {name=MKDP
+L=1
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 2060 0 0 {name=MKRN
+L=1
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2460 2060 0 0 {name=MKDN
+L=1
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2260 1820 0 0 {name=l208 sig_type=std_logic lab=released}
+C {devices/lab_pin.sym} 2260 1900 0 0 {name=l209 sig_type=std_logic lab=discharge}
+C {devices/lab_pin.sym} 2340 1900 0 1 {name=l210 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2200 2000 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 2400 2030 0 0 {name=l212 sig_type=std_logic lab=keep_mid}
+C {devices/lab_pin.sym} 2260 2060 0 0 {name=l213 sig_type=std_logic lab=released}
+C {devices/lab_pin.sym} 2400 2060 0 0 {name=l214 sig_type=std_logic lab=discharge}
+C {devices/lab_wire.sym} 2320 1860 0 0 {name=l215 sig_type=std_logic lab=keep_high}
