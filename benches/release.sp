@@ -20,14 +20,15 @@ foreach top 1.71 1.98
   destroy all
 end
 
-* Ramps of 1 ms take steps of at most 250 ns, which read the delay within
-* 0.04 us of 50 ns steps at tt; 1 us steps read it up to 0.24 us short.
+* Ramps of 1 ms take steps of at most 100 ns. At 250 ns the sense keeper
+* jumped to its held state in one step as the latch's clear input snapped,
+* and released reset 13 us after the trip at tt.
 foreach top 1.71 1.98
   alterparam top=$top
   alterparam rise=1m
   reset
   save v(vdd) v(vdd_ok) v(rst_n)
-  tran 250n 1.15m 0 250n
+  tran 100n 1.15m 0 100n
   write release_ramp_{$top}.raw v(vdd) v(vdd_ok) v(rst_n)
   destroy all
 end
