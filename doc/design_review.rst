@@ -206,7 +206,7 @@ added P4-1 to P4-5. No limit of the specification was eased for any of them.
        so ``rst_n`` cannot rise until the latch is cleared.
      - ``brownout`` bench, falls of 0.3 to 0.5 us to 0.9 V (row ``brownout``
        at every corner); fault ``output_hold``, which leaves the hold out
-       and is released twice on three falls.
+       and misses three falls at tt and ff_hot.
    * - R4-2
      - The brownout verdict missed that runt. It read ``rst_n`` only from
        5 us after the crossing and only its first release after the return.
@@ -254,7 +254,8 @@ added P4-1 to P4-5. No limit of the specification was eased for any of them.
      - Rows ``model_vth0``, ``model_vth16``, ``model_vth31`` and
        ``model_rise`` (1 mV), ``model_delay`` (5 %) and ``model_assert``
        (20 %) at every corner; an extraction test that the defaults are the
-       typical package.
+       typical package. CI run of 696fd07: worst 0.081 mV, 0.075 mV, 0.33 %
+       and 13.4 % (ff_hot).
    * - R4-6
      - Nothing checked the common-centroid placement, and the one layout fault
        is a wiring slip that LVS catches.
@@ -303,10 +304,13 @@ added P4-1 to P4-5. No limit of the specification was eased for any of them.
      - A sense stage (an lvt PMOS with its gate on the ramp against an
        ``nbias`` sink) trips once the ramp is a Vsg below the supply, which
        is largest where the current is least, so the corners draw together.
-       The capacitor is 52 × 52 um.
+       The capacitor is 52 × 52 um. A keeper holds the sense output from the
+       release until the latch discharges, because a dip too short for the
+       comparator pulled the ramp below the sense level (failure log).
      - ``release`` bench (row ``release``, steps in 10 ns and ramps over
-       1 ms to 1.71 and 1.98 V, every corner); ``release_slow`` bench
-       (100 ms ramps, runs/release_slow.md).
+       1 ms to 1.71 and 1.98 V, every corner): 22.63 to 48.43 us in the CI
+       run of 696fd07; ``release_slow`` bench (100 ms ramps,
+       runs/release_slow.md, on c17f2c9 before the keeper).
    * - R4-12
      - Smaller layout points: no end dummies on Rs or the comparator's load
        mirror, one PMOS 14.4 um from the n-tap strip, metal2 over the pair.
@@ -321,7 +325,8 @@ added P4-1 to P4-5. No limit of the specification was eased for any of them.
      - The charging mirror is drawn on four units' area, and the sense stage
        of R4-11 narrows the corners.
      - ``make mismatch``: the release bench at ss_cold and ff_hot with 30
-       seeds, mean ± 3 sigma against the window (runs/mismatch.md).
+       seeds, mean ± 3 sigma against the window (runs/mismatch.md on
+       44a6854): 20.43 to 55.28 us, at least 4.72 us inside the window.
    * - P4-1
      - A half-step piece switched by ``test_mode`` would move the falling
        threshold of every bench that reads it in test mode, by 1.70 to
@@ -358,6 +363,7 @@ added P4-1 to P4-5. No limit of the specification was eased for any of them.
      - A capacitor alone could leave at most 2.95 us at each end of the 15 to
        60 us window.
      - moderate
-     - The spread is reduced by the sense stage of R4-11. The smallest margin
-       is stated as a figure.
+     - The spread is reduced by the sense stage of R4-11. The smallest
+       margin of a nominal case is 6.96 us (ff_hot, 100 ms ramp), and under
+       mismatch 4.72 us at mean + 3 sigma (ss_cold, step to 1.98 V).
      - ``release`` bench and ``release_slow`` record.

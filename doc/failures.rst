@@ -313,6 +313,15 @@ Model delay 20 % long at ff_hot
    error is 0.31 %. The ``trapezoid`` bench keeps the 5 ns trapezoidal
    check of a dip.
 
+Release 13 us after the trip on a 1 ms ramp
+   With the sense keeper in, the release bench's ramp to 1.98 V at tt
+   released reset 13.2 us after the trip. Under Gear at 250 ns steps, the
+   discharge latch's clear input snapped high within one step and the
+   solution of that step landed in the keeper's held state, with ``sense_b``
+   high while the ramp was at 0.57 V. At 100, 50 and 10 ns steps the same
+   ramp releases 30.65 us after the trip. The ramps take steps of at most
+   100 ns, as the macro and brownout benches do.
+
 Transistor assertion read 2 % early
    With a 50 ns maximum step the macro's assertion after the dip bench's step
    read 0.823 us at tt. The model bench runs that dip at 5 ns and reads

@@ -2,7 +2,7 @@
 
 tafmon is a brown-out and power-on-reset hard macro for the 1.8 V domain of a SKY130 image-sensor readout chip. It compares a trimmed fraction of its own supply with the chip's 1.000 V reference, holds `rst_n` low while the supply is below a falling threshold of 1.620 V, and releases it a fixed delay after the supply has risen past the threshold plus its hysteresis. While the reference is absent, reset is held and the delay is counted from its arrival. `vdd_ok` gives the comparator's decision without the delay, and is held low whenever reset is held by a loss of bias or of the reference.
 
-A 5-bit code moves the threshold in steps of 3.941 mV (CI run of 9f9f3d4; see Results). On the tester, a successive-approximation search in the trim logic finds the code at 27 C with the supply held at 1.620 V, and the code is kept in fuses. During the search the logic drives `centre` high, which adds a centring segment at the bottom of the divider and lowers every code's threshold by half a step, so that the search ends on the code whose falling threshold is nearest 1.620 V. Outside test mode the search is held in reset and `trim` follows the fuse word.
+A 5-bit code moves the threshold in steps of 3.941 mV (CI run of 696fd07; see Results). On the tester, a successive-approximation search in the trim logic finds the code at 27 C with the supply held at 1.620 V, and the code is kept in fuses. During the search the logic drives `centre` high, which adds a centring segment at the bottom of the divider and lowers every code's threshold by half a step, so that the search ends on the code whose falling threshold is nearest 1.620 V. Outside test mode the search is held in reset and `trim` follows the fuse word.
 
 The datasheet (doc/datasheet.md) gives the block diagram, the pins, the operating conditions, the electrical characteristics over corners, seeds and temperature, the errors before and after trim, the tester procedure and fuse map, the trim logic's timing and the layout.
 
@@ -13,7 +13,7 @@ The datasheet (doc/datasheet.md) gives the block diagram, the pins, the operatin
 | tafmon_bias | xschem/tafmon_bias.sch, layout/tafmon_bias.tcl | Self-biased Widlar pair in weak inversion: M1 one unit of nfet_01v8 10/1, M2 eight units, Rs of 8 × 82.3 um res_high_po_1p41 pieces (154 kohm), 1:1 pfet_01v8 mirror, a start-up branch that returns through its own diode, and a 1:1 copy on `imon`. Drawn with the nine Widlar units in a 3 × 3 array round M1 inside a ring of dummies, and the mirror row interdigitated |
 | tafmon_divider | xschem/tafmon_divider.sch | 1.2 Mohm res_high_po string of 1 um pieces, 31 graded segments, a 5-level transmission-gate tree with lvt PMOS, a 50 kohm hysteresis segment shorted while neither `ok` nor `test_mode` is high, and a 2.46 kohm centring piece at the bottom of the string shorted by an NMOS while `centre` is low |
 | tafmon_comparator | xschem/tafmon_comparator.sch, layout/tafmon_comparator.tcl | nfet_01v8_lvt pair (two 6/4 halves a side) with an nbias tail, pfet_01v8_lvt self-cascoded mirror load, lvt common-source second stage with an nbias sink, and an inverter. Drawn with the pair's halves in a 2 × 2 common centroid with dummies at the row ends inside a guard ring |
-| tafmon_delay | xschem/tafmon_delay.sch | Half the Widlar current, from four mirror units, into a 52 × 52 um (5.4 pF) cap_mim_m3_1, a latched discharge that holds until the capacitor is empty, a sense stage that trips once the capacitor is a PMOS Vsg below the supply, a CMOS Schmitt trigger, output inverters, an output stage held asserted while the discharge latch is set, a collapse guard that runs from its own reservoir, a bias-loss detector (one bias unit against an lvt pull-up gated by `pbias`) and a reference guard (an NMOS with its gate on `vref` against one bias unit), either of which sets the discharge, and a NOR gate after the comparator that drives `vdd_ok` |
+| tafmon_delay | xschem/tafmon_delay.sch | Half the Widlar current, from four mirror units, into a 52 × 52 um (5.4 pF) cap_mim_m3_1, a latched discharge that holds until the capacitor is empty, a sense stage that trips once the capacitor is a PMOS Vsg below the supply, a keeper that holds its output from the release until the latch discharges, a CMOS Schmitt trigger, output inverters, an output stage held asserted while the discharge latch is set, a collapse guard that runs from its own reservoir, a bias-loss detector (one bias unit against an lvt pull-up gated by `pbias`) and a reference guard (an NMOS with its gate on `vref` against one bias unit), either of which sets the discharge, and a NOR gate after the comparator that drives `vdd_ok` |
 | tafmon | spice/tafmon.spice | The four leaves with the estimated wire loads of the routes between them |
 | tafmon_trim | rtl/tafmon_trim.sv | Successive-approximation search, held in reset outside test mode, two-flop synchroniser on `vdd_ok`, 16 cycles a bit, fuse map, `centre` high in test mode |
 
@@ -25,99 +25,121 @@ The picture is drawn from the GDS of `make layout` by doc/core_layout.py. The co
 
 ## Results
 
-The figures below were made by the CI run of commit 9f9f3d4 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, 6 min 56 s wall and 43.4 CPU-min on 8 cores). `signoff run` ended in SIGNOFF PASS for both signoff/tafmon.toml and signoff/core.toml. In both, the comparator and the bias are their **extracted layouts** (Magic, capacitance only: 156 fF of wiring in the comparator and 135 fF in the bias), while the divider and the delay are **schematics** with estimated wire loads, which is why signoff prints "met on the schematic". The run logs show the extracted netlist in every trim, dip and model run: for example build/signoff/tafmon/spec/trim/ss_cold_sample_2/trim.sp includes cells.spice beside it, whose lines 2 and 87 read `* tafmon_bias, extracted by Magic` and `* tafmon_comparator, extracted by Magic`, and build/signoff/tafmon/spec/dip/ss_cold/cells.spice and spec/model/ff_hot/cells.spice read the same. Each row is the worst over the corners tt, ss_cold and ff_hot, with ten mismatch samples at each corner for the trim rows. The model_vth figure is the **model** against the transistors. The logic rows are **RTL** simulations, and the flow rows are timed on the **routed layout** of the trim logic with the parasitics that OpenRCX extracts in the flow. The last column gives the schematic figure of the CI run of 141cddb, before the core was drawn and before the repairs of the third design review.
+The figures below were made by the CI run of commit 696fd07 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, 18 min 23 s of wall time and 103.7 CPU-min on 8 cores). `signoff run` ended in SIGNOFF PASS for both signoff/tafmon.toml and signoff/core.toml. In both, the comparator and the bias are their **extracted layouts** (Magic, capacitance only), while the divider and the delay are **schematics** with estimated wire loads, which is why signoff prints "met on the schematic". Each row is the worst over the corners tt, ss_cold and ff_hot, with ten mismatch samples at each corner for the trim rows. The model rows are the **model** against the transistors. The logic rows are **RTL** simulations, and the flow rows are timed on the **routed layout** of the trim logic with the parasitics that OpenRCX extracts in the flow. The last column gives the figure of the CI run of 9f9f3d4, before the repairs of this issue.
 
-| row | limit | worst, 9f9f3d4 | at | tt | 141cddb, schematic |
+| row | limit | worst, 696fd07 | at | tt | 9f9f3d4 |
 |---|---|---|---|---|---|
-| vth_trimmed, falling threshold after trim at −40, 27 and 85 C | 1.605 to 1.635 V | 1.6176 V | ss_cold, sample 2 | 1.6177 to 1.6196 V | 1.6163 V |
-| vth_trimmed_stretch | 1.610 to 1.630 V | 1.6176 V | ss_cold, sample 2 | 1.6177 to 1.6196 V | 1.6163 V |
-| trim_spare, untrimmed threshold inside the trim range | at least 20 mV | 56.03 mV | tt, sample 10 | 56.03 to 61.08 mV | 55 mV |
-| release_window, rising threshold after trim | at most 1.71 V | 1.6645 V | ss_cold, sample 1 | 1.6622 to 1.6644 V | 1.6648 V |
-| trim_step | at most 4 mV | 3.941 mV | every corner | 3.941 mV | 3.941 mV |
-| trim_range, half the span of codes 0 to 31 | at least 60 mV | 61.045 mV | every corner | 61.045 mV | 61.045 mV |
-| hysteresis at codes 0, 16 and 31 | 30 to 60 mV | 38.64 mV (least), 51.06 mV (greatest) | tt | 38.64 to 51.06 mV | 38.64 mV |
-| assert_time, 50 mV below the threshold | at most 5 us | 0.832 us | ss_cold | 0.826 us | 0.763 us |
-| ramp_hold, 0 to 1.8 V in 100 us | at most 0.9 V | 0.500 V (the bench's floor) | every corner | 0.500 V | 0.500 V |
-| ramp_release | 15 to 60 us | 21.5 us (least), 50.9 us (greatest) | ff_hot, ss_cold | 32.9 us | 21.5 us, 50.8 us |
-| ramp_bias | at most 5 % | 0.0052 % | ff_hot | 0.0035 % | 0.0105 % |
-| iq at 1.8 V, 27 C | at most 16 uA (stretch 8 uA) | 3.008 uA | tt | 3.008 uA | 2.857 uA |
-| startup, ramps of 1 us and 10 ms | at most 5 % | 0.0058 % | ss_cold | 0.00002 % | 0.0326 % |
-| startup_leak, injector current after settling | at most 10 nA | 0.0019 nA | ff_hot | 0.0013 nA | new row (9.45 nA at ff_hot by review) |
-| function_tt, whole macro with the trim logic | 0 missed steps | 0 | tt | 0 | 0 |
-| function | 0 missed steps | 0 | all three | 0 | 0 |
-| trim_code, found code against its neighbours | 0 | 0 | all 30 samples | 0 | 0 |
+| vth_trimmed, falling threshold after trim at −40, 27 and 85 C | 1.605 to 1.635 V | 1.6223 V (least 1.6179 V) | tt, sample 10 | 1.6181 to 1.6223 V | 1.6176 V |
+| vth_trimmed_stretch | 1.610 to 1.630 V | 1.6223 V | tt, sample 10 | 1.6181 to 1.6223 V | 1.6176 V |
+| vth_trimmed_centred (stretch, printed) | 1.6175 to 1.6225 V | 1.6223 V (least 1.6179 V) | tt, sample 10 | 1.6181 to 1.6223 V | new row |
+| trim_code, found code against its neighbours, nearest code within 0.3 mV | 0 | 0 | all 30 samples | 0 | 0 (largest code at or below 1.620 V) |
+| trim_spare, untrimmed threshold inside the trim range | at least 20 mV | 54.35 mV | tt, sample 6 | 54.35 to 61.08 mV | 56.03 mV |
+| release_window, rising threshold after trim | at most 1.71 V | 1.6674 V | tt, sample 10 | 1.6628 to 1.6674 V | 1.6645 V |
+| trim_step | at most 4 mV | 3.941 mV | every corner | 3.940 mV | 3.941 mV |
+| trim_range, half the span of codes 0 to 31 | at least 60 mV | 61.032 mV | ff_hot | 61.035 mV | 61.045 mV |
+| centre_offset, centring offset at codes 0, 16 and 31 as a share of the local step | 0.4 to 0.6 | 0.426 (greatest 0.572) | ff_hot | 0.431 to 0.568 | new row |
+| trim_order, code 16 on the pins between codes 0 and 31 | 0.45 to 0.58 | 0.516 | every corner | 0.516 | new row |
+| hysteresis at codes 0, 16 and 31 | 30 to 60 mV | 38.64 mV (greatest 51.16 mV) | ff_hot | 38.72 to 51.16 mV | 38.64 mV |
+| assert_time, 50 mV below the threshold | at most 5 us | 0.786 us | ss_cold | 0.731 us | 0.832 us |
+| ramp_hold, 0 to 1.8 V in 100 us, supply from which rst_n stays below a tenth of the supply | at most 0.9 V | 0 V | every corner | 0 V | 0.500 V (the bench's floor) |
+| ramp_release | 15 to 60 us | 23.86 us (greatest 42.96 us) | ff_hot | 31.93 us | 21.5 us, 50.9 us |
+| release, steps of 10 ns and ramps of 1 ms to 1.71 and 1.98 V | 15 to 60 us | 22.63 us (greatest 48.43 us) | ff_hot (ss_cold) | 30.10 to 35.51 us | new row |
+| ramp_bias | at most 5 % | 0.0134 % | ff_hot | 0.0110 % | 0.0052 % |
+| iq at 1.8 V, 27 C | at most 16 uA (stretch 8 uA) | 3.236 uA | tt | 3.236 uA | 3.008 uA |
+| startup, ramps of 1 us and 10 ms | at most 5 % | 0.0058 % | ss_cold | 0.00002 % | 0.0058 % |
+| startup_leak, injector current after settling | at most 10 nA | 0.0019 nA | ff_hot | 0.0013 nA | 0.0019 nA |
+| function_tt and function, whole macro with the trim logic | 0 missed steps | 0 | all three | 0 | 0 |
 | collapse_recovery, collapses to 0.9, 0.5 and 0 V | 0 missed | 0 | all three | 0 | 0 |
-| brownout, falls of 0.1 to 10 us to 1.5, 0.9, 0.5 and 0 V | 0 missed | 0 | all three | 0 | new row |
-| settle, vdd_ok held 0.5 mV on either side of the trip | 0 changes | 0 | all three | 0 | 0 |
-| settle_side, the side vdd_ok ends on at those two levels | 0 wrong | 0 | all three | 0 | 0 |
-| trapezoid_release, 1 us dip under trapezoidal integration | 0.9 to 1.1 of the power-up delay | 0.99986 to 1.0039 | ss_cold, ff_hot | 1.0012 | new row |
-| core response, comparator alone at 1.57 V, ±31 mV (signoff/core.toml) | at most 5 us | 0.461 us | ss_cold | 0.350 to 0.461 us | not built |
-| model_vth, model's falling threshold at code 16 against the transistors' (model bench) | at most 5 mV | 0.074 mV | ff_hot | 0.015 mV | new row |
-| logic_bench, failed cases of the trim logic around the model | 0 | 0 of 146 | no corner | 0 | new row |
-| logic_reset, output bits unknown after reset | 0 | 0 | no corner | 0 | new row |
-| flow_routed, flow_setup, flow_hold | 0 violations, slack at least 0 ns | 0 violations, 8.21 ns setup, 0.079 ns hold | slow and fast Liberty corners | | new rows |
-| faults: brownout_detector, trim_bus_reversed, trim_inverted_decision, done_without_reset; centroid_swap (signoff/core.toml) | each caught | brownout 20 missed, model_vth 59.09 mV, logic_bench 142, logic_reset 2; LVS mismatch | | | |
+| brownout, falls of 0.1 to 10 us to 1.5 to 0 V, of 0.3 to 0.5 us to 0.9 V, codes 0 and 31, every rise of rst_n counted, vdd_ok read | 0 missed | 0 | all three | 0 | 0 on the smaller grid |
+| reference, vref lost and held off after a power-up | 0 missed | 0 | all three | 0 | new row |
+| reference_level, presence level of vref | 0.2 to 0.85 V | 0.6486 V (least 0.5332 V) | ss_cold (ff_hot) | 0.5812 to 0.5838 V | new row |
+| settle and settle_side, vdd_ok held 0.5 mV on either side of the trip | 0 | 0 | all three | 0 | 0 |
+| trapezoid_release, 1 us dip under trapezoidal integration | 0.9 to 1.1 of the power-up delay | 0.99928 to 1.0036 | ss_cold, ff_hot | 1.0006 | 0.99986 to 1.0039 |
+| core response, comparator alone at 1.57 V, ±31 mV (signoff/core.toml) | at most 5 us | 0.461 us | ss_cold | 0.350 us | 0.461 us |
+| model_vth and model_vth16, falling threshold at code 16 | at most 5 mV and at most 1 mV | 0.073 mV | ff_hot | 0.021 mV | 0.074 mV |
+| model_vth0 and model_vth31, codes 0 and 31 | at most 1 mV | 0.081 mV, 0.057 mV | ff_hot | 0.024 mV, 0.001 mV | new rows |
+| model_rise, rising threshold at code 16 | at most 1 mV | 0.075 mV | ff_hot | 0.019 mV | new row |
+| model_delay, reset delay against the delay cell | at most 5 % | 0.33 % | tt | 0.33 % | new row |
+| model_assert, assertion after the dip bench's step against the whole macro | at most 20 % | 13.4 % | ff_hot | 6.4 % | new row |
+| logic_bench, failed cases of the trim logic around the model | 0 | 0 | no corner | 0 | 0 |
+| logic_reset, output bits unknown after reset | 0 | 0 | no corner | 0 | 0 |
+| reset_idle, changes of the logic's outputs in normal mode with the clock running | 0 | 0 | no corner | 0 | new row |
+| flow_routed, flow_setup, flow_hold | 0 violations, slack at least 0 ns | 0 violations, 8.233 ns setup, 0.083 ns hold | slow and fast Liberty corners | | 0, 8.21 ns, 0.079 ns |
+| faults: brownout_detector, output_hold, reference_guard, trim_bus_reversed, trim_inverted_decision, search_in_normal_mode (twice), trim_centre_held_low, done_without_reset; centroid_swap (signoff/core.toml) | each caught | brownout 5 missed at ss_cold, brownout 3 missed at tt and ff_hot, reference 4 to 5 missed, trim_order 0.032, logic_bench 142, reset_idle 173 and logic_bench 3, logic_bench 144, logic_reset 2; LVS mismatch | | | |
 
-The model benches that `make yield` ran at the three corners (runs/yield.md) give the same model_vth figures, 0.015, 0.005 and 0.074 mV.
-
-The ramp bench counts the hold from the first point at which the supply is above 0.5 V, so its 0.500 V is the bench's floor and not a measured level: reset is held at least from 0.5 V. The reset delay is 32.8 us at tt, 49.2 us at ss_cold and 22.9 us at ff_hot (macro bench, same run). The shortest, 21.5 us at ff_hot on the 100 us ramp, is 6.5 us above the 15 us limit. The open items stand in signoff/pending, which CI prints.
+The reset delay on the macro bench is 31.9 us at tt, 40.1 us at ss_cold and 26.2 us at ff_hot (same run), where it was 32.8, 49.2 and 22.9 us before the sense stage. The open items stand in signoff/pending, which CI prints. The run took 18 min 23 s of wall time, more than the 15 min allowed for CI, and stands there as ci_wall_time.
 
 The core alone passes DRC (Magic and the kit's KLayout deck) and LVS, with 13 devices in the comparator (1654 um²) and 27 in the bias (6019 um²), and the planted centroid fault is caught by LVS (signoff run of signoff/core.toml in the same CI run).
 
 ### Errors before and after trim
 
-The errors before and after trim, on the transistors under mismatch and on the model over 2000 draws a corner, are tabulated in the datasheet. Over 30 seeds at each corner and at −40, 27 and 85 C, the untrimmed falling threshold lies between −2.39 and +7.44 mV of 1.620 V and the trimmed one between −4.01 and +0.13 mV (runs/mismatch.md).
+`make mismatch` ran again on 44a6854, the circuits of this issue before the sense keeper of the delay (failure log), with doc/design_review.rst the only uncommitted change. Over signoff's seeds 1 to 30 at each corner and at −40, 27 and 85 C, the trimmed falling threshold lies between −2.20 and +2.33 mV of 1.620 V, where the search that kept the largest code at or below 1.620 V gave −4.01 to +0.13 mV over the same seeds on 5291393 (runs/mismatch.md, then and now). The seeds are the same, but the divider's new centring piece and switch take their own draws, so a seed does not give every device the draw it had on 5291393, and the untrimmed threshold now spreads from −4.98 to +7.83 mV (−2.39 to +7.44 mV before). Of the 90 samples, 89 end on the code whose falling threshold is nearest 1.620 V within the 0.3 mV of `trim.code_error`. At ff_hot seed 25 the search ends on code 16 at −2.2 mV while a neighbour lies more than 0.3 mV nearer. The centring offset runs from 0.43 to 0.57 of the local step over the codes (divider bench), which moves a decision boundary up to 0.27 mV from the step's midpoint on top of the search's resolution. That sample stands in signoff/pending as trim_code_seeds. The rows of CI, ten seeds a corner, are met.
 
 ### Mismatch of the divider and comparator
 
-The trim step and range rows are judged without mismatch, as the specification states them. Under mismatch (same 30 samples a corner) the largest step between adjacent codes is 3.99 to 4.12 mV and exceeds 4 mV in 29 of the 30 samples at every corner, because the largest of 31 steps, each moved by its own resistors' mismatch, lies above the nominal 3.941 mV. The half span stays at 60.84 to 61.31 mV. The comparator's offset has a sigma of 1.1 mV (−1.85 to +3.15 mV), which the trim takes out with the divider's own error.
+The trim step and range rows are judged without mismatch, as the specification states them. Under mismatch (same 30 seeds a corner, runs/mismatch.md on 44a6854) the largest step between adjacent codes is 3.99 to 4.12 mV and exceeds 4 mV in 29 of the 30 samples at every corner, because the largest of 31 steps, each moved by its own resistors' mismatch, lies above the nominal 3.941 mV. The half span stays at 60.83 to 61.31 mV. The comparator's offset has a sigma of 1.1 mV (−1.85 to +3.15 mV), which the trim takes out with the divider's own error.
+
+### Reference guard
+
+The reference guard in the delay block is an NMOS (1/1) with its gate on `vref` against one bias unit on `pbias`. While `vref` is below its presence level, the guard sets the discharge latch and holds `vdd_ok` low, so reset is asserted and the full delay is counted from the reference's arrival. It loads `vref` with that one gate. The `reference` bench holds `vref` at 0 V through a power-up and releases it 5, 50 and 500 us after the supply is up, drops it to 0 V in 1 us for 20 us once reset has been released, and sweeps it down and up slowly with the supply at the corner's value to read the presence level. In the CI run of 696fd07 no event was missed at any corner, and the presence level lies between 0.533 V (ff_hot) and 0.649 V (ss_cold), with 2 to 4 mV between the falling and rising sweeps.
+
+The guard tells only a missing reference from a present one. A reference that is present but low moves the falling threshold by 1.62 mV per mV of `vref` (1.624 mV/mV at tt and ss_cold and 1.625 mV/mV at ff_hot, from bisections of the falling threshold at `vref` of 1.000 and 0.990 V on 60cf59a, in decks written for the purpose and not kept as a bench), so a reference 10 mV low puts the threshold 16 mV low, outside the ±15 mV window.
+
+### Reset delay and release
+
+The delay charges the capacitor from a copy of the Widlar current until a sense stage, an lvt PMOS with its gate on the ramp against a sink on `nbias`, trips once the ramp is a Vsg below the supply. That Vsg is largest at ss, −40 C, where the current is least, so the corners' delays draw together. A keeper gate then holds the sense output until the discharge latch is set, so that reset is only ever asserted through the latch and every assertion waits the full delay. The `release` bench steps the supply in 10 ns and ramps it over 1 ms to 1.71 and to 1.98 V at code 16, and each case must release exactly once, 15 to 60 us after the rising trip, with `vdd_ok` high at the release. In the CI run of 696fd07 the release lies between 22.63 us (ff_hot, step to 1.71 V) and 48.43 us (ss_cold, step to 1.98 V), which leaves 7.63 us and 11.57 us to the ends of the window.
+
+Under mismatch (`make mismatch` on 44a6854, before the keeper, 30 seeds at ss_cold and ff_hot, runs/mismatch.md) the release lies between 21.3 and 55.3 us, and the mean ± 3 sigma of every case lies inside the window with at least 4.72 us to spare (ss_cold, step to 1.98 V, mean + 3 sigma 55.28 us). The charging mirror's two 5/2 devices in series, each of multiplicity 2, bring the current's sigma at ss_cold from 5.8 % to 4.5 %. On 100 ms ramps (`release_slow`, runs/release_slow.md on c17f2c9, before the output hold, the reference guard and the keeper, and not run again since) the release came 38.8 us after the trip at ss_cold and 21.96 us at ff_hot, the smallest margin of any nominal case, 6.96 us.
 
 ### Threshold noise
 
-The `noise` bench runs `.noise` on the divider, comparator and bias at the falling threshold (code 16, test mode) and refers the first stage's output noise, integrated from 1 Hz to 1 GHz, to the supply through its low-frequency gain. The kit's res_high_po pieces are noisy in ngspice (a 100/1 piece gives the 23 nV/√Hz of its 32 kohm), and the bench uses the sparse solver, since KLU has no noise analysis. On the extracted core (runs of c131dfb, one each) the rms threshold noise is 0.113 mV at tt, 0.103 mV at ss_cold and 0.130 mV at ff_hot, shared about equally between the divider and the comparator. That is a third of the 0.3 mV resolution of `trim.code_error` and a quarter of the 0.5 mV levels of the settle row, and 3 % of the 3.94 mV trim step. On a tester, a sample whose threshold lies within a few tenths of a millivolt of a code boundary can therefore take either code, which moves its trimmed threshold by one step inside the ±15 mV window. Transient runs are noiseless. The noise bench is not run by CI, since no row uses it.
+The `noise` bench runs `.noise` on the divider, comparator and bias at the falling threshold (code 16, test mode) and refers the first stage's output noise, integrated from 1 Hz to 1 GHz, to the supply through its low-frequency gain. The kit's res_high_po pieces are noisy in ngspice (a 100/1 piece gives the 23 nV/√Hz of its 32 kohm), and the bench uses the sparse solver, since KLU has no noise analysis. On the extracted core (runs of c131dfb, one each, not run again on the divider with its centring switch) the rms threshold noise is 0.113 mV at tt, 0.103 mV at ss_cold and 0.130 mV at ff_hot, shared about equally between the divider and the comparator. That is a third of the 0.3 mV resolution of `trim.code_error` and a quarter of the 0.5 mV levels of the settle row, and 3 % of the 3.94 mV trim step. On a tester, a sample whose threshold lies within a few tenths of a millivolt of a code boundary can therefore take either code, which moves its trimmed threshold by one step inside the ±15 mV window. Transient runs are noiseless. The noise bench is not run by CI, since no row uses it.
 
 ### Crossings
 
-`make crossings` ran the short benches at twelve crossings of the specification's ranges outside the sign-off corners: ss and ff at both temperature ends, sf and fs at both ends, fast and hot at 1.71 V, slow and cold at 1.98 V, tt at 1.71 and 1.98 V, and passives against transistors. Every row held (runs/crossings.md, on acfcbfe, whose circuits are those of c131dfb). The first run found two misses at fs, −40 C, both fixed in the circuit (failure log): a start-up of 10 us and a reset only half asserted after a loss of bias.
+`make crossings` ran the short benches at twelve crossings of the specification's ranges outside the sign-off corners: ss and ff at both temperature ends, sf and fs at both ends, fast and hot at 1.71 V, slow and cold at 1.98 V, tt at 1.71 and 1.98 V, and passives against transistors. Every row held (runs/crossings.md, on acfcbfe, whose circuits are those of c131dfb). The crossings were not run again on the circuits of this issue, and sweeps/crossings.tcl does not yet list the reference and release benches. The first run found two misses at fs, −40 C, both fixed in the circuit (failure log): a start-up of 10 us and a reset only half asserted after a loss of bias.
 
 ### CPU time at tt
 
-One run of each bench at tt, on the circuits of c131dfb, user time including ngspice. The model, logic, reset, flow, waveforms and temperature benches were timed by single runs on the commits from b7d2cbf to ce4383c, which changed none of their circuits; the temperature figure is the wall time of one seed's ngspice run on one core:
+One run of each bench at tt on 696fd07, user time including ngspice, four benches at a time on the 8 cores with nothing else running (trim alone, one sample without mismatch). The flow, waveforms, noise, delay, comparator, bias and temperature benches were not timed again; their figures from the earlier README (flow 67.8 s, waveforms 14.1 s, noise 5.3 s, delay 67.7 s, comparator 8.8 s, bias 2.3 s, temperature about 220 s a seed) are of the circuits of c131dfb and the commits up to ce4383c.
 
 | bench | CPU | bench | CPU |
 |---|---|---|---|
-| divider | 8.1 s | brownout | 52.1 s |
-| hyst | 21.1 s | trapezoid | 60.8 s |
-| dip | 9.3 s | trim (one sample) | 49.7 s |
-| ramp | 12.4 s | macro | 43.7 s |
-| iq | 10.3 s | core | 4.1 s |
-| startup | 6.8 s | noise | 5.3 s |
-| settle | 8.6 s | delay | 67.7 s |
-| bias | 2.3 s | comparator | 8.8 s |
-| model | 50.4 s | logic (Verilator build included) | 25.4 s |
-| reset | 1.0 s | flow | 67.8 s |
-| waveforms | 14.1 s | temperature (one seed, ten temperatures) | about 220 s |
+| divider | 12.2 s | brownout | 145.9 s |
+| hyst | 29.9 s | trapezoid | 87.8 s |
+| dip | 12.9 s | trim (one sample) | 84.0 s |
+| ramp | 16.8 s | macro | 70.9 s |
+| iq | 16.6 s | release | 54.3 s |
+| startup | 7.3 s | reference | 47.9 s |
+| settle | 11.6 s | model | 315.6 s |
+| reset | 1.2 s | logic (Verilator build included) | 51.7 s |
+
+The model bench grew from 50 s to 316 s, of which the comparator's resolve steps through the divider take about 150 s and the dip at steps of at most 5 ns about 75 s. The brownout bench grew from 52 s to 146 s with its grid, and one trim sample from 50 s to 84 s.
 
 ## Model
 
-model/tafmon_model.sv is a real-number model of the macro with its pins, in SystemVerilog that both Icarus and Verilator run. The divider's falling and rising ratios k_f(code) and k_r(code) are parameters, one 32-bit word a code in parts per billion. The comparator sees k·vdd against vref plus its offset and is a first-order stage clipped at its input-referred swing, so that from saturation an overdrive resolves in τ·ln(1 + swing/|overdrive|). The delay charges C from I_ch after the last rising trip and releases reset at the Schmitt threshold V_ST, so the delay is C·V_ST/I_ch, and a fall of `vdd_ok` empties it at once. Below the bias-loss level reset is asserted whatever the comparator's inputs. The model steps in 10 ns.
+model/tafmon_model.sv is a real-number model of the macro with its pins, in SystemVerilog that both Icarus and Verilator run. The divider's falling, rising and centred ratios k_f(code), k_r(code) and k_c(code) are parameters, one 32-bit word a code in parts per billion, and `centre` selects k_c in test mode. The tap follows k·vdd through a first-order lag. The comparator sees the tap against vref plus its offset and is a first-order stage clipped at its input-referred swing, so that from saturation an overdrive resolves in τ·ln(1 + swing/|overdrive|). A fall of the supply adds a kick to its decision, held outside the clipped state and decaying with τ. Reset falls a propagation delay after the decision, counted from the decision's own instant. The delay charges C from I_ch after the last rising trip and releases reset at the sense level V_ST, so the delay is C·V_ST/I_ch, and a fall of `vdd_ok` empties it at once. Below the bias-loss level reset is asserted whatever the comparator's inputs. The model steps in 10 ns. Its parameter defaults are the typical corner's package, so the model alone behaves like the macro at tt, and model/tafmon_model_corner.sv binds another corner's package.
 
-The `model` bench (benches/model.tcl) measures the parameters on the blocks at its corner, through the netlists that signoff gives (comparator and bias extracted): k_f and k_r at all 32 codes from the divider bench's own deck, the comparator's offset at 1.62 V, its resolve time at seven overdrives from 0.5 to 32 mV on steps that the divider itself makes at code 16 (to which τ and the swing are fitted with the model's own tap lag in front), the delay's capacitor from the kit's model at its drawn size, the ramp's slope and V_ST from a release, and the bias-loss level from a slow fall of the supply. It writes the parameters as a package (tafmon_corner), runs the model's falling and rising thresholds and delay in Icarus, finds the transistors' thresholds at code 16 on the whole macro, and prints `model.vth_error_mv`. The typical corner's package is committed as model/tafmon_corner_tt.sv, written by `make model-params`, for the logic bench.
+The `model` bench (benches/model.tcl) measures the parameters on the blocks at its corner, through the netlists that signoff gives (comparator and bias extracted): k_f and k_r at all 32 codes from the divider bench's own deck, the comparator's offset at 1.62 V, its resolve time at seven overdrives from 0.5 to 32 mV on steps that the divider itself makes at code 16 (to which τ and the swing are fitted with the model's own tap lag in front), the delay's capacitor from the kit's model at its drawn size, the ramp's slope and V_ST from a release, and the bias-loss level from a slow fall of the supply. It writes the parameters as a package (tafmon_corner), runs the model's falling thresholds at codes 0, 16 and 31, rising threshold, delay and assertion after the dip bench's step in Icarus, measures the same on the whole macro, and prints each error (rows model_vth, model_vth0, model_vth16, model_vth31, model_rise, model_delay and model_assert). The typical corner's package is committed as model/tafmon_corner_tt.sv, written by `make model-params`, for the logic bench.
 
 | figure, model bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| falling threshold at code 16, model against transistors | 0.015 mV | 0.005 mV | 0.074 mV |
-| rising threshold at code 16, model against transistors | 0.021 mV | 0.030 mV | 0.005 mV |
+| falling threshold at codes 0, 16 and 31, model against transistors | 0.024, 0.021, 0.001 mV | 0.013, 0.016, 0.014 mV | 0.081, 0.073, 0.057 mV |
+| rising threshold at code 16, model against transistors | 0.019 mV | 0.010 mV | 0.075 mV |
 | comparator offset | 0.275 mV | 0.275 mV | 0.328 mV |
-| resolve τ and swing, worst fit error | 0.62 us, 44.7 mV, 4.3 % | 0.69 us, 39.4 mV, 6.0 % | 0.54 us, 53.7 mV, 2.7 % |
-| I_ch, C, V_ST | 218 nA, 6.08 pF, 1.178 V | 154 nA, 6.81 pF, 1.117 V | 298 nA, 5.40 pF, 1.267 V |
-| delay, model against delay block | 32.87 against 32.90 us | 49.22 against 49.25 us | 22.94 against 22.97 us |
+| resolve τ and swing, worst fit error | 0.627 us, 31.6 mV, 2.5 % | 0.689 us, 27.5 mV, 2.7 % | 0.551 us, 38.0 mV, 1.8 % |
+| divider tap's lag, supply kick | 0.185 us, 12.5 mV/V | 0.228 us, −0.58 mV/V | 0.152 us, 15.6 mV/V |
+| I_ch, C, V_ST | 235 nA, 5.44 pF, 1.378 V | 166 nA, 6.09 pF, 1.092 V | 319 nA, 4.82 pF, 1.731 V |
+| propagation from `ok` to `rst_n` | 2.7 ns | 3.3 ns | 2.2 ns |
+| delay, model against delay block | 31.86 against 31.97 us | 40.09 against 40.21 us | 26.21 against 26.30 us |
+| assertion after the dip bench's step, model against macro | 0.835 against 0.785 us | 0.835 against 0.815 us | 0.845 against 0.745 us |
+| CPU time of the bench (run_s, under the CI's load) | 323 s | 291 s | 294 s |
 
-The figures are those of runs/yield.md. The planted fault trim_bus_reversed wires the top level's trim bus to the divider in reverse bit order, so code 16 on the pins selects the divider's code 1. The transistors' threshold then falls 59 mV below the model's, and model_vth fails (one run at tt on the schematic, 59.08 mV).
+The figures are those of the model bench in the CI run of 696fd07. The comparator's resolve time is measured on steps that the divider makes at code 16, and τ and the swing are fitted with the model's tap lag in front, because on the tap's slow approach the comparator leaves its saturated state sooner than on a step from an ideal source. The supply kick is measured on the comparator alone, with a steady supply and with the supply falling to the dip's level in 100 ns. The model's assertion is still 13.4 % late at ff_hot, where the dip starts with the tap about 220 mV above the trip while the resolve steps start 100 mV above it. The planted fault trim_bus_reversed wires the top level's trim bus to the divider in reverse bit order, so code 16 on the pins selects the divider's code 1 and lies one thirty-first of the way from code 0 to code 31, and the trim_order row of the hysteresis bench fails on it. The model bench runs under Gear, as the macro's harness does, because trapezoidal steps of 20 ns flipped the delay's discharge latch (failure log).
 
 ## Temperature and yield
 
-`make sweeps` runs the `temperature` bench (tester/temperature.tcl) at tt, ss_cold and ff_hot with three seeds each. The tester's search runs at 27 C, and the found code is held while the falling and rising thresholds at that code and at code 16 and the reset delay are measured from −40 to 85 C in 15 C steps (runs/temperature.md and runs/temperature.csv, on e9745cc with the comparator and bias extracted, 11.5 min wall on three cores). No figure missed its limit. The trimmed falling threshold lies between −2.39 and −0.20 mV of 1.620 V over every corner, seed and temperature, and the delay between 22.3 and 49.4 us.
+The temperature and yield records below were made before this issue's repairs (the old search, the old delay) and were not run again; they are remade with the datasheet in the issue that follows. `make sweeps` runs the `temperature` bench (tester/temperature.tcl) at tt, ss_cold and ff_hot with three seeds each. The tester's search runs at 27 C, and the found code is held while the falling and rising thresholds at that code and at code 16 and the reset delay are measured from −40 to 85 C in 15 C steps (runs/temperature.md and runs/temperature.csv, on e9745cc with the comparator and bias extracted, 11.5 min wall on three cores). No figure missed its limit. The trimmed falling threshold lies between −2.39 and −0.20 mV of 1.620 V over every corner, seed and temperature, and the delay between 22.3 and 49.4 us.
 
 `make yield` runs the model bench at each corner and then the trim search on the model (rtl/tafmon_trim.sv in Verilator) for 2000 draws a corner of comparator offset and divider ratio errors, with the spreads of runs/mismatch.md (runs/yield.md, 1.5 min wall on three cores). None of the 6000 draws lies outside ±10 mV of 1.620 V, before or after trim. The model has no temperature term, so each corner's draws are trimmed and read at that corner's own temperature.
 
@@ -125,7 +147,7 @@ The figures are those of runs/yield.md. The planted fault trim_bus_reversed wire
 
 ## Trim logic: reset test and flow
 
-The `reset` bench (benches/reset/) simulates rtl/tafmon_trim.sv in Icarus 13 from a power-up with every input unknown, the clock included. One copy of the logic is then reset from `test_rst_n` in test mode and another from the macro's `rst_n` in normal mode, each with the clock running and the other inputs known. Every output bit (`trim`, `fuse_code`, `done`) is checked for x or z after four cycles of reset and on each of the 20 cycles after release, and the bench prints the number of bits found unknown. The planted fault done_without_reset leaves `done` out of the search's reset, and the bench then finds `done` unknown in both modes.
+The `reset` bench (benches/reset/) simulates rtl/tafmon_trim.sv in Icarus 13 from a power-up with every input unknown, the clock included. One copy of the logic is then reset from `test_rst_n` in test mode and another is held in reset by `test_mode` low, each with the clock running and the other inputs known. Every output bit (`trim`, `fuse_code`, `centre`, `done`) is checked for x or z after four cycles of reset and on each of the 20 cycles after release, and the bench prints the number of bits found unknown. The normal-mode copy then runs 120 cycles with `test_rst_n` released, `vdd_ok` toggling and the fuse word changed, and the bench prints the clock edges and changes at which `done`, `fuse_code` or `centre` leave their reset values or `trim` differs from the fuse word (row reset_idle). The planted fault done_without_reset leaves `done` out of the search's reset, and the bench then finds `done` unknown in both modes. The fault search_in_normal_mode lets the search's reset follow `test_rst_n` alone, and the normal-mode copy then counts 173 changes.
 
 The `flow` bench (benches/flow.tcl with flow/config.mk and flow/constraint.sdc) runs the stock OpenROAD-flow-scripts on sky130hd and keeps all that the flow writes in the run's own folder (build/flow for `make flow`). Timing is repaired and reported at two Liberty corners, ss at 100 C and 1.60 V, which is below the 1.620 V of the search, and ff at −40 C and 1.95 V. The SDC sets a 1000 ns clock and derates of 0.95 early and 1.05 late. `vdd_ok`, both resets and `test_mode` change with no relation to `clk`, so they are bounded to 10 ns with no hold check. The fuse bits are static, `trim` is bounded to 20 ns, and `fuse_code` and `done` have a 200 ns output delay. The bench reads the detailed router's violation count and the final worst setup and hold slack from the flow's metrics, once it has checked that the final report read both corners and the derated SDC.
 
@@ -144,7 +166,7 @@ The figures come from one run of each bench by `signoff sim` on commit b7d2cbf. 
 
 `make check` is the test command. It builds the xschem netlists, the co-simulation library and the core's GDS (`make layout`), runs the extraction tests and the flow report tests (each closing on a line `N passed, N failed`), and runs `signoff run` on each configuration in signoff/: signoff/tafmon.toml for the whole macro, with the comparator and bias extracted, and signoff/core.toml for the drawn core alone. It ends by printing signoff/pending.
 
-`make logic`, `make flow` and `make model-params` run the logic bench, the flow and the typical model bench by hand. Four sweeps run outside CI and write reports that are committed. `make sweeps` and `make -j3 yield` are described under Temperature and yield. `make -j8 crossings` runs the short benches at the crossings of the specification's ranges that the sign-off corners leave out (runs/crossings.md, with the extra corners in sweeps/crossings.toml), and `make mismatch` runs 30 mismatch samples of the trim, comparator and divider benches at each sign-off corner (runs/mismatch.md).
+`make logic`, `make flow` and `make model-params` run the logic bench, the flow and the typical model bench by hand. Four sweeps run outside CI and write reports that are committed. `make sweeps` and `make -j3 yield` are described under Temperature and yield. `make -j8 crossings` runs the short benches at the crossings of the specification's ranges that the sign-off corners leave out (runs/crossings.md, with the extra corners in sweeps/crossings.toml), and `make mismatch` runs 30 mismatch samples of the trim, comparator and divider benches at each sign-off corner and of the release bench at ss_cold and ff_hot (runs/mismatch.md). The `release_slow` bench (100 ms ramps, one run a corner, about 5 min each) is run by hand with `signoff sim` (runs/release_slow.md).
 
 ## Trim logic bench
 

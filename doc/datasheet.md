@@ -107,31 +107,31 @@ The runs:
 | run | what | netlists | record |
 |---|---|---|---|
 | CI | `.ci/run` on a clean clone of 9f9f3d4, `signoff run` of every row at the three corners, ten seeds a corner for the trim rows | extracted core | README, Results |
-| mismatch | `make mismatch` on 5291393, 30 seeds a corner of the trim, comparator and divider benches | extracted core | runs/mismatch.md |
+| mismatch | `make mismatch` on 44a6854, 30 seeds a corner of the trim, comparator and divider benches and of the release bench at ss_cold and ff_hot | extracted core | runs/mismatch.md |
 | temperature | `make sweeps` on e9745cc, −40 to 85 C in 15 C steps, three seeds a corner, trim at 27 C held | extracted core | runs/temperature.md, runs/temperature.csv |
 | yield | `make yield` on 8cda2ff, the model bench at each corner, then 2000 model samples a corner | model, parameters from the extracted core | runs/yield.md, runs/codes.csv |
 | noise | `.noise` at the falling threshold, one run a corner on c131dfb | extracted core | README, Threshold noise |
 | plots | `make plots`, the waveforms bench at tt for the reset timing | extracted core | doc/reset_timing.png |
 
-The circuits of 5291393, e9745cc and c131dfb are those of 9f9f3d4: the commits between them changed benches, the model, the logic's benches and the documents, not a device.
+The circuits of 5291393, e9745cc and c131dfb are those of 9f9f3d4: the commits between them changed benches, the model, the logic's benches and the documents, not a device. The mismatch record of 44a6854 is on the circuits of the issue that added the centring segment, the reference guard and the sense stage, before the sense keeper of 479e1a3. The electrical characteristics, curves, temperature and yield records of this datasheet are those of 9f9f3d4 and its predecessors, before those changes; the README's Results give the CI run of 696fd07 on the present circuits, and the datasheet is remade on them in the next issue.
 
 ## Errors before and after trim
 
 | error against 1.620 V | samples | least | mean | greatest | sigma | source |
 |---|---|---|---|---|---|---|
-| untrimmed, code 16 | 30 seeds × 3 corners × 3 temperatures | −2.39 mV | +2.5 mV | +7.44 mV | 2.0 mV | transistors, mismatch |
-| trimmed at 27 C | the same | −4.01 mV | −1.8 mV | +0.13 mV | 1.1 mV | transistors, mismatch |
+| untrimmed, code 16 | 30 seeds × 3 corners × 3 temperatures | −4.98 mV | +1.8 mV | +7.83 mV | 2.8 mV | transistors, mismatch |
+| trimmed at 27 C | the same | −2.20 mV | −0.11 mV | +2.33 mV | 1.3 mV | transistors, mismatch |
 | untrimmed, code 16 | 2000 draws a corner | | +2.34 to +2.44 mV | | 1.78 to 1.83 mV | model, yield |
 | trimmed | 2000 draws a corner | −4.04 mV | | 0.00 mV | | model, yield |
 
-The search keeps the largest code whose falling threshold is at or below 1.620 V, so the trimmed error lies between one step below the target and the target. Of the 6000 model draws none lies outside ±10 mV before or after trim (runs/yield.md), and no transistor sample lies outside ±15 mV after trim at any temperature. The ±15 mV window leaves about 11 mV for the drift and the tester's own error after the trim's 4 mV.
+During the search the trim logic drives `centre` high, which lowers every code's threshold by about half a step, so the search ends on the code whose falling threshold is nearest 1.620 V and the trimmed error lies within about half a step of the target. The transistor rows come from `make mismatch` on 44a6854, the model rows from the yield record of 8cda2ff, made with the earlier search that kept the largest code at or below 1.620 V (−4.04 to 0.00 mV), which is remade with the next datasheet. Of the 6000 model draws none lies outside ±10 mV before or after trim (runs/yield.md), and no transistor sample lies outside ±15 mV after trim at any temperature. The ±15 mV window leaves about 11 mV for the drift and the tester's own error after the trim's 4 mV.
 
 ## Tester procedure and fuse map
 
 The tester procedure is tester/trim.tcl (`make trim`). It runs at 27 C:
 
 1. Power the macro and the logic at 1.8 V with `test_mode` and `test_rst_n` low.
-2. Raise `test_mode`, which holds the divider at its falling ratio and hands the logic's reset to `test_rst_n`.
+2. Raise `test_mode`, which holds the divider at its falling ratio, hands the logic's reset to `test_rst_n` and lets the logic drive `centre` high.
 3. Set the supply to 1.620 V and let it settle for 10 us.
 4. Start the clock at 1 MHz at most and release `test_rst_n`.
 5. Wait for `done`, 82 clock edges after the release, and read `fuse_code`.
