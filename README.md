@@ -89,7 +89,7 @@ The guard tells only a missing reference from a present one. A reference that is
 
 The delay charges the capacitor from a copy of the Widlar current until a sense stage, an lvt PMOS with its gate on the ramp against a sink on `nbias`, trips once the ramp is a Vsg below the supply. That Vsg is largest at ss, −40 C, where the current is least, so the corners' delays draw together. A keeper gate then holds the sense output until the discharge latch is set, so that reset is only ever asserted through the latch and every assertion waits the full delay. The `release` bench steps the supply in 10 ns and ramps it over 1 ms to 1.71 and to 1.98 V at code 16, and each case must release exactly once, 15 to 60 us after the rising trip, with `vdd_ok` high at the release. In the CI run of 696fd07 the release lies between 22.63 us (ff_hot, step to 1.71 V) and 48.43 us (ss_cold, step to 1.98 V), which leaves 7.63 us and 11.57 us to the ends of the window.
 
-Under mismatch (`make mismatch` on 44a6854, before the keeper, 30 seeds at ss_cold and ff_hot, runs/mismatch.md) the release lies between 21.3 and 55.3 us, and the mean ± 3 sigma of every case lies inside the window with at least 4.72 us to spare (ss_cold, step to 1.98 V, mean + 3 sigma 55.28 us). The charging mirror's two 5/2 devices in series, each of multiplicity 2, bring the current's sigma at ss_cold from 5.8 % to 4.5 %. On 100 ms ramps (`release_slow`, runs/release_slow.md on c17f2c9, before the output hold, the reference guard and the keeper, and not run again since) the release came 38.8 us after the trip at ss_cold and 21.96 us at ff_hot, the smallest margin of any nominal case, 6.96 us.
+Under mismatch (`make mismatch` on 44a6854, before the keeper, 30 seeds at ss_cold and ff_hot, runs/mismatch.md) the release lies between 21.3 and 55.3 us, and the mean ± 3 sigma of every case lies inside the window with at least 4.72 us to spare (ss_cold, step to 1.98 V, mean + 3 sigma 55.28 us). The charging mirror's two 5/2 devices in series, each of multiplicity 2, bring the charging current's sigma at ss_cold from 5.8 % to 4.5 % (30 seeds of a deck written for the purpose on the schematic delay with the extracted bias, on c17f2c9 and its parent, not kept as a bench). On 100 ms ramps (`release_slow`, runs/release_slow.md on c17f2c9, before the output hold, the reference guard and the keeper, and not run again since) the release came 38.8 us after the trip at ss_cold and 21.96 us at ff_hot, the smallest margin of any nominal case, 6.96 us.
 
 ### Threshold noise
 
