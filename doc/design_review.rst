@@ -327,6 +327,12 @@ added P4-1 to P4-5. No limit of the specification was eased for any of them.
      - ``make mismatch``: the release bench at ss_cold and ff_hot with 30
        seeds, mean ± 3 sigma against the window (runs/mismatch.md on
        44a6854): 20.43 to 55.28 us, at least 4.72 us inside the window.
+   * - R5-1
+     - At ff, −40 C, a fall from 1.98 to 1.71 V in 10 to 300 ns asserted
+       reset: the bias-loss detector's pull-up carried 0.62 of its sink.
+     - serious
+     - Sink of two bias units.
+     - Row ``ride_through``, −40 and 85 C.
    * - P4-1
      - A half-step piece switched by ``test_mode`` would move the falling
        threshold of every bench that reads it in test mode, by 1.70 to

@@ -155,6 +155,21 @@ Reset dropped for 1.5 us by a missed dip at ff_hot
    only a trip of the latch can assert reset and every assertion waits the
    full delay. The macro bench's 0.3 us dip at ff_hot found it.
 
+False reset on fast falls inside the supply range at ff, −40 C
+   A fall from 1.98 to 1.71 V in 10 to 300 ns asserted ``rst_n`` for the
+   full delay. The pull-up of the bias-loss detector carried 0.62 of one bias
+   unit at ff, −40 C (0.23 at tt, 85 C), because the lvt device's current
+   rises at cold while the Widlar current falls. The fall starved the Widlar
+   mirror for about 200 ns, ``nbias`` dipped by 36 mV, and ``lost`` rose to
+   0.77 V. The sink is now two bias units (MNL mult 2), so the pull-up
+   carries 0.09 to 0.31 of it, and ``lost`` stays below 0.05 V there. A
+   stronger sink slows the detector on real collapses: with 1.5 units the
+   margin on the fast falls was thin (``lost`` 0.20 V) and with three units
+   a fall to 0.9 V in 1.2 us at ss, −40 C was asserted only after 5.8 us. A
+   2 pF capacitor from ``pbias`` to ``vdd`` also removed the dip, but slowed
+   the bias's restart after a collapse and lengthened the delay. Ride bench,
+   and the brownout bench at every corner.
+
 Benches and measurements
 ------------------------
 

@@ -404,3 +404,112 @@ proc events::judge_plot {plot threshold list} {
     }
     return [list $missed $full_delay]
 }
+
+# Supply band and events written by the ride bench, one a line: "band LOW
+# HIGH", then "event name NAME start T end T" in time order. Returns
+# {low high events}.
+proc events::read_band {path} {
+    if {![file isfile $path]} {
+        error "event list $path does not exist"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set band {}
+    set list {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "band" && [llength $words] == 3
+                && [string is double -strict [lindex $words 1]] && [string is double -strict [lindex $words 2]]} {
+            set band [lrange $words 1 2]
+            continue
+        }
+        if {[lindex $words 0] ne "event" || [llength $words] != 7} {
+            error "event list $path has an unreadable line: $line"
+        }
+        set event [lrange $words 1 end]
+        if {[lsort [dict keys $event]] ne {end name start}
+                || ![string is double -strict [dict get $event start]] || ![string is double -strict [dict get $event end]]
+                || [dict get $event end] <= [dict get $event start]} {
+            error "event list $path has a bad event: $line"
+        }
+        if {[llength $list] && [dict get $event start] < [dict get [lindex $list end] end]} {
+            error "event list $path has an event out of order: $line"
+        }
+        lappend list $event
+    }
+    if {[llength $band] != 2 || [lindex $band 0] >= [lindex $band 1]} {
+        error "event list $path gives no supply band"
+    }
+    if {[llength $list] == 0} {
+        error "event list $path holds no event"
+    }
+    return [list {*}$band $list]
+}
+
+# Falls of a share below one half in [from, to], at interpolated moments. A
+# share that is already low at from counts as a fall there.
+proc events::falls {times share from to} {
+    set found {}
+    set previous {}
+    foreach moment $times value $share {
+        if {$moment < $from} {
+            continue
+        }
+        if {$moment > $to} {
+            break
+        }
+        if {$previous eq {}} {
+            if {$value <= 0.5} {
+                lappend found $moment
+            }
+        } else {
+            lassign $previous before value_before
+            if {$value <= 0.5 && $value_before > 0.5} {
+                lappend found [expr {$before + ($moment - $before) * ($value_before - 0.5) / ($value_before - $value)}]
+            }
+        }
+        set previous [list $moment $value]
+    }
+    return $found
+}
+
+# Verdict on a run whose supply stays inside the band from the first event's
+# start to the last one's end: every fall of rst_n and of vdd_ok below half
+# the supply there is a false reset. Prints a line an event and returns the
+# number of falls with the least shares, as {falls least_rst least_ok}.
+proc events::judge_band {times supply rst ok low high list} {
+    set from [dict get [lindex $list 0] start]
+    set to [dict get [lindex $list end] end]
+    if {[lindex $times end] < $to - 1e-9} {
+        error "the run stops at [lindex $times end] s, before the last event ends"
+    }
+    if {[lindex $times 0] > $from} {
+        error "the run starts after the first event"
+    }
+    foreach moment $times level $supply {
+        if {$moment >= $from && $moment <= $to && ($level < $low || $level > $high)} {
+            error [format "the supply is at %.4f V at %.3f us, outside %s to %s V" $level [expr {1e6 * $moment}] $low $high]
+        }
+    }
+    set total 0
+    foreach event $list {
+        set start [dict get $event start]
+        set end [dict get $event end]
+        set lines {}
+        foreach name {rst_n vdd_ok} values [list $rst $ok] {
+            set moments [falls $times $values $start $end]
+            incr total [llength $moments]
+            if {[llength $moments]} {
+                lappend lines "$name fell at [join [lmap moment $moments {format %.3f [expr {1e6 * $moment}]}] {, }] us"
+            }
+            set least($name) [lowest $times $values $start $end]
+        }
+        puts [format "%-24s %s  rst_n above %.3f, vdd_ok above %.3f of the supply%s" [dict get $event name] \
+            [expr {[llength $lines] ? "FELL  " : "held  "}] $least(rst_n) $least(vdd_ok) \
+            [expr {[llength $lines] ? ", [join $lines {, }]" : ""}]]
+        lappend least_rst $least(rst_n)
+        lappend least_ok $least(vdd_ok)
+    }
+    return [list $total [tcl::mathfunc::min {*}$least_rst] [tcl::mathfunc::min {*}$least_ok]]
+}

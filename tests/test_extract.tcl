@@ -318,6 +318,67 @@ check_error "event with a garbled time" {
 } "*bad down*"
 check_error "unreadable line in an event list" {events::read_events [event_list [list "threshold 1.62" $good_line "vth 1.62"]]} "*unreadable line*"
 
+# supply moves inside 1.71 to 1.98 V: the supply is up at 10 us, falls to
+# 1.71 V at 60 us in 0.1 us and returns at 90 us; rst_n and vdd_ok are
+# released at 40 and 9 us unless a case moves them
+set band_supply [pwl $grid {0 0 10e-6 1.98 60e-6 1.98 60.1e-6 1.71 90e-6 1.71 90.1e-6 1.98 1 1.98}]
+set band_events [list [dict create name fall start 50e-6 end 120e-6] [dict create name quiet start 120e-6 end 200e-6]]
+set band_rst [edges $grid 0 {39.3e-6}]
+set band_ok [edges $grid 0 {9.3e-6}]
+proc band {rst ok {supply {}} {times {}} {list {}}} {
+    global grid band_supply band_events
+    foreach name {supply times list} default [list $band_supply $grid $band_events] {
+        if {[set $name] eq {}} {
+            set $name $default
+        }
+    }
+    return [lindex [events::judge_band $times $supply $rst $ok 1.705 1.985 $list] 0]
+}
+check "moves inside the band with reset and vdd_ok released" {band $band_rst $band_ok} 0
+check "rst_n runt of 0.1 us at the fall is a false reset" {band [edges $grid 0 {39.3e-6 60.2e-6 60.3e-6}] $band_ok} 1
+check "vdd_ok runt of 0.1 us at the return is a false reset" {band $band_rst [edges $grid 0 {9.3e-6 90.2e-6 90.3e-6}]} 1
+check "rst_n held for the full delay after the fall is one false reset" {band [edges $grid 0 {39.3e-6 60.2e-6 90.2e-6}] $band_ok} 1
+check "falls of both outputs, vdd_ok first" {band [edges $grid 0 {39.3e-6 60.4e-6 91e-6}] [edges $grid 0 {9.3e-6 60.2e-6 61e-6}]} 2
+check "falls of both outputs, rst_n first" {band [edges $grid 0 {39.3e-6 60.2e-6 61e-6}] [edges $grid 0 {9.3e-6 60.4e-6 91e-6}]} 2
+check "two runts of rst_n in different events" {band [edges $grid 0 {39.3e-6 60.2e-6 60.3e-6 150e-6 150.1e-6}] $band_ok} 2
+check "reset never released is a false reset in each event" {band [edges $grid 0 {}] $band_ok} 2
+check "reset released after the first event starts is a false reset" {band [edges $grid 0 {55e-6}] $band_ok} 1
+check "vdd_ok low at the start of the first event is a false reset" {band $band_rst [edges $grid 1 {49e-6 52e-6}]} 1
+check "reset low only before the first event is no false reset" {band [edges $grid 0 {30e-6 35e-6 39.3e-6}] $band_ok} 0
+check "fall moment interpolated between samples" {
+    events::falls $grid [pwl $grid {0 1 100e-6 1 101e-6 0 1 0}] 90e-6 120e-6
+} 100.5e-6 1e-12
+check "share low at the window's start counts there" {events::falls $grid [edges $grid 1 {50e-6}] 60e-6 120e-6} 60e-6 1e-12
+check "a fall and its return are one fall, between the samples of the falling edge" {events::falls $grid [edges $grid 1 {100e-6 105e-6}] 90e-6 120e-6} 100.01e-6 1e-12
+check_error "supply below the band inside the events" {
+    band $band_rst $band_ok [pwl $grid {0 0 10e-6 1.98 60e-6 1.98 60.1e-6 1.5 90e-6 1.5 90.1e-6 1.98 1 1.98}]
+} "*outside 1.705 to 1.985 V*"
+check_error "supply above the band inside the events" {
+    band $band_rst $band_ok [pwl $grid {0 0 10e-6 1.98 60e-6 1.98 60.1e-6 2.1 90e-6 2.1 90.1e-6 1.98 1 1.98}]
+} "*outside 1.705 to 1.985 V*"
+check_error "run that stops before the last event ends" {
+    set cut [lsearch -sorted -real -bisect $grid 150e-6]
+    band [lrange $band_rst 0 $cut] [lrange $band_ok 0 $cut] [lrange $band_supply 0 $cut] [lrange $grid 0 $cut]
+} "*before the last event ends*"
+set band_line "event name fall start 1e-4 end 1.5e-4"
+check "band list read" {lrange [events::read_band [event_list [list "band 1.705 1.985" $band_line]]] 0 1} {1.705 1.985}
+check_error "band list without a band" {events::read_band [event_list [list $band_line]]} "*no supply band*"
+check_error "band list with the band reversed" {events::read_band [event_list [list "band 1.985 1.705" $band_line]]} "*no supply band*"
+check_error "band list without events" {events::read_band [event_list [list "band 1.705 1.985"]]} "*no event*"
+check_error "band event without an end" {
+    events::read_band [event_list [list "band 1.705 1.985" "event name fall start 1e-4 stop 1.5e-4"]]
+} "*bad event*"
+check_error "band event that ends before it starts" {
+    events::read_band [event_list [list "band 1.705 1.985" "event name fall start 1.5e-4 end 1e-4"]]
+} "*bad event*"
+check_error "band events that overlap" {
+    events::read_band [event_list [list "band 1.705 1.985" $band_line "event name next start 1.4e-4 end 2e-4"]]
+} "*out of order*"
+check_error "band event with a garbled time" {
+    events::read_band [event_list [list "band 1.705 1.985" "event name fall start x end 1.5e-4"]]
+} "*bad event*"
+check_error "band list missing" {events::read_band [file join $folder none.txt]} "*does not exist*"
+
 # damaged files
 check_error "truncated binary file" {extract::read_raw $cases/truncated.rawbin} "*truncated*"
 check_error "truncated text file" {extract::read_raw $cases/truncated.rawtext} "*truncated*"

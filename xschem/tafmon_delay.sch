@@ -75,12 +75,14 @@ the latch is set; mo3p and mwp
 4/0.15 in series drive like the
 2/0.15 pull-up they replace} 2700 870 0 0 0.2 0.2 {}
 T {mpl lvt 0.42/20, gate on pbias:
-0.27 to 0.39 of mnl's current
+0.09 to 0.31 of mnl's current
 while the bias runs, and
 about 30 na at 0.9 v, ss, -40 c
 once it has gone} 260 1140 0 0 0.2 0.2 {}
-T {mnl 10/1 on nbias: one bias
-unit, like the bias block's diode} 260 1380 0 0 0.2 0.2 {}
+T {mnl 10/1 mult 2 on nbias: two bias
+units, so a 30 mv dip of nbias
+after a fast fall still leaves
+it the stronger at ff, -40 c} 260 1380 0 0 0.2 0.2 {}
 T {c4: nbias wire, 40 um} -90 1530 0 0 0.2 0.2 {}
 T {mpk 0.42/20: weak, so keep
 lags a fast fall of vdd} 560 1115 0 0 0.2 0.2 {}
@@ -935,7 +937,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=MNL
 L=1
 W=10
 nf=1
-mult=1
+mult=2
 ad=2.9
 as=2.9
 pd=20.58

@@ -13,7 +13,7 @@ The datasheet (doc/datasheet.md) gives the block diagram, the pins, the operatin
 | tafmon_bias | xschem/tafmon_bias.sch, layout/tafmon_bias.tcl | Self-biased Widlar pair in weak inversion: M1 one unit of nfet_01v8 10/1, M2 eight units, Rs of 8 × 82.3 um res_high_po_1p41 pieces (154 kohm), 1:1 pfet_01v8 mirror, a start-up branch that returns through its own diode, and a 1:1 copy on `imon`. Drawn with the nine Widlar units in a 3 × 3 array round M1 inside a ring of dummies, and the mirror row interdigitated |
 | tafmon_divider | xschem/tafmon_divider.sch | 1.2 Mohm res_high_po string of 1 um pieces, 31 graded segments, a 5-level transmission-gate tree with lvt PMOS, a 50 kohm hysteresis segment shorted while neither `ok` nor `test_mode` is high, and a 2.46 kohm centring piece at the bottom of the string shorted by an NMOS while `centre` is low |
 | tafmon_comparator | xschem/tafmon_comparator.sch, layout/tafmon_comparator.tcl | nfet_01v8_lvt pair (two 6/4 halves a side) with an nbias tail, pfet_01v8_lvt self-cascoded mirror load, lvt common-source second stage with an nbias sink, and an inverter. Drawn with the pair's halves in a 2 × 2 common centroid with dummies at the row ends inside a guard ring |
-| tafmon_delay | xschem/tafmon_delay.sch | Half the Widlar current, from four mirror units, into a 52 × 52 um (5.4 pF) cap_mim_m3_1, a latched discharge that holds until the capacitor is empty, a sense stage that trips once the capacitor is a PMOS Vsg below the supply, a keeper that holds its output from the release until the latch discharges, a CMOS Schmitt trigger, output inverters, an output stage held asserted while the discharge latch is set, a collapse guard that runs from its own reservoir, a bias-loss detector (one bias unit against an lvt pull-up gated by `pbias`) and a reference guard (an NMOS with its gate on `vref` against one bias unit), either of which sets the discharge, and a NOR gate after the comparator that drives `vdd_ok` |
+| tafmon_delay | xschem/tafmon_delay.sch | Half the Widlar current, from four mirror units, into a 52 × 52 um (5.4 pF) cap_mim_m3_1, a latched discharge that holds until the capacitor is empty, a sense stage that trips once the capacitor is a PMOS Vsg below the supply, a keeper that holds its output from the release until the latch discharges, a CMOS Schmitt trigger, output inverters, an output stage held asserted while the discharge latch is set, a collapse guard that runs from its own reservoir, a bias-loss detector (two bias units against an lvt pull-up gated by `pbias`) and a reference guard (an NMOS with its gate on `vref` against one bias unit), either of which sets the discharge, and a NOR gate after the comparator that drives `vdd_ok` |
 | tafmon | spice/tafmon.spice | The four leaves with the estimated wire loads of the routes between them |
 | tafmon_trim | rtl/tafmon_trim.sv | Successive-approximation search, held in reset outside test mode, two-flop synchroniser on `vdd_ok`, 16 cycles a bit, fuse map, `centre` high in test mode |
 
