@@ -293,17 +293,23 @@ proc events::judge_power_up {times supply rst ok first threshold} {
     return [list 1 [format "held below %.3f, released %.1f us after vdd_ok" [expr {max($held_reset, $held_ok)}] [expr {1e6 * $full_delay}]] $full_delay]
 }
 
-# Events written by a bench's deck, one a line: "threshold V", then
-# "event KEY VALUE ..." with name, kind, start, down, up, back and end, and
-# "sweep KEY VALUE ..." with name, edge, start and end. Returns
-# {threshold events sweeps}.
-proc events::read_events {path} {
+# Lines of an event list, or an error where the file is missing.
+proc events::read_lines {path} {
     if {![file isfile $path]} {
         error "event list $path does not exist"
     }
     set channel [open $path]
     set lines [split [string trim [read $channel]] \n]
     close $channel
+    return $lines
+}
+
+# Events written by a bench's deck, one a line: "threshold V", then
+# "event KEY VALUE ..." with name, kind, start, down, up, back and end, and
+# "sweep KEY VALUE ..." with name, edge, start and end. Returns
+# {threshold events sweeps}.
+proc events::read_events {path} {
+    set lines [read_lines $path]
     set threshold {}
     set list {}
     set sweeps {}
@@ -409,12 +415,7 @@ proc events::judge_plot {plot threshold list} {
 # HIGH", then "event name NAME start T end T" in time order. Returns
 # {low high events}.
 proc events::read_band {path} {
-    if {![file isfile $path]} {
-        error "event list $path does not exist"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [read_lines $path]
     set band {}
     set list {}
     foreach line $lines {
