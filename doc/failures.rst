@@ -166,9 +166,9 @@ False reset on fast falls inside the supply range at ff, −40 C
    stronger sink slows the detector on real collapses: with 1.5 units the
    margin on the fast falls was thin (``lost`` 0.20 V) and with three units
    a fall to 0.9 V in 1.2 us at ss, −40 C was asserted only after 5.8 us. A
-   2 pF capacitor from ``pbias`` to ``vdd`` also removed the dip, but slowed
-   the bias's restart after a collapse and lengthened the delay. Ride bench,
-   and the brownout bench at every corner.
+   2 pF capacitor from ``pbias`` to ``vdd`` with one unit held ``lost`` to
+   0.22 V, but slowed the bias's restart after a collapse and moved the
+   release 5.6 us later. Ride bench, and the brownout bench at every corner.
 
 Benches and measurements
 ------------------------
