@@ -268,7 +268,7 @@ added P4-1 to P4-5. No limit of the specification was eased for any of them.
        and lacked the absolute maximum ratings, current over corners, area,
        input loads, fuse bit order and trim timing.
      - serious (product)
-     - Left to the issue on the datasheet and tester that follows this one.
+     - Left to the datasheet's integration section, not yet written.
        The README states what the reference guard does not catch.
      - Open item ``datasheet_integration`` in signoff/pending.
    * - R4-8
@@ -333,6 +333,13 @@ added P4-1 to P4-5. No limit of the specification was eased for any of them.
      - serious
      - Sink of two bias units.
      - Row ``ride_through``, −40 and 85 C.
+   * - R5-2
+     - The datasheet bounded every seed's drift from three seeds a corner and
+       gave no simulator settings.
+     - minor
+     - Drift claim narrowed to the record; Gear at steps of at most 100 ns
+       stated.
+     - Datasheet, Operating conditions and Electrical characteristics.
    * - P4-1
      - A half-step piece switched by ``test_mode`` would move the falling
        threshold of every bench that reads it in test mode, by 1.70 to

@@ -74,7 +74,7 @@ The core alone passes DRC (Magic and the kit's KLayout deck) and LVS, with 13 de
 
 ### Errors before and after trim
 
-`make mismatch` ran again on 44a6854, the circuits of this issue before the sense keeper of the delay (failure log), with doc/design_review.rst the only uncommitted change. Over signoff's seeds 1 to 30 at each corner and at −40, 27 and 85 C, the trimmed falling threshold lies between −2.20 and +2.33 mV of 1.620 V, where the search that kept the largest code at or below 1.620 V gave −4.01 to +0.13 mV over the same seeds on 5291393 (runs/mismatch.md, then and now). The seeds are the same, but the divider's new centring piece and switch take their own draws, so a seed does not give every device the draw it had on 5291393, and the untrimmed threshold now spreads from −4.98 to +7.83 mV (−2.39 to +7.44 mV before). Of the 90 samples, 89 end on the code whose falling threshold is nearest 1.620 V within the 0.3 mV of `trim.code_error`. At ff_hot seed 25 the search ends on code 16 at −2.2 mV while a neighbour lies more than 0.3 mV nearer. The centring offset runs from 0.43 to 0.57 of the local step over the codes (divider bench), which moves a decision boundary up to 0.27 mV from the step's midpoint on top of the search's resolution. That sample stands in signoff/pending as trim_code_seeds. The rows of CI, ten seeds a corner, are met.
+`make mismatch` ran again on 44a6854, the circuits with the centring segment, the reference guard and the delay's sense stage, before its sense keeper (failure log), with doc/design_review.rst the only uncommitted change. Over signoff's seeds 1 to 30 at each corner and at −40, 27 and 85 C, the trimmed falling threshold lies between −2.20 and +2.33 mV of 1.620 V, where the search that kept the largest code at or below 1.620 V gave −4.01 to +0.13 mV over the same seeds on 5291393 (runs/mismatch.md, then and now). The seeds are the same, but the divider's new centring piece and switch take their own draws, so a seed does not give every device the draw it had on 5291393, and the untrimmed threshold now spreads from −4.98 to +7.83 mV (−2.39 to +7.44 mV before). Of the 90 samples, 89 end on the code whose falling threshold is nearest 1.620 V within the 0.3 mV of `trim.code_error`. At ff_hot seed 25 the search ends on code 16 at −2.2 mV while a neighbour lies more than 0.3 mV nearer. The centring offset runs from 0.43 to 0.57 of the local step over the codes (divider bench), which moves a decision boundary up to 0.27 mV from the step's midpoint on top of the search's resolution. That sample stands in signoff/pending as trim_code_seeds. The rows of CI, ten seeds a corner, are met.
 
 ### Mismatch of the divider and comparator
 
@@ -104,7 +104,7 @@ The `noise` bench runs `.noise` on the divider, comparator and bias at the falli
 
 ### Crossings
 
-`make crossings` ran the short benches at twelve crossings of the specification's ranges outside the sign-off corners: ss and ff at both temperature ends, sf and fs at both ends, fast and hot at 1.71 V, slow and cold at 1.98 V, tt at 1.71 and 1.98 V, and passives against transistors. Every row held (runs/crossings.md, on acfcbfe, whose circuits are those of c131dfb). The crossings were not run again on the circuits of this issue, and sweeps/crossings.tcl does not yet list the reference and release benches. The first run found two misses at fs, −40 C, both fixed in the circuit (failure log): a start-up of 10 us and a reset only half asserted after a loss of bias.
+`make crossings` ran the short benches at twelve crossings of the specification's ranges outside the sign-off corners: ss and ff at both temperature ends, sf and fs at both ends, fast and hot at 1.71 V, slow and cold at 1.98 V, tt at 1.71 and 1.98 V, and passives against transistors. Every row held (runs/crossings.md, on acfcbfe, whose circuits are those of c131dfb). The crossings were not run again on the circuits since c131dfb, and sweeps/crossings.tcl does not yet list the reference and release benches. The first run found two misses at fs, −40 C, both fixed in the circuit (failure log): a start-up of 10 us and a reset only half asserted after a loss of bias.
 
 ### CPU time at tt
 
@@ -148,7 +148,7 @@ The figures are those of the model bench in the CI run of 192973d. The comparato
 
 ## Temperature and yield
 
-The temperature and yield records below were made before this issue's repairs (the old search, the old delay) and were not run again; they are remade with the datasheet in the issue that follows. `make sweeps` runs the `temperature` bench (tester/temperature.tcl) at tt, ss_cold and ff_hot with three seeds each. The tester's search runs at 27 C, and the found code is held while the falling and rising thresholds at that code and at code 16 and the reset delay are measured from −40 to 85 C in 15 C steps (runs/temperature.md and runs/temperature.csv, on e9745cc with the comparator and bias extracted, 11.5 min wall on three cores). No figure missed its limit. The trimmed falling threshold lies between −2.39 and −0.20 mV of 1.620 V over every corner, seed and temperature, and the delay between 22.3 and 49.4 us.
+The temperature and yield records below were made on the circuits of 9f9f3d4, before the centred search and the delay's sense stage, and were not run again. `make sweeps` runs the `temperature` bench (tester/temperature.tcl) at tt, ss_cold and ff_hot with three seeds each. The tester's search runs at 27 C, and the found code is held while the falling and rising thresholds at that code and at code 16 and the reset delay are measured from −40 to 85 C in 15 C steps (runs/temperature.md and runs/temperature.csv, on e9745cc with the comparator and bias extracted, 11.5 min wall on three cores). No figure missed its limit. The trimmed falling threshold lies between −2.39 and −0.20 mV of 1.620 V over every corner, seed and temperature, and the delay between 22.3 and 49.4 us.
 
 `make yield` runs the model bench at each corner and then the trim search on the model (rtl/tafmon_trim.sv in Verilator) for 2000 draws a corner of comparator offset and divider ratio errors, with the spreads of runs/mismatch.md (runs/yield.md, 1.5 min wall on three cores). None of the 6000 draws lies outside ±10 mV of 1.620 V, before or after trim. The model has no temperature term, so each corner's draws are trimmed and read at that corner's own temperature.
 

@@ -67,6 +67,8 @@ The trim logic (rtl/tafmon_trim.sv) sits in the digital domain beside the macro.
 | tester clock clk | | | 1 | MHz |
 | rst_n load | | | 0.5 | pF |
 
+Transient runs of the macro need Gear integration (`.option method=gear`) with steps of at most 100 ns, the settings of the tester procedure and of the macro benches that CI runs: under trapezoidal integration the delay's discharge latch flipped and moved the release at steps of 100 ns and of 20 ns and held at 5 ns (`trapezoid` bench), and under Gear at 250 ns steps the sense keeper jumped to its held state (Design failures).
+
 ## Electrical characteristics
 
 The thresholds are the macro's transistors with the comparator and the Widlar bias **extracted** from their layouts (Magic, capacitance only) and the divider and the delay as **schematics** with estimated wire loads. Each figure names its run, and each run is listed below the table. Minimum and maximum are taken over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, −40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), over mismatch seeds, and over temperature where the run swept it. Typical is tt without mismatch, or the mean where the run has seeds.
@@ -95,7 +97,7 @@ The thresholds are the macro's transistors with the comparator and the Widlar bi
 | comparator offset | at its input, 30 seeds a corner, sigma 1.1 mV | −1.85 | 0.33 | 3.15 | mV | mismatch |
 | model against transistors | falling threshold at code 16, no mismatch | 0.005 | 0.015 | 0.074 | mV | yield (model bench) |
 
-The falling threshold does not move with process: at every code the three corners lie within 0.11 mV of each other (runs/codes.csv). Over temperature the trimmed threshold of any seed moves by at most 0.39 mV from −40 to 85 C, because the reference is external and the divider is a ratio of one resistor type. The reset delay follows the Widlar current and falls with temperature at every corner, from 39.4 us at −40 C to 27.9 us at 85 C at tt (mean over three seeds, runs/temperature.md, extracted core).
+The falling threshold does not move with process: at every code the three corners lie within 0.11 mV of each other (runs/codes.csv). Over the temperature record's three seeds a corner, the trimmed threshold moves by at most 0.39 mV from −40 to 85 C, because the reference is external and the divider is a ratio of one resistor type. The reset delay follows the Widlar current and falls with temperature at every corner, from 39.4 us at −40 C to 27.9 us at 85 C at tt (mean over three seeds, runs/temperature.md, extracted core).
 
 ![Falling threshold against temperature, before and after trim](temperature.png)
 
@@ -115,7 +117,7 @@ The runs:
 | noise | `.noise` at the falling threshold, one run a corner on c131dfb | extracted core | README, Threshold noise |
 | plots | `make plots`, the waveforms bench at tt for the reset timing | extracted core | doc/reset_timing.png |
 
-The circuits of 5291393, e9745cc and c131dfb are those of 9f9f3d4: the commits between them changed benches, the model, the logic's benches and the documents, not a device. The mismatch record of 44a6854 is on the circuits of the issue that added the centring segment, the reference guard and the sense stage, before the sense keeper of 479e1a3. The electrical characteristics, curves, temperature and yield records of this datasheet are those of 9f9f3d4 and its predecessors, before those changes; the README's Results give the CI run of 696fd07 on the present circuits, and the datasheet is remade on them in the next issue.
+The circuits of 5291393, e9745cc and c131dfb are those of 9f9f3d4: the commits between them changed benches, the model, the logic's benches and the documents, not a device. The mismatch record of 44a6854 is on the circuits that added the centring segment, the reference guard and the sense stage, before the sense keeper of 479e1a3. The rows that name the ride CI run are on the present circuits and those that name the mismatch run on the circuits of 44a6854. The other rows, the curves and the temperature and yield records are on the circuits of 9f9f3d4, before those changes, and are not yet remade on the present circuits; the README's Results give the CI run of 192973d on them.
 
 ## Errors before and after trim
 
