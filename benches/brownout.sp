@@ -33,8 +33,9 @@ foreach fall 100n 400n 1u 3u 10u
   end
 end
 
-* falls close to the one that left a runt
-foreach fall 300n 350n 450n 500n
+* falls close to the one that left a runt, and between 1 and 3 us, where the
+* bias-loss detector asserts reset latest at ss, -40 C
+foreach fall 300n 350n 450n 500n 1.5u 2u
   let down = start + $fall
   let up = down + hold
   let returned = up + back

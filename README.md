@@ -98,6 +98,8 @@ Reset stays released while the supply moves anywhere inside 1.71 to 1.98 V. The 
 
 The bias-loss detector's sink is two bias units. With one unit, its lvt pull-up carried 0.62 of the sink at ff, −40 C against 0.23 at tt, 85 C, because the lvt device's current rises at cold while the Widlar current falls, and a fall from 1.98 to 1.71 V in 10 to 300 ns starved the Widlar mirror for about 200 ns and asserted reset for the full delay (failure log). The pull-up now carries 0.09 (ss, 85 C) to 0.31 (ff, −40 C) of the sink. These shares are nominal, from decks written for the purpose on the extracted bias, and not a bench of the project. The detector trips on a slow fall below 0.756 V (ff_hot), 0.880 V (tt) and 1.038 V (ss_cold) (model bench, CI run of 192973d), where it was 0.949 V at tt before.
 
+The second unit makes the detector slower on a real collapse. In decks written for the purpose on 192973d (ss, −40 C, released at 1.71 V, nominal, extracted core), a fall to 0.9 V in 1.5 us asserted reset 4.3 us after it began, where the brownout bench's held window opens about 5.2 us after, and the bench's grid held no fall between 1 and 3 us. Falls of 1.5 and 2 us to 0.9 V were added to the `brownout` bench after the CI run of 192973d. A `signoff sim` of that bench at ss_cold (schematic delay and divider, extracted core) held reset and `vdd_ok` through both, with 0 missed. The bench does not print the margin to the window.
+
 ### Threshold noise
 
 The `noise` bench runs `.noise` on the divider, comparator and bias at the falling threshold (code 16, test mode) and refers the first stage's output noise, integrated from 1 Hz to 1 GHz, to the supply through its low-frequency gain. The kit's res_high_po pieces are noisy in ngspice (a 100/1 piece gives the 23 nV/√Hz of its 32 kohm), and the bench uses the sparse solver, since KLU has no noise analysis. On the extracted core (runs of c131dfb, one each, not run again on the divider with its centring switch) the rms threshold noise is 0.113 mV at tt, 0.103 mV at ss_cold and 0.130 mV at ff_hot, shared about equally between the divider and the comparator. That is a third of the 0.3 mV resolution of `trim.code_error` and a quarter of the 0.5 mV levels of the settle row, and 3 % of the 3.94 mV trim step. On a tester, a sample whose threshold lies within a few tenths of a millivolt of a code boundary can therefore take either code, which moves its trimmed threshold by one step inside the ±15 mV window. Transient runs are noiseless. The noise bench is not run by CI, since no row uses it.
