@@ -140,12 +140,13 @@ proc events::rises {times supply share from to state} {
 }
 
 # Highest share in [from, to] while the supply lies between the floor and
-# below, or {} where no point qualifies.
-proc events::highest {times supply share from to below} {
+# below, or {} where no point qualifies. lowest overrides the floor.
+proc events::highest {times supply share from to below {lowest {}}} {
     variable floor
+    set least [expr {$lowest eq {} ? $floor : $lowest}]
     set worst {}
     foreach moment $times level $supply value $share {
-        if {$moment < $from || $level <= $floor || $level >= $below} {
+        if {$moment < $from || $level <= $least || $level >= $below} {
             continue
         }
         if {$moment > $to} {
@@ -205,7 +206,8 @@ proc events::held_window {times supply event threshold} {
 # Verdict on one event, as {good detail}. event is a dict with name, kind
 # (fall, reference or cycle), start (the disturbance begins), down (the
 # supply or the reference has fallen), up (it starts to return), back (it
-# is back) and end (the next event starts). rst and ok are rst_n and vdd_ok as shares of the
+# is back) and end (the next event starts), and may give a floor of its own
+# for the held window. rst and ok are rst_n and vdd_ok as shares of the
 # supply. Reset must be released before the event, held with vdd_ok in the
 # window above, and released exactly once in the event while the supply is
 # above the floor, 0.9 to 1.1 of the full delay after the last rise of
@@ -231,8 +233,9 @@ proc events::judge_hold {times supply rst ok event full_delay threshold} {
     }
     lassign $window from to
     set ceiling [expr {[dict get $event kind] eq "fall" ? $threshold - $overdrive : 1e9}]
-    set held_reset [highest $times $supply $rst $from $to $ceiling]
-    set held_ok [highest $times $supply $ok $from $to $ceiling]
+    set lowest [expr {[dict exists $event floor] ? [dict get $event floor] : {}}]
+    set held_reset [highest $times $supply $rst $from $to $ceiling $lowest]
+    set held_ok [highest $times $supply $ok $from $to $ceiling $lowest]
     if {$held_reset eq {}} {
         return [list 0 "no point of the held window has the supply above the floor"]
     }
@@ -306,9 +309,10 @@ proc events::read_lines {path} {
 
 # Events written by a bench's deck, one a line: "threshold V", then
 # "event KEY VALUE ..." with name, kind, start, down, up, back and end, and
-# "sweep KEY VALUE ..." with name, edge, start and end. Returns
-# {threshold events sweeps}.
+# "sweep KEY VALUE ..." with name, edge, start and end. An event's floor may
+# only lie below the default. Returns {threshold events sweeps}.
 proc events::read_events {path} {
+    variable floor
     set lines [read_lines $path]
     set threshold {}
     set list {}
@@ -345,6 +349,10 @@ proc events::read_events {path} {
             if {![string is double -strict [dict get $event $key]]} {
                 error "event list $path has a bad $key: $line"
             }
+        }
+        if {[dict exists $event floor] && (![string is double -strict [dict get $event floor]]
+                || [dict get $event floor] <= 0 || [dict get $event floor] >= $floor)} {
+            error "event list $path has a bad floor: $line"
         }
         if {[dict get $event kind] ni {fall reference cycle}} {
             error "event list $path has an event of unknown kind: $line"

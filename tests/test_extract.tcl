@@ -225,6 +225,20 @@ check "collapse with reset high only below 0.8 V passes" {
 check "collapse with reset still high as the supply passes 0.8 V is a miss" {
     hold $supply_collapse [edges $grid 0 {39.3e-6 60.15e-6 70e-6 81e-6 111.35e-6}] $ok_fall $fall
 } 0
+set supply_sag [pwl $grid {0 0 10e-6 1.8 60e-6 1.8 61.6e-6 0.8 81.6e-6 0.8 82.6e-6 1.8 1 1.8}]
+set sag [dict merge [event fall 60e-6 61.6e-6 81.6e-6 82.6e-6 160e-6] {floor 0.75}]
+check "fall to 0.80 V held on the plateau passes with a floor of 0.75 V" {
+    hold $supply_sag [edges $grid 0 {39.3e-6 60.5e-6 112.55e-6}] [edges $grid 0 {9.3e-6 60.5e-6 82.55e-6}] $sag
+} 1
+check "fall to 0.80 V with reset high for 1 us on the plateau is a miss with a floor of 0.75 V" {
+    hold $supply_sag [edges $grid 0 {39.3e-6 60.5e-6 75e-6 76e-6 112.55e-6}] [edges $grid 0 {9.3e-6 60.5e-6 82.55e-6}] $sag
+} 0
+check "fall to 0.80 V with vdd_ok high from 66 us is a miss with a floor of 0.75 V" {
+    hold $supply_sag [edges $grid 0 {39.3e-6 60.5e-6 112.55e-6}] [edges $grid 0 {9.3e-6 60.5e-6 66e-6}] $sag
+} 0
+check "plateau at 0.80 V is not judged at the default floor" {
+    hold $supply_sag [edges $grid 0 {39.3e-6 60.5e-6 75e-6 76e-6 112.55e-6}] [edges $grid 0 {9.3e-6 60.5e-6 82.55e-6}] [dict remove $sag floor]
+} 1
 check "share already high as the supply passes 0.8 V counts as a rise there" {
     events::rises $grid $supply_collapse [edges $grid 0 {39.3e-6 60.15e-6 70e-6 81e-6}] 60e-6 160e-6 1
 } 80.64e-6 0.02e-6
@@ -316,6 +330,11 @@ check_error "event out of order" {
 check_error "event with a garbled time" {
     events::read_events [event_list [list "threshold 1.62" "event name a kind fall start 1e-4 down x up 1.3e-4 back 1.31e-4 end 2e-4"]]
 } "*bad down*"
+check "event with a floor of its own read" {
+    dict get [lindex [events::read_events [event_list [list "threshold 1.62" "$good_line floor 0.75"]]] 1 0] floor
+} 0.75
+check_error "event with a floor at the default" {events::read_events [event_list [list "threshold 1.62" "$good_line floor 0.8"]]} "*bad floor*"
+check_error "event with a garbled floor" {events::read_events [event_list [list "threshold 1.62" "$good_line floor low"]]} "*bad floor*"
 check_error "unreadable line in an event list" {events::read_events [event_list [list "threshold 1.62" $good_line "vth 1.62"]]} "*unreadable line*"
 
 # supply moves inside 1.71 to 1.98 V: the supply is up at 10 us, falls to
