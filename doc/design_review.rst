@@ -340,6 +340,13 @@ added P4-1 to P4-5. No limit of the specification was eased for any of them.
      - Drift claim narrowed to the record; Gear at steps of at most 100 ns
        stated.
      - Datasheet, Operating conditions and Electrical characteristics.
+   * - R5-3
+     - At ss, −40 C, falls to 0.80 and 0.85 V in 1.2 to 2.2 us asserted reset
+       after up to 8.8 us: ``nbias`` kept the detector's sink on after the
+       bias stopped.
+     - serious
+     - Headroom leg on ``lost``.
+     - Row ``bias_loss_falls``; fault ``headroom_leg``.
    * - P4-1
      - A half-step piece switched by ``test_mode`` would move the falling
        threshold of every bench that reads it in test mode, by 1.70 to

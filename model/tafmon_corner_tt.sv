@@ -37,10 +37,10 @@ package tafmon_corner;
     localparam real RESOLVE_TAU_S = 6.270500e-07;
     localparam real RESOLVE_SWING_V = 3.162278e-02;
     localparam real SUPPLY_KICK = 1.246833e-02;
-    localparam real CHARGE_CURRENT_A = 2.353014e-07;
+    localparam real CHARGE_CURRENT_A = 2.353025e-07;
     localparam real CAPACITANCE_F = 5.439250e-12;
     localparam real SCHMITT_V = 1.378320e+00;
     localparam real TAP_TAU_S = 1.848800e-07;
     localparam real PROPAGATION_S = 2.700000e-09;
-    localparam real BIAS_LOSS_V = 8.801550e-01;
+    localparam real BIAS_LOSS_V = 1.000440e+00;
 endpackage

@@ -40,12 +40,12 @@ module tafmon_model #(
     parameter real RESOLVE_TAU_S = 6.270500e-07,
     parameter real RESOLVE_SWING_V = 3.162278e-02,
     parameter real SUPPLY_KICK = 1.246833e-02,
-    parameter real CHARGE_CURRENT_A = 2.353014e-07,
+    parameter real CHARGE_CURRENT_A = 2.353025e-07,
     parameter real CAPACITANCE_F = 5.439250e-12,
     parameter real SCHMITT_V = 1.378320e+00,
     parameter real TAP_TAU_S = 1.848800e-07,
     parameter real PROPAGATION_S = 2.700000e-09,
-    parameter real BIAS_LOSS_V = 8.801550e-01,
+    parameter real BIAS_LOSS_V = 1.000440e+00,
     parameter real STEP_NS = 10.0
 ) (
     input  real        vdd,

@@ -15,18 +15,18 @@ one flip-flop input and 60 ff} 3200 -180 0 0 0.2 0.2 {}
 T {mgnk 0.42/0.15: holds vdd_ok low
 from the collapse guard's reservoir,
 since the nor has no supply then} 3200 730 0 0 0.2 0.2 {}
-T {bias-loss detector, needs no bias current} -100 1020 0 0 0.3 0.3 {}
-T {collapse guard, runs from its own reservoir} 440 1020 0 0 0.3 0.3 {}
-T {reference guard, loads vref with one gate} 1720 1020 0 0 0.3 0.3 {}
+T {bias-loss detector} -100 1020 0 0 0.3 0.3 {}
+T {collapse guard, runs from its own reservoir} 840 1020 0 0 0.3 0.3 {}
+T {reference guard, loads vref with one gate} 2120 1020 0 0 0.3 0.3 {}
 T {mvpa, mvpb 5/2: one bias unit each,
-like mpc} 1720 1640 0 0 0.2 0.2 {}
+like mpc} 2120 1640 0 0 0.2 0.2 {}
 T {mvna 1/1 on vref: present above
-0.51 v at sf, 85 c to 0.67 v at fs, -40 c} 1720 1710 0 0 0.2 0.2 {}
+0.51 v at sf, 85 c to 0.67 v at fs, -40 c} 2120 1710 0 0 0.2 0.2 {}
 T {mvc 5 x 5 um: keeps armed low until
-the bias runs, then delays it 0.3 us} 2060 1640 0 0 0.2 0.2 {}
+the bias runs, then delays it 0.3 us} 2460 1640 0 0 0.2 0.2 {}
 T {mvnl, mvnk 0.42/1: empty armed on
 a loss of bias or a collapse, so vdd_ok
-waits for the bias when the supply returns} 2060 1710 0 0 0.2 0.2 {}
+waits for the bias when the supply returns} 2460 1710 0 0 0.2 0.2 {}
 T {mps 1/0.15: switch,
 off while discharging} 60 -180 0 0 0.2 0.2 {}
 T {mpc, mcd 5/2 mult 2, in series:
@@ -85,42 +85,51 @@ after a fast fall still leaves
 it the stronger at ff, -40 c} 260 1380 0 0 0.2 0.2 {}
 T {c4: nbias wire, 40 um} -90 1530 0 0 0.2 0.2 {}
 T {mpk 0.42/20: weak, so keep
-lags a fast fall of vdd} 560 1115 0 0 0.2 0.2 {}
+lags a fast fall of vdd} 960 1115 0 0 0.2 0.2 {}
 T {ck 16 x 16 um: holds
 kill high for 20 us
-at 0.5 v} 480 1480 0 0 0.2 0.2 {}
+at 0.5 v} 880 1480 0 0 0.2 0.2 {}
 T {mpd lvt 1/0.5: conducts
 once vdd is 0.5 v
-below keep} 815 1240 0 0 0.2 0.2 {}
+below keep} 1215 1240 0 0 0.2 0.2 {}
 T {mnk 0.42/10: weak
-pull-down, loses to mpd} 815 1520 0 0 0.2 0.2 {}
+pull-down, loses to mpd} 1215 1520 0 0 0.2 0.2 {}
 T {mnx 1/0.5: empties the
-ramp without bias} 1180 1545 0 0 0.2 0.2 {}
+ramp without bias} 1580 1545 0 0 0.2 0.2 {}
 T {mnlx 1/0.5: empties the ramp
 once the bias is lost, so the
 output does not fight mnlr
-at 0.9 v} 1500 1420 0 0 0.2 0.2 {}
-T {ramp sense} 1940 1640 0 0 0.3 0.3 {}
+at 0.9 v} 1900 1420 0 0 0.2 0.2 {}
+T {ramp sense} 2340 1640 0 0 0.3 0.3 {}
 T {mkp lvt 2/2 against mkn 2/1 on nbias,
 a fifth of a unit: sense falls once the
 ramp is a vsg below vdd, and that vsg is
 largest where the current is least (ss,
--40 c), so the corners' delays draw in} 2560 1740 0 0 0.2 0.2 {}
+-40 c), so the corners' delays draw in} 2960 1740 0 0 0.2 0.2 {}
 T {mkip, mkin 0.42/1: regular p, so
 sense_b stays low at a low supply,
-where mkp holds sense at vdd} 2560 1900 0 0 0.2 0.2 {}
+where mkp holds sense at vdd} 2960 1900 0 0 0.2 0.2 {}
 T {mkrp, mkdp, mkrn, mkdn 0.42/1: hold sense_b
 high from the release until the latch
 discharges. A dip that the comparator misses
 pulls the ramp down to the dip plus a diode
 through mcd's drain, below the sense level
-once the supply is back} 2560 2000 0 0 0.2 0.2 {}
+once the supply is back} 2960 2000 0 0 0.2 0.2 {}
+T {mpu 5/2, gate on vss, against mnu
+10/1 on nbias: headroom falls once
+a regular pmos at the full supply
+carries less than one bias unit,
+below which the widlar loop stops} 300 1480 0 0 0.2 0.2 {}
+T {mpb lvt 0.42/1: raises lost as
+soon as headroom falls, while a
+fast fall leaves nbias and mnl
+on for microseconds} 620 1130 0 0 0.2 0.2 {}
 N -100 0 3000 0 {}
 N -100 700 3000 700 {}
-N -100 1100 1300 1100 {}
-N 1300 1100 2500 1100 {}
-N -100 1600 1500 1600 {}
-N 1500 1600 2500 1600 {}
+N -100 1100 1700 1100 {}
+N 1700 1100 2900 1100 {}
+N -100 1600 1900 1600 {}
+N 1900 1600 2900 1600 {}
 N 120 0 120 70 {}
 N 120 130 120 150 {}
 N 120 150 120 170 {}
@@ -382,43 +391,43 @@ N -100 1400 0 1400 {}
 N 0 1400 80 1400 {}
 N 0 1400 0 1430 {}
 N 0 1490 0 1600 {}
-N 520 1100 520 1170 {}
-N 520 1230 520 1280 {}
-N 520 1200 540 1200 {}
-N 540 1200 540 1280 {}
-N 520 1280 540 1280 {}
-N 540 1280 620 1280 {}
-N 620 1280 620 1370 {}
-N 620 1430 620 1600 {}
-N 620 1280 720 1280 {}
-N 720 1280 740 1280 {}
-N 740 1280 740 1300 {}
-N 740 1330 720 1330 {}
-N 720 1330 720 1280 {}
-N 780 1330 800 1330 {}
-N 800 1330 800 1100 {}
-N 800 1330 800 1500 {}
-N 800 1500 780 1500 {}
-N 740 1360 740 1450 {}
-N 740 1450 740 1470 {}
-N 740 1530 740 1600 {}
-N 740 1500 720 1500 {}
-N 720 1500 720 1600 {}
-N 740 1450 460 1450 {}
-N 460 1450 460 1200 {}
-N 460 1200 480 1200 {}
-N 740 1450 1080 1450 {}
-N 1080 1450 1080 1500 {}
-N 1080 1500 1100 1500 {}
-N 1140 1470 1140 1400 {}
+N 920 1100 920 1170 {}
+N 920 1230 920 1280 {}
+N 920 1200 940 1200 {}
+N 940 1200 940 1280 {}
+N 920 1280 940 1280 {}
+N 940 1280 1020 1280 {}
+N 1020 1280 1020 1370 {}
+N 1020 1430 1020 1600 {}
+N 1020 1280 1120 1280 {}
+N 1120 1280 1140 1280 {}
+N 1140 1280 1140 1300 {}
+N 1140 1330 1120 1330 {}
+N 1120 1330 1120 1280 {}
+N 1180 1330 1200 1330 {}
+N 1200 1330 1200 1100 {}
+N 1200 1330 1200 1500 {}
+N 1200 1500 1180 1500 {}
+N 1140 1360 1140 1450 {}
+N 1140 1450 1140 1470 {}
 N 1140 1530 1140 1600 {}
-N 1140 1500 1160 1500 {}
-N 1160 1500 1160 1600 {}
-N 1460 1470 1460 1400 {}
-N 1460 1530 1460 1600 {}
-N 1460 1500 1480 1500 {}
-N 1480 1500 1480 1600 {}
-N 1400 1500 1420 1500 {}
+N 1140 1500 1120 1500 {}
+N 1120 1500 1120 1600 {}
+N 1140 1450 860 1450 {}
+N 860 1450 860 1200 {}
+N 860 1200 880 1200 {}
+N 1140 1450 1480 1450 {}
+N 1480 1450 1480 1500 {}
+N 1480 1500 1500 1500 {}
+N 1540 1470 1540 1400 {}
+N 1540 1530 1540 1600 {}
+N 1540 1500 1560 1500 {}
+N 1560 1500 1560 1600 {}
+N 1860 1470 1860 1400 {}
+N 1860 1530 1860 1600 {}
+N 1860 1500 1880 1500 {}
+N 1880 1500 1880 1600 {}
+N 1800 1500 1820 1500 {}
 C {devices/iopin.sym} -100 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -100 700 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -100 620 0 0 {name=p3 lab=ok}
@@ -447,11 +456,11 @@ C {devices/lab_pin.sym} 2800 450 0 0 {name=l19 sig_type=std_logic lab=kill}
 C {devices/lab_pin.sym} 2900 450 0 0 {name=l20 sig_type=std_logic lab=lost}
 C {devices/lab_pin.sym} 240 1300 0 1 {name=l21 sig_type=std_logic lab=lost}
 C {devices/lab_pin.sym} 40 1200 0 0 {name=l22 sig_type=std_logic lab=pbias}
-C {devices/lab_wire.sym} 620 1280 0 0 {name=l23 sig_type=std_logic lab=keep}
-C {devices/lab_pin.sym} 460 1450 0 0 {name=l24 sig_type=std_logic lab=kill}
-C {devices/lab_pin.sym} 1140 1400 0 1 {name=l25 sig_type=std_logic lab=ramp}
-C {devices/lab_pin.sym} 1460 1400 0 1 {name=l40 sig_type=std_logic lab=ramp}
-C {devices/lab_pin.sym} 1400 1500 0 0 {name=l41 sig_type=std_logic lab=lost}
+C {devices/lab_wire.sym} 1020 1280 0 0 {name=l23 sig_type=std_logic lab=keep}
+C {devices/lab_pin.sym} 860 1450 0 0 {name=l24 sig_type=std_logic lab=kill}
+C {devices/lab_pin.sym} 1540 1400 0 1 {name=l25 sig_type=std_logic lab=ramp}
+C {devices/lab_pin.sym} 1860 1400 0 1 {name=l40 sig_type=std_logic lab=ramp}
+C {devices/lab_pin.sym} 1800 1500 0 0 {name=l41 sig_type=std_logic lab=lost}
 C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MPS
 L=0.15
 W=1
@@ -948,7 +957,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/capa.sym} 0 1460 0 0 {name=C4 m=1 value=8f}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1200 0 0 {name=MPK
+C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=MPK
 L=20
 W=0.42
 nf=1
@@ -962,8 +971,8 @@ nrs=0.6905
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1400 0 0 {name=CK model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 1330 0 1 {name=MPD
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1400 0 0 {name=CK model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 1330 0 1 {name=MPD
 L=0.5
 W=1
 nf=1
@@ -977,7 +986,7 @@ nrs=0.29
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 760 1500 0 1 {name=MNK
+C {sky130_fd_pr/nfet_01v8.sym} 1160 1500 0 1 {name=MNK
 L=10
 W=0.42
 nf=1
@@ -991,7 +1000,7 @@ nrs=0.6905
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1500 0 0 {name=MNLX
+C {sky130_fd_pr/nfet_01v8.sym} 1840 1500 0 0 {name=MNLX
 L=0.5
 W=1
 nf=1
@@ -1005,7 +1014,7 @@ nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 1500 0 0 {name=MNX
+C {sky130_fd_pr/nfet_01v8.sym} 1520 1500 0 0 {name=MNX
 L=0.5
 W=1
 nf=1
@@ -1093,125 +1102,143 @@ C {devices/lab_pin.sym} 3390 350 0 0 {name=l109 sig_type=std_logic lab=armed_n}
 C {devices/lab_pin.sym} 3480 500 0 0 {name=l110 sig_type=std_logic lab=lost}
 C {devices/lab_pin.sym} 3580 500 0 0 {name=l111 sig_type=std_logic lab=armed_n}
 C {devices/opin.sym} 3840 420 0 0 {name=p7 lab=vdd_ok}
-N 1820 1100 1820 1170 {}
-N 1820 1200 1840 1200 {}
-N 1840 1200 1840 1100 {}
-N 1760 1200 1780 1200 {}
-N 1820 1230 1820 1300 {}
-N 1820 1300 1820 1370 {}
-N 1820 1430 1820 1600 {}
-N 1820 1400 1840 1400 {}
-N 1840 1400 1840 1600 {}
-N 1720 1400 1780 1400 {}
-N 1820 1300 1960 1300 {}
-N 1960 1300 1960 1400 {}
-N 1960 1400 1980 1400 {}
-N 2020 1100 2020 1170 {}
-N 2020 1200 2040 1200 {}
-N 2040 1200 2040 1100 {}
-N 1960 1200 1980 1200 {}
-N 2020 1230 2020 1300 {}
-N 2020 1300 2020 1370 {}
-N 2020 1430 2020 1600 {}
-N 2020 1400 2040 1400 {}
-N 2040 1400 2040 1600 {}
-N 2020 1300 2120 1300 {}
-N 2120 1300 2120 1370 {}
-N 2120 1430 2120 1600 {}
-N 2120 1300 2220 1300 {}
+N 2220 1100 2220 1170 {}
+N 2220 1200 2240 1200 {}
+N 2240 1200 2240 1100 {}
+N 2160 1200 2180 1200 {}
+N 2220 1230 2220 1300 {}
 N 2220 1300 2220 1370 {}
 N 2220 1430 2220 1600 {}
 N 2220 1400 2240 1400 {}
 N 2240 1400 2240 1600 {}
-N 2160 1400 2180 1400 {}
-N 2220 1300 2320 1300 {}
-N 2320 1300 2380 1300 {}
-N 2320 1300 2320 1370 {}
-N 2320 1430 2320 1600 {}
-N 2320 1400 2340 1400 {}
-N 2340 1400 2340 1600 {}
-N 2260 1400 2280 1400 {}
-N 2380 1200 2380 1400 {}
+N 2120 1400 2180 1400 {}
+N 2220 1300 2360 1300 {}
+N 2360 1300 2360 1400 {}
+N 2360 1400 2380 1400 {}
 N 2420 1100 2420 1170 {}
 N 2420 1200 2440 1200 {}
 N 2440 1200 2440 1100 {}
+N 2360 1200 2380 1200 {}
 N 2420 1230 2420 1300 {}
 N 2420 1300 2420 1370 {}
 N 2420 1430 2420 1600 {}
 N 2420 1400 2440 1400 {}
 N 2440 1400 2440 1600 {}
-N 2420 1300 2500 1300 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=MVPA W=5 L=2 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1400 0 0 {name=MVNA W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MVPB W=5 L=2 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1400 0 0 {name=MVNB W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 1400 0 0 {name=MVC model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1400 0 0 {name=MVNL W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 1400 0 0 {name=MVNK W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2260 1400 0 0 {name=l119 sig_type=std_logic lab=kill}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MVIP W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1400 0 0 {name=MVIN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/ipin.sym} 1720 1400 0 0 {name=p8 lab=vref}
-C {devices/lab_pin.sym} 1760 1200 0 0 {name=l112 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1960 1200 0 0 {name=l113 sig_type=std_logic lab=pbias}
-C {devices/lab_wire.sym} 1890 1300 0 0 {name=l114 sig_type=std_logic lab=absent}
-C {devices/lab_wire.sym} 2300 1300 0 0 {name=l115 sig_type=std_logic lab=armed}
-C {devices/lab_pin.sym} 2160 1400 0 0 {name=l116 sig_type=std_logic lab=lost}
-C {devices/lab_pin.sym} 2500 1300 0 1 {name=l117 sig_type=std_logic lab=armed_n}
-N 1940 1760 2020 1760 {}
-N 2020 1760 2040 1760 {}
-N 2040 1760 2180 1760 {}
-N 2180 1760 2200 1760 {}
-N 1940 2100 2020 2100 {}
-N 2020 2100 2040 2100 {}
-N 2040 2100 2180 2100 {}
-N 2180 2100 2200 2100 {}
-N 2020 1760 2020 1830 {}
-N 2020 1860 2040 1860 {}
-N 2040 1860 2040 1760 {}
-N 1960 1860 1980 1860 {}
-N 2020 1890 2020 1930 {}
-N 2020 1930 2020 1970 {}
-N 2020 2000 2040 2000 {}
-N 2040 2000 2040 2100 {}
-N 2020 2030 2020 2100 {}
-N 1960 2000 1980 2000 {}
-N 2020 1930 2100 1930 {}
-N 2100 1860 2100 1930 {}
-N 2100 1930 2100 2000 {}
-N 2100 1860 2140 1860 {}
-N 2100 2000 2140 2000 {}
-N 2180 1760 2180 1830 {}
-N 2180 1860 2200 1860 {}
-N 2200 1860 2200 1760 {}
-N 2180 1890 2180 1930 {}
-N 2180 1930 2180 1970 {}
-N 2180 1930 2260 1930 {}
-N 2200 1760 2320 1760 {}
-N 2320 1760 2340 1760 {}
-N 2320 1760 2320 1790 {}
-N 2320 1820 2340 1820 {}
-N 2340 1820 2340 1760 {}
-N 2320 1850 2320 1870 {}
-N 2260 1930 2320 1930 {}
-N 2260 1820 2280 1820 {}
-N 2260 1900 2280 1900 {}
-N 2320 1900 2340 1900 {}
-N 2180 2000 2200 2000 {}
-N 2180 2030 2320 2030 {}
-N 2320 2030 2480 2030 {}
-N 2320 2090 2320 2100 {}
-N 2480 2090 2480 2100 {}
-N 2200 2100 2320 2100 {}
-N 2320 2100 2340 2100 {}
-N 2340 2100 2480 2100 {}
-N 2480 2100 2500 2100 {}
-N 2320 2060 2340 2060 {}
-N 2340 2060 2340 2100 {}
-N 2480 2060 2500 2060 {}
-N 2500 2060 2500 2100 {}
-N 2260 2060 2280 2060 {}
-N 2400 2060 2440 2060 {}
+N 2420 1300 2520 1300 {}
+N 2520 1300 2520 1370 {}
+N 2520 1430 2520 1600 {}
+N 2520 1300 2620 1300 {}
+N 2620 1300 2620 1370 {}
+N 2620 1430 2620 1600 {}
+N 2620 1400 2640 1400 {}
+N 2640 1400 2640 1600 {}
+N 2560 1400 2580 1400 {}
+N 2620 1300 2720 1300 {}
+N 2720 1300 2780 1300 {}
+N 2720 1300 2720 1370 {}
+N 2720 1430 2720 1600 {}
+N 2720 1400 2740 1400 {}
+N 2740 1400 2740 1600 {}
+N 2660 1400 2680 1400 {}
+N 2780 1200 2780 1400 {}
+N 2820 1100 2820 1170 {}
+N 2820 1200 2840 1200 {}
+N 2840 1200 2840 1100 {}
+N 2820 1230 2820 1300 {}
+N 2820 1300 2820 1370 {}
+N 2820 1430 2820 1600 {}
+N 2820 1400 2840 1400 {}
+N 2840 1400 2840 1600 {}
+N 2820 1300 2900 1300 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1200 0 0 {name=MVPA W=5 L=2 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1400 0 0 {name=MVNA W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MVPB W=5 L=2 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1400 0 0 {name=MVNB W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 1400 0 0 {name=MVC model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1400 0 0 {name=MVNL W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1400 0 0 {name=MVNK W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2660 1400 0 0 {name=l119 sig_type=std_logic lab=kill}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MVIP W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1400 0 0 {name=MVIN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/ipin.sym} 2120 1400 0 0 {name=p8 lab=vref}
+C {devices/lab_pin.sym} 2160 1200 0 0 {name=l112 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2360 1200 0 0 {name=l113 sig_type=std_logic lab=pbias}
+C {devices/lab_wire.sym} 2290 1300 0 0 {name=l114 sig_type=std_logic lab=absent}
+C {devices/lab_wire.sym} 2700 1300 0 0 {name=l115 sig_type=std_logic lab=armed}
+C {devices/lab_pin.sym} 2560 1400 0 0 {name=l116 sig_type=std_logic lab=lost}
+C {devices/lab_pin.sym} 2900 1300 0 1 {name=l117 sig_type=std_logic lab=armed_n}
+N 2340 1760 2420 1760 {}
+N 2420 1760 2440 1760 {}
+N 2440 1760 2580 1760 {}
+N 2580 1760 2600 1760 {}
+N 2340 2100 2420 2100 {}
+N 2420 2100 2440 2100 {}
+N 2440 2100 2580 2100 {}
+N 2580 2100 2600 2100 {}
+N 2420 1760 2420 1830 {}
+N 2420 1860 2440 1860 {}
+N 2440 1860 2440 1760 {}
+N 2360 1860 2380 1860 {}
+N 2420 1890 2420 1930 {}
+N 2420 1930 2420 1970 {}
+N 2420 2000 2440 2000 {}
+N 2440 2000 2440 2100 {}
+N 2420 2030 2420 2100 {}
+N 2360 2000 2380 2000 {}
+N 2420 1930 2500 1930 {}
+N 2500 1860 2500 1930 {}
+N 2500 1930 2500 2000 {}
+N 2500 1860 2540 1860 {}
+N 2500 2000 2540 2000 {}
+N 2580 1760 2580 1830 {}
+N 2580 1860 2600 1860 {}
+N 2600 1860 2600 1760 {}
+N 2580 1890 2580 1930 {}
+N 2580 1930 2580 1970 {}
+N 2580 1930 2660 1930 {}
+N 2600 1760 2720 1760 {}
+N 2720 1760 2740 1760 {}
+N 2720 1760 2720 1790 {}
+N 2720 1820 2740 1820 {}
+N 2740 1820 2740 1760 {}
+N 2720 1850 2720 1870 {}
+N 2660 1930 2720 1930 {}
+N 2660 1820 2680 1820 {}
+N 2660 1900 2680 1900 {}
+N 2720 1900 2740 1900 {}
+N 2580 2000 2600 2000 {}
+N 2580 2030 2720 2030 {}
+N 2720 2030 2880 2030 {}
+N 2720 2090 2720 2100 {}
+N 2880 2090 2880 2100 {}
+N 2600 2100 2720 2100 {}
+N 2720 2100 2740 2100 {}
+N 2740 2100 2880 2100 {}
+N 2880 2100 2900 2100 {}
+N 2720 2060 2740 2060 {}
+N 2740 2060 2740 2100 {}
+N 2880 2060 2900 2060 {}
+N 2900 2060 2900 2100 {}
+N 2660 2060 2680 2060 {}
+N 2800 2060 2840 2060 {}
+N 580 1100 580 1170 {}
+N 580 1200 600 1200 {}
+N 600 1200 600 1100 {}
+N 580 1230 580 1300 {}
+N 500 1200 540 1200 {}
+N 580 1300 580 1370 {}
+N 580 1430 580 1600 {}
+N 580 1400 600 1400 {}
+N 600 1400 600 1600 {}
+N 500 1400 540 1400 {}
+N 580 1300 700 1300 {}
+N 700 1300 700 1200 {}
+N 700 1200 740 1200 {}
+N 780 1100 780 1170 {}
+N 780 1200 800 1200 {}
+N 800 1200 800 1100 {}
+N 780 1230 780 1300 {}
+N 780 1300 800 1300 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 270 0 0 {name=MCD
 L=2
 W=5
@@ -1226,7 +1253,7 @@ nrs=0.058
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1860 0 0 {name=MKP
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1860 0 0 {name=MKP
 L=2
 W=2
 nf=1
@@ -1240,7 +1267,7 @@ nrs=0.145
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2000 0 0 {name=MKN
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2000 0 0 {name=MKN
 L=1
 W=2
 nf=1
@@ -1254,7 +1281,7 @@ nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 1860 0 0 {name=MKIP
+C {sky130_fd_pr/pfet_01v8.sym} 2560 1860 0 0 {name=MKIP
 L=1
 W=0.42
 nf=1
@@ -1268,7 +1295,7 @@ nrs=0.6905
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 2000 0 0 {name=MKIN
+C {sky130_fd_pr/nfet_01v8.sym} 2560 2000 0 0 {name=MKIN
 L=1
 W=0.42
 nf=1
@@ -1283,14 +1310,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_wire.sym} 120 240 0 0 {name=l200 sig_type=std_logic lab=charge_mid}
-C {devices/lab_pin.sym} 1940 1760 0 0 {name=l201 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1940 2100 0 0 {name=l202 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1960 1860 0 0 {name=l203 sig_type=std_logic lab=ramp}
-C {devices/lab_pin.sym} 1960 2000 0 0 {name=l204 sig_type=std_logic lab=nbias}
-C {devices/lab_wire.sym} 2080 1930 0 0 {name=l205 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 2260 1930 0 1 {name=l206 sig_type=std_logic lab=sense_b}
+C {devices/lab_pin.sym} 2340 1760 0 0 {name=l201 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2340 2100 0 0 {name=l202 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2360 1860 0 0 {name=l203 sig_type=std_logic lab=ramp}
+C {devices/lab_pin.sym} 2360 2000 0 0 {name=l204 sig_type=std_logic lab=nbias}
+C {devices/lab_wire.sym} 2480 1930 0 0 {name=l205 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 2660 1930 0 1 {name=l206 sig_type=std_logic lab=sense_b}
 C {devices/lab_pin.sym} 2060 580 0 0 {name=l207 sig_type=std_logic lab=sense_b}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 1820 0 0 {name=MKRP
+C {sky130_fd_pr/pfet_01v8.sym} 2700 1820 0 0 {name=MKRP
 L=1
 W=0.42
 nf=1
@@ -1304,7 +1331,7 @@ nrs=0.6905
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 1900 0 0 {name=MKDP
+C {sky130_fd_pr/pfet_01v8.sym} 2700 1900 0 0 {name=MKDP
 L=1
 W=0.42
 nf=1
@@ -1318,7 +1345,7 @@ nrs=0.6905
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 2060 0 0 {name=MKRN
+C {sky130_fd_pr/nfet_01v8.sym} 2700 2060 0 0 {name=MKRN
 L=1
 W=0.42
 nf=1
@@ -1332,7 +1359,7 @@ nrs=0.6905
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2460 2060 0 0 {name=MKDN
+C {sky130_fd_pr/nfet_01v8.sym} 2860 2060 0 0 {name=MKDN
 L=1
 W=0.42
 nf=1
@@ -1346,11 +1373,57 @@ nrs=0.6905
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2260 1820 0 0 {name=l208 sig_type=std_logic lab=released}
-C {devices/lab_pin.sym} 2260 1900 0 0 {name=l209 sig_type=std_logic lab=discharge}
-C {devices/lab_pin.sym} 2340 1900 0 1 {name=l210 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2200 2000 0 1 {name=l211 sig_type=std_logic lab=vss}
-C {devices/lab_wire.sym} 2400 2030 0 0 {name=l212 sig_type=std_logic lab=keep_mid}
-C {devices/lab_pin.sym} 2260 2060 0 0 {name=l213 sig_type=std_logic lab=released}
-C {devices/lab_pin.sym} 2400 2060 0 0 {name=l214 sig_type=std_logic lab=discharge}
-C {devices/lab_wire.sym} 2320 1860 0 0 {name=l215 sig_type=std_logic lab=keep_high}
+C {devices/lab_pin.sym} 2660 1820 0 0 {name=l208 sig_type=std_logic lab=released}
+C {devices/lab_pin.sym} 2660 1900 0 0 {name=l209 sig_type=std_logic lab=discharge}
+C {devices/lab_pin.sym} 2740 1900 0 1 {name=l210 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2600 2000 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 2800 2030 0 0 {name=l212 sig_type=std_logic lab=keep_mid}
+C {devices/lab_pin.sym} 2660 2060 0 0 {name=l213 sig_type=std_logic lab=released}
+C {devices/lab_pin.sym} 2800 2060 0 0 {name=l214 sig_type=std_logic lab=discharge}
+C {devices/lab_wire.sym} 2720 1860 0 0 {name=l215 sig_type=std_logic lab=keep_high}
+C {sky130_fd_pr/pfet_01v8.sym} 560 1200 0 0 {name=MPU
+L=2
+W=5
+nf=1
+mult=1
+ad=1.45
+as=1.45
+pd=10.58
+ps=10.58
+nrd=0.058
+nrs=0.058
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 1400 0 0 {name=MNU
+L=1
+W=10
+nf=1
+mult=1
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+nrd=0.029
+nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 1200 0 0 {name=MPB
+L=1
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 500 1200 0 0 {name=l216 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 1400 0 0 {name=l217 sig_type=std_logic lab=nbias}
+C {devices/lab_wire.sym} 660 1300 0 0 {name=l218 sig_type=std_logic lab=headroom}
+C {devices/lab_pin.sym} 800 1300 0 1 {name=l219 sig_type=std_logic lab=lost}

@@ -13,7 +13,7 @@ The datasheet (doc/datasheet.md) gives the block diagram, the pins, the operatin
 | tafmon_bias | xschem/tafmon_bias.sch, layout/tafmon_bias.tcl | Self-biased Widlar pair in weak inversion: M1 one unit of nfet_01v8 10/1, M2 eight units, Rs of 8 × 82.3 um res_high_po_1p41 pieces (154 kohm), 1:1 pfet_01v8 mirror, a start-up branch that returns through its own diode, and a 1:1 copy on `imon`. Drawn with the nine Widlar units in a 3 × 3 array round M1 inside a ring of dummies, and the mirror row interdigitated |
 | tafmon_divider | xschem/tafmon_divider.sch | 1.2 Mohm res_high_po string of 1 um pieces, 31 graded segments, a 5-level transmission-gate tree with lvt PMOS, a 50 kohm hysteresis segment shorted while neither `ok` nor `test_mode` is high, and a 2.46 kohm centring piece at the bottom of the string shorted by an NMOS while `centre` is low |
 | tafmon_comparator | xschem/tafmon_comparator.sch, layout/tafmon_comparator.tcl | nfet_01v8_lvt pair (two 6/4 halves a side) with an nbias tail, pfet_01v8_lvt self-cascoded mirror load, lvt common-source second stage with an nbias sink, and an inverter. Drawn with the pair's halves in a 2 × 2 common centroid with dummies at the row ends inside a guard ring |
-| tafmon_delay | xschem/tafmon_delay.sch | Half the Widlar current, from four mirror units, into a 52 × 52 um (5.4 pF) cap_mim_m3_1, a latched discharge that holds until the capacitor is empty, a sense stage that trips once the capacitor is a PMOS Vsg below the supply, a keeper that holds its output from the release until the latch discharges, a CMOS Schmitt trigger, output inverters, an output stage held asserted while the discharge latch is set, a collapse guard that runs from its own reservoir, a bias-loss detector (two bias units against an lvt pull-up gated by `pbias`) and a reference guard (an NMOS with its gate on `vref` against one bias unit), either of which sets the discharge, and a NOR gate after the comparator that drives `vdd_ok` |
+| tafmon_delay | xschem/tafmon_delay.sch | Half the Widlar current, from four mirror units, into a 52 × 52 um (5.4 pF) cap_mim_m3_1, a latched discharge that holds until the capacitor is empty, a sense stage that trips once the capacitor is a PMOS Vsg below the supply, a keeper that holds its output from the release until the latch discharges, a CMOS Schmitt trigger, output inverters, an output stage held asserted while the discharge latch is set, a collapse guard that runs from its own reservoir, a bias-loss detector (two bias units against an lvt pull-up gated by `pbias`, and a headroom leg that raises its output once the supply can no longer carry a bias unit through a regular PMOS) and a reference guard (an NMOS with its gate on `vref` against one bias unit), either of which sets the discharge, and a NOR gate after the comparator that drives `vdd_ok` |
 | tafmon | spice/tafmon.spice | The four leaves with the estimated wire loads of the routes between them |
 | tafmon_trim | rtl/tafmon_trim.sv | Successive-approximation search, held in reset outside test mode, two-flop synchroniser on `vdd_ok`, 16 cycles a bit, fuse map, `centre` high in test mode |
 
@@ -98,7 +98,9 @@ Reset stays released while the supply moves anywhere inside 1.71 to 1.98 V. The 
 
 The bias-loss detector's sink is two bias units. With one unit, its lvt pull-up carried 0.62 of the sink at ff, −40 C against 0.23 at tt, 85 C, because the lvt device's current rises at cold while the Widlar current falls, and a fall from 1.98 to 1.71 V in 10 to 300 ns starved the Widlar mirror for about 200 ns and asserted reset for the full delay (failure log). The pull-up now carries 0.09 (ss, 85 C) to 0.31 (ff, −40 C) of the sink. These shares are nominal, from decks written for the purpose on the extracted bias, and not a bench of the project. The detector trips on a slow fall below 0.756 V (ff_hot), 0.880 V (tt) and 1.038 V (ss_cold) (model bench, CI run of 192973d), where it was 0.949 V at tt before.
 
-The second unit makes the detector slower on a real collapse. In decks written for the purpose on 192973d (ss, −40 C, released at 1.71 V, nominal, extracted core), a fall to 0.9 V in 1.5 us asserted reset 4.3 us after it began, where the brownout bench's held window opens about 5.2 us after, and the bench's grid held no fall between 1 and 3 us. Falls of 1.5 and 2 us to 0.9 V were added to the `brownout` bench after the CI run of 192973d. A `signoff sim` of that bench at ss_cold (schematic delay and divider, extracted core) held reset and `vdd_ok` through both, with 0 missed. The bench does not print the margin to the window.
+On a fall below the bias-loss level the Widlar loop stops within about 1 us and `pbias` reaches 0 V, but only M1's own subthreshold current discharges `nbias`, which keeps the two sink units on for several microseconds. A headroom leg therefore also drives `lost`. MPU, a regular 5/2 PMOS with its gate on `vss`, works against MNU, one bias unit on `nbias`, and their node `headroom` falls once the supply can no longer carry a bias unit through a regular PMOS, below which the loop cannot run. It then turns on MPB, an lvt 0.42/1 pull-up on `lost`. Inside the supply range `headroom` sits at the supply and MPB is off, so the leg leaves the ride-through margins as they were.
+
+The `bias_loss` bench (benches/bias_loss.sp, row `bias_loss_falls`) drops the supply at code 16 to 0.85 and 0.80 V in 1.2, 1.6 and 2.2 us, holds it 20 us and returns it in 1 us, once from the corner's supply and once from 1.98 V (1.71 V at ff_hot), each run with its own power-up and full delay. Reset and `vdd_ok` must be held from 5 us after the supply passes the threshold less 50 mV until it is back, judged down to 0.75 V so that the plateau at 0.80 V counts, and released once after the full delay. A `signoff sim` of the bench at ss_cold held all 12 falls. The planted fault headroom_leg puts MPB's gate on `vdd`, and the bench then misses 8 of the 12 falls at ss_cold. The `brownout` bench also holds falls of 1.5 and 2 us to 0.9 V.
 
 ### Threshold noise
 

@@ -2,7 +2,7 @@
 
 tafmon is a brown-out and power-on-reset hard macro for the 1.8 V domain of a SKY130 image-sensor readout chip. It holds `rst_n` low while its supply is below a falling threshold of 1.620 V and releases it a fixed delay after the supply has risen past the threshold plus its hysteresis. The threshold is set by a 5-bit trim code, which the trim logic finds on the tester at 27 C and which is then kept in fuses. The macro draws 3.0 uA at 1.8 V.
 
-A self-biased Widlar current source in weak inversion biases the comparator and the reset delay. A res_high_po divider puts a trimmed fraction of the supply on the comparator's input, and a hysteresis segment at the bottom of the string is shorted while the supply is low, which gives the rising threshold. The comparator has an nfet_01v8_lvt input pair against the chip's 1.000 V reference. The delay charges a 5.4 pF MIM capacitor from a copy of the Widlar current until it is a PMOS Vsg below the supply, where a sense stage drives a Schmitt trigger, and any trip of the comparator empties the capacitor at once, so every recovery waits the full delay. A bias-loss detector asserts reset directly on falls that take the supply below the bias-loss level in the table below, where the Widlar bias collapses and the comparator can no longer decide. It does not act on falls that stay inside 1.71 to 1.98 V, down to edges of 10 ns.
+A self-biased Widlar current source in weak inversion biases the comparator and the reset delay. A res_high_po divider puts a trimmed fraction of the supply on the comparator's input, and a hysteresis segment at the bottom of the string is shorted while the supply is low, which gives the rising threshold. The comparator has an nfet_01v8_lvt input pair against the chip's 1.000 V reference. The delay charges a 5.4 pF MIM capacitor from a copy of the Widlar current until it is a PMOS Vsg below the supply, where a sense stage drives a Schmitt trigger, and any trip of the comparator empties the capacitor at once, so every recovery waits the full delay. A bias-loss detector asserts reset directly on falls that take the supply below the bias-loss level in the table below, where the Widlar bias collapses and the comparator can no longer decide. Its headroom leg acts as soon as the supply can no longer carry a bias unit through a regular PMOS, without waiting for `nbias` to decay, so that falls of 1.2 to 2.2 us to 0.80 and 0.85 V hold reset from 5 us after the supply passes the threshold less 50 mV. It does not act on falls that stay inside 1.71 to 1.98 V, down to edges of 10 ns.
 
 ## Block diagram
 
