@@ -82,8 +82,11 @@ echo "sweep name level_up edge rise start $&low_end end $&stop" >> reference_eve
 alter @vsupply[pwl] = [ $supply $&stop $&top ]
 alter @vpresent[pwl] = [ $pattern $&stop 1 ]
 
+* Steps of at most 20 ns: at 50 and 100 ns, Gear set the discharge latch
+* before the comparator tripped on the 10 us falls at ss, -40 c, and at
+* 100 ns once cleared it again, a runt on rst_n.
 save v(vdd) v(rst_n) v(vdd_ok) v(vref)
-tran 20n $&stop 0 100n
+tran 20n $&stop 0 20n
 write reference.raw v(vdd) v(rst_n) v(vdd_ok) v(vref)
 .endc
 .end

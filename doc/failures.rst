@@ -260,6 +260,22 @@ Reset released 14 us late after a dip
    step trapezoidal run of a 1 us dip among the benches (row
    ``trapezoid_release``).
 
+Reset runt from the integrator on a slow fall at ss_cold
+   In the CI run of 1f45fe7, the reference bench at ss_cold counted two
+   releases in the power cycle whose reference arrives 50 us late. On the
+   supply's 10 us fall, at 1.51 V, Gear at 100 ns steps set the discharge
+   latch 80 ns before the comparator tripped and cleared it 13 ns later, so
+   ``rst_n`` fell for about 15 ns and rose once more. The same deck with
+   steps of at most 20 and 10 ns set the latch only at the comparator's
+   trip, at 382.27 us, and with 2 ns steps nothing moved up to 382.21 us. At
+   50 ns, and at 100 ns with ``reltol=1e-4``, with ``trtol`` of 1 or 3, or
+   with 5 to 12 fF on the latch nodes, the latch was still set early. The
+   circuits of e9f3c40 set it early in the same place at 100 ns but did not
+   clear it. The reference bench now takes steps of at most 20 ns (217 s at
+   ss_cold, 47 s before). The other macro benches keep 100 ns, where an
+   early set of this kind moves an assertion by less than 0.1 us and a runt
+   is counted as a miss.
+
 Logic outputs lost on a second transient
    The macro bench ran the search and the events as two transients of one
    ngspice run. The co-simulated logic keeps its state across analyses, and

@@ -67,7 +67,7 @@ The trim logic (rtl/tafmon_trim.sv) sits in the digital domain beside the macro.
 | tester clock clk | | | 1 | MHz |
 | rst_n load | | | 0.5 | pF |
 
-Transient runs of the macro need Gear integration (`.option method=gear`) with steps of at most 100 ns, the settings of the tester procedure and of the macro benches that CI runs: under trapezoidal integration the delay's discharge latch flipped and moved the release at steps of 100 ns and of 20 ns and held at 5 ns (`trapezoid` bench), and under Gear at 250 ns steps the sense keeper jumped to its held state (Design failures).
+Transient runs of the macro need Gear integration (`.option method=gear`) with steps of at most 100 ns, the settings of the tester procedure and of most macro benches that CI runs, and of at most 20 ns where the supply falls slowly through the threshold: at 50 and 100 ns steps Gear set the discharge latch up to 80 ns before the comparator tripped on a 10 us fall at ss, −40 C, and once cleared it again, a runt of about 15 ns on `rst_n` (`reference` bench). Under trapezoidal integration the delay's discharge latch flipped and moved the release at steps of 100 ns and of 20 ns and held at 5 ns (`trapezoid` bench), and under Gear at 250 ns steps the sense keeper jumped to its held state (Design failures).
 
 ## Electrical characteristics
 
