@@ -2,7 +2,7 @@
 
 tafmon is a brown-out and power-on-reset hard macro for the 1.8 V domain of a SKY130 image-sensor readout chip. It compares a trimmed fraction of its own supply with the chip's 1.000 V reference, holds `rst_n` low while the supply is below a falling threshold of 1.620 V, and releases it a fixed delay after the supply has risen past the threshold plus its hysteresis. While the reference is absent, reset is held and the delay is counted from its arrival. `vdd_ok` gives the comparator's decision without the delay, and is held low whenever reset is held by a loss of bias or of the reference.
 
-A 5-bit code moves the threshold in steps of 3.941 mV (CI run of 192973d; see Results). On the tester, a successive-approximation search in the trim logic finds the code at 27 C with the supply held at 1.620 V, and the code is kept in fuses. During the search the logic drives `centre` high, which adds a centring segment at the bottom of the divider and lowers every code's threshold by half a step, so that the search ends on the code whose falling threshold is nearest 1.620 V. Outside test mode the search is held in reset and `trim` follows the fuse word.
+A 5-bit code moves the threshold in steps of 3.941 mV (CI run of 53c0d0d; see Results). On the tester, a successive-approximation search in the trim logic finds the code at 27 C with the supply held at 1.620 V, and the code is kept in fuses. During the search the logic drives `centre` high, which adds a centring segment at the bottom of the divider and lowers every code's threshold by half a step, so that the search ends on the code whose falling threshold is nearest 1.620 V. Outside test mode the search is held in reset and `trim` follows the fuse word.
 
 The datasheet (doc/datasheet.md) gives the block diagram, the pins, the operating conditions, the electrical characteristics over corners, seeds and temperature, the errors before and after trim, the tester procedure and fuse map, the trim logic's timing and the layout.
 
@@ -25,48 +25,49 @@ The picture is drawn from the GDS of `make layout` by doc/core_layout.py. The co
 
 ## Results
 
-The figures below were made by the CI run of commit 192973d (`.ci/run` on a clean clone with an empty HOME, 2026-12-26, 21 min 22 s of wall time and 128.9 CPU-min on 8 cores). `signoff run` ended in SIGNOFF PASS for both signoff/tafmon.toml and signoff/core.toml. In both, the comparator and the bias are their **extracted layouts** (Magic, capacitance only), while the divider and the delay are **schematics** with estimated wire loads, which is why signoff prints "met on the schematic". Each row is the worst over the corners tt, ss_cold and ff_hot, with ten mismatch samples at each corner for the trim rows. The model rows are the **model** against the transistors. The logic rows are **RTL** simulations, and the flow rows are timed on the **routed layout** of the trim logic with the parasitics that OpenRCX extracts in the flow. The last column gives the figure of the CI run of 696fd07, before the bias-loss detector's sink was doubled (see Supply moves inside the range).
+The figures below were made by the CI run of commit 53c0d0d (`.ci/run` on a clean clone with an empty HOME, 2026-12-26, 25 min 36 s of wall time on 8 cores, signoff's spec check 972 s and its fault check 535 s; CPU time was not measured). `signoff run` ended in SIGNOFF PASS for both signoff/tafmon.toml and signoff/core.toml. In both, the comparator and the bias are their **extracted layouts** (Magic, capacitance only), while the divider and the delay are **schematics** with estimated wire loads, which is why signoff prints "met on the schematic". Each row is the worst over the corners tt, ss_cold and ff_hot, with ten mismatch samples at each corner for the trim rows. The model rows are the **model** against the transistors. The logic rows are **RTL** simulations, and the flow rows are timed on the **routed layout** of the trim logic with the parasitics that OpenRCX extracts in the flow. The last column gives the figure of the CI run of 192973d, before the headroom leg of the bias-loss detector (see Supply moves inside the range).
 
-| row | limit | worst, 192973d | at | tt | 696fd07 |
+| row | limit | worst, 53c0d0d | at | tt | 192973d |
 |---|---|---|---|---|---|
 | vth_trimmed, falling threshold after trim at −40, 27 and 85 C | 1.605 to 1.635 V | 1.6223 V (least 1.6179 V) | tt, sample 10 | 1.6181 to 1.6223 V | 1.6223 V (least 1.6179 V) |
 | vth_trimmed_stretch | 1.610 to 1.630 V | 1.6223 V | tt, sample 10 | 1.6181 to 1.6223 V | 1.6223 V |
 | vth_trimmed_centred (stretch, printed) | 1.6175 to 1.6225 V | 1.6223 V (least 1.6179 V) | tt, sample 10 | 1.6181 to 1.6223 V | 1.6223 V (least 1.6179 V) |
 | trim_code, found code against its neighbours, nearest code within 0.3 mV | 0 | 0 | all 30 samples | 0 | 0 |
-| trim_spare, untrimmed threshold inside the trim range | at least 20 mV | 54.28 mV | ff_hot, sample 6 | 54.35 to 61.08 mV | 54.35 mV |
+| trim_spare, untrimmed threshold inside the trim range | at least 20 mV | 54.28 mV | ff_hot, sample 6 | 54.35 to 61.08 mV | 54.28 mV |
 | release_window, rising threshold after trim | at most 1.71 V | 1.6674 V | tt, sample 10 | 1.6628 to 1.6674 V | 1.6674 V |
-| trim_step | at most 4 mV | 3.941 mV | every corner | 3.940 mV | 3.941 mV |
+| trim_step | at most 4 mV | 3.941 mV | ss_cold, ff_hot | 3.940 mV | 3.941 mV |
 | trim_range, half the span of codes 0 to 31 | at least 60 mV | 61.032 mV | ff_hot | 61.035 mV | 61.032 mV |
-| centre_offset, centring offset at codes 0, 16 and 31 as a share of the local step | 0.4 to 0.6 | 0.426 (greatest 0.572) | ff_hot | 0.431 to 0.568 | 0.426 (greatest 0.572) |
+| centre_offset, centring offset at codes 0, 16 and 31 as a share of the local step | 0.4 to 0.6 | 0.426 (greatest 0.572) | ff_hot (ss_cold) | 0.431 to 0.568 | 0.426 (greatest 0.572) |
 | trim_order, code 16 on the pins between codes 0 and 31 | 0.45 to 0.58 | 0.516 | every corner | 0.516 | 0.516 |
 | hysteresis at codes 0, 16 and 31 | 30 to 60 mV | 38.64 mV (greatest 51.16 mV) | ff_hot | 38.72 to 51.16 mV | 38.64 mV (greatest 51.16 mV) |
-| assert_time, 50 mV below the threshold | at most 5 us | 0.786 us | ss_cold | 0.767 us | 0.786 us |
+| assert_time, 50 mV below the threshold | at most 5 us | 0.786 us | ss_cold | 0.781 us | 0.786 us |
 | ramp_hold, 0 to 1.8 V in 100 us, supply from which rst_n stays below a tenth of the supply | at most 0.9 V | 0 V | every corner | 0 V | 0 V |
-| ramp_release | 15 to 60 us | 23.85 us (greatest 42.96 us) | ff_hot | 31.93 us | 23.86 us (greatest 42.96 us) |
-| release, steps of 10 ns and ramps of 1 ms to 1.71 and 1.98 V | 15 to 60 us | 22.68 us (greatest 48.44 us) | ff_hot (ss_cold) | 30.12 to 35.44 us | 22.63 us (greatest 48.43 us) |
+| ramp_release | 15 to 60 us | 23.88 us (greatest 42.96 us) | ff_hot (ss_cold) | 31.93 us | 23.85 us (greatest 42.96 us) |
+| release, steps of 10 ns and ramps of 1 ms to 1.71 and 1.98 V | 15 to 60 us | 22.62 us (greatest 48.48 us) | ff_hot (ss_cold) | 30.11 to 35.45 us | 22.68 us (greatest 48.44 us) |
 | ramp_bias | at most 5 % | 0.0134 % | ff_hot | 0.0110 % | 0.0134 % |
-| iq at 1.8 V, 27 C | at most 16 uA (stretch 8 uA) | 3.236 uA | tt | 3.236 uA | 3.236 uA |
+| iq at 1.8 V, 27 C | at most 16 uA (stretch 8 uA) | 3.776 uA | tt | 3.776 uA | 3.236 uA |
 | startup, ramps of 1 us and 10 ms | at most 5 % | 0.0058 % | ss_cold | 0.00002 % | 0.0058 % |
 | startup_leak, injector current after settling | at most 10 nA | 0.0019 nA | ff_hot | 0.0013 nA | 0.0019 nA |
 | function_tt and function, whole macro with the trim logic | 0 missed steps | 0 | all three | 0 | 0 |
 | collapse_recovery, collapses to 0.9, 0.5 and 0 V | 0 missed | 0 | all three | 0 | 0 |
-| brownout, falls of 0.1 to 10 us to 1.5 to 0 V, of 0.3 to 0.5 us to 0.9 V, codes 0 and 31, every rise of rst_n counted, vdd_ok read | 0 missed | 0 | all three | 0 | 0 |
-| ride_through, supply falls from 1.98 to 1.71 V in 10 ns to 1 us and from 1.98 to 1.80 and 1.80 to 1.71 V in 10 ns, held 20 us and returned, falls of rst_n and vdd_ok counted, −40 and 85 C | 0 falls | 0 | all three, both temperatures | 0 | new row |
-| reference, vref lost and held off after a power-up | 0 missed | 0 | all three | 0 | 0 |
-| reference_level, presence level of vref | 0.2 to 0.85 V | 0.6486 V (least 0.5332 V) | ss_cold (ff_hot) | 0.5812 to 0.5838 V | 0.6486 V (least 0.5332 V) |
+| brownout, falls of 0.1 to 10 us to 1.5 to 0 V, of 0.3 to 0.5, 1.5 and 2 us to 0.9 V, codes 0 and 31, every rise of rst_n counted, vdd_ok read | 0 missed | 0 | all three | 0 | 0 (without the falls of 1.5 and 2 us) |
+| bias_loss_falls, falls of 1.2 to 2.2 us to 0.85 and 0.80 V from the corner's supply and from 1.98 V (1.71 V at ff_hot), judged down to 0.75 V | 0 missed | 0 | all three | 0 | new row; 8 missed at ss_cold in a `signoff sim` of e0a5b02 |
+| ride_through, supply falls from 1.98 to 1.71 V in 10 ns to 1 us and from 1.98 to 1.80 and 1.80 to 1.71 V in 10 ns, held 20 us and returned, falls of rst_n and vdd_ok counted, −40 and 85 C | 0 falls | 0 | all three, both temperatures | 0 | 0 |
+| reference, vref lost and held off after a power-up | 0 missed | 0 | all three | 0 | 0 (at 100 ns steps) |
+| reference_level, presence level of vref | 0.2 to 0.85 V | 0.6486 V (least 0.5329 V) | ss_cold (ff_hot) | 0.5807 to 0.5837 V | 0.6486 V (least 0.5332 V) |
 | settle and settle_side, vdd_ok held 0.5 mV on either side of the trip | 0 | 0 | all three | 0 | 0 |
-| trapezoid_release, 1 us dip under trapezoidal integration | 0.9 to 1.1 of the power-up delay | 0.99915 to 1.0036 | ss_cold, ff_hot | 1.0014 | 0.99928 to 1.0036 |
-| core response, comparator alone at 1.57 V, ±31 mV (signoff/core.toml) | at most 5 us | 0.461 us | ss_cold | 0.350 us | 0.461 us |
+| trapezoid_release, 1 us dip under trapezoidal integration | 0.9 to 1.1 of the power-up delay | 0.99898 to 1.0031 | ss_cold, ff_hot | 1.0009 | 0.99915 to 1.0036 |
+| core response, comparator alone at 1.57 V, ±31 mV (signoff/core.toml) | at most 5 us | 0.461 us | ss_cold | 0.401 us | 0.461 us |
 | model_vth and model_vth16, falling threshold at code 16 | at most 5 mV and at most 1 mV | 0.073 mV | ff_hot | 0.021 mV | 0.073 mV |
 | model_vth0 and model_vth31, codes 0 and 31 | at most 1 mV | 0.081 mV, 0.057 mV | ff_hot | 0.024 mV, 0.001 mV | 0.081 mV, 0.057 mV |
 | model_rise, rising threshold at code 16 | at most 1 mV | 0.075 mV | ff_hot | 0.019 mV | 0.075 mV |
 | model_delay, reset delay against the delay cell | at most 5 % | 0.33 % | ff_hot | 0.31 % | 0.33 % |
-| model_assert, assertion after the dip bench's step against the whole macro | at most 20 % | 12.7 % | ff_hot | 5.7 % | 13.4 % |
+| model_assert, assertion after the dip bench's step against the whole macro | at most 20 % | 11.9 % | ff_hot | 5.0 % | 12.7 % |
 | logic_bench, failed cases of the trim logic around the model | 0 | 0 | no corner | 0 | 0 |
 | logic_reset, output bits unknown after reset | 0 | 0 | no corner | 0 | 0 |
 | reset_idle, changes of the logic's outputs in normal mode with the clock running | 0 | 0 | no corner | 0 | 0 |
 | flow_routed, flow_setup, flow_hold | 0 violations, slack at least 0 ns | 0 violations, 8.233 ns setup, 0.083 ns hold | slow and fast Liberty corners |  | 0 violations, 8.233 ns setup, 0.083 ns hold |
-| faults: brownout_detector, output_hold, reference_guard, trim_bus_reversed, trim_inverted_decision, search_in_normal_mode (twice), trim_centre_held_low, done_without_reset; centroid_swap (signoff/core.toml) | each caught | brownout 5 missed at ss_cold, brownout 3 missed at tt and ff_hot, reference 4 to 5 missed, trim_order 0.032, logic_bench 142, reset_idle 173 and logic_bench 3, logic_bench 144, logic_reset 2; LVS mismatch |  |  | the same |
+| faults: brownout_detector, headroom_leg, output_hold, reference_guard, trim_bus_reversed, trim_inverted_decision, search_in_normal_mode (twice), trim_centre_held_low, done_without_reset; centroid_swap (signoff/core.toml) | each caught | brownout 6 missed at ss_cold, bias_loss_falls 8 missed at ss_cold, brownout 3 missed at tt and ff_hot, reference 4 missed at each corner, trim_order 0.032, logic_bench 142, reset_idle 173 and logic_bench 3, logic_bench 144, logic_reset 2; LVS mismatch |  |  | brownout_detector with the slip of MPL's gate on `vdd`: brownout 5 missed at ss_cold and 3 at tt and ff_hot; no headroom_leg |
 
 The reset delay on the macro bench is 31.9 us at tt, 40.1 us at ss_cold and 26.2 us at ff_hot (same run), where it was 32.8, 49.2 and 22.9 us before the sense stage. The second sink unit loads `nbias` with one more 10/1 gate, and the assertion at tt moved from 0.731 to 0.767 us. The open items stand in signoff/pending, which CI prints. The run took 21 min 22 s of wall time, more than the 15 min allowed for CI, and stands there as ci_wall_time.
 
@@ -82,25 +83,25 @@ The trim step and range rows are judged without mismatch, as the specification s
 
 ### Reference guard
 
-The reference guard in the delay block is an NMOS (1/1) with its gate on `vref` against one bias unit on `pbias`. While `vref` is below its presence level, the guard sets the discharge latch and holds `vdd_ok` low, so reset is asserted and the full delay is counted from the reference's arrival. It loads `vref` with that one gate. The `reference` bench holds `vref` at 0 V through a power-up and releases it 5, 50 and 500 us after the supply is up, drops it to 0 V in 1 us for 20 us once reset has been released, and sweeps it down and up slowly with the supply at the corner's value to read the presence level. In the CI run of 192973d no event was missed at any corner, and the presence level lies between 0.533 V (ff_hot) and 0.649 V (ss_cold), with 2 to 4 mV between the falling and rising sweeps.
+The reference guard in the delay block is an NMOS (1/1) with its gate on `vref` against one bias unit on `pbias`. While `vref` is below its presence level, the guard sets the discharge latch and holds `vdd_ok` low, so reset is asserted and the full delay is counted from the reference's arrival. It loads `vref` with that one gate. The `reference` bench holds `vref` at 0 V through a power-up and releases it 5, 50 and 500 us after the supply is up, drops it to 0 V in 1 us for 20 us once reset has been released, and sweeps it down and up slowly with the supply at the corner's value to read the presence level. It takes steps of at most 20 ns, because at 100 ns Gear once set and cleared the discharge latch on the 10 us fall of a power cycle (failure log). In the CI run of 53c0d0d no event was missed at any corner, and the presence level lies between 0.533 V (ff_hot) and 0.649 V (ss_cold), with 2 to 4 mV between the falling and rising sweeps.
 
 The guard tells only a missing reference from a present one. A reference that is present but low moves the falling threshold by 1.62 mV per mV of `vref` (1.624 mV/mV at tt and ss_cold and 1.625 mV/mV at ff_hot, from bisections of the falling threshold at `vref` of 1.000 and 0.990 V on 60cf59a, in decks written for the purpose and not kept as a bench), so a reference 10 mV low puts the threshold 16 mV low, outside the ±15 mV window.
 
 ### Reset delay and release
 
-The delay charges the capacitor from a copy of the Widlar current until a sense stage, an lvt PMOS with its gate on the ramp against a sink on `nbias`, trips once the ramp is a Vsg below the supply. That Vsg is largest at ss, −40 C, where the current is least, so the corners' delays draw together. A keeper gate then holds the sense output until the discharge latch is set, so that reset is only ever asserted through the latch and every assertion waits the full delay. The `release` bench steps the supply in 10 ns and ramps it over 1 ms to 1.71 and to 1.98 V at code 16, and each case must release exactly once, 15 to 60 us after the rising trip, with `vdd_ok` high at the release. In the CI run of 192973d the release lies between 22.68 us (ff_hot, 1 ms ramp to 1.71 V) and 48.44 us (ss_cold, step to 1.98 V), which leaves 7.68 us and 11.56 us to the ends of the window.
+The delay charges the capacitor from a copy of the Widlar current until a sense stage, an lvt PMOS with its gate on the ramp against a sink on `nbias`, trips once the ramp is a Vsg below the supply. That Vsg is largest at ss, −40 C, where the current is least, so the corners' delays draw together. A keeper gate then holds the sense output until the discharge latch is set, so that reset is only ever asserted through the latch and every assertion waits the full delay. The `release` bench steps the supply in 10 ns and ramps it over 1 ms to 1.71 and to 1.98 V at code 16, and each case must release exactly once, 15 to 60 us after the rising trip, with `vdd_ok` high at the release. In the CI run of 53c0d0d the release lies between 22.62 us (ff_hot, 1 ms ramp to 1.71 V) and 48.48 us (ss_cold, step to 1.98 V), which leaves 7.62 us and 11.52 us to the ends of the window.
 
 Under mismatch (`make mismatch` on 44a6854, before the keeper, 30 seeds at ss_cold and ff_hot, runs/mismatch.md) the release lies between 21.3 and 55.3 us, and the mean ± 3 sigma of every case lies inside the window with at least 4.72 us to spare (ss_cold, step to 1.98 V, mean + 3 sigma 55.28 us). The charging mirror's two 5/2 devices in series, each of multiplicity 2, bring the charging current's sigma at ss_cold from 5.8 % to 4.5 % (30 seeds of a deck written for the purpose on the schematic delay with the extracted bias, on c17f2c9 and its parent, not kept as a bench). On 100 ms ramps (`release_slow`, runs/release_slow.md on c17f2c9, before the output hold, the reference guard and the keeper, and not run again since) the release came 38.8 us after the trip at ss_cold and 21.96 us at ff_hot, the smallest margin of any nominal case, 6.96 us.
 
 ### Supply moves inside the range
 
-Reset stays released while the supply moves anywhere inside 1.71 to 1.98 V. The `ride` bench (benches/ride.sp, row `ride_through`) powers the macro up to 1.98 V at code 16 in mission mode, lets it release, and then drops the supply to 1.71 V with edges of 10, 30, 100 and 300 ns and 1 us, holds it there for 20 us and returns it with the same edge. It also steps the supply from 1.98 to 1.80 V and from 1.80 to 1.71 V in 10 ns. Every fall of `rst_n` or `vdd_ok` below half the supply from the first event to the end of the run counts, an output that is low when the first event starts counts as a fall, and a run whose supply leaves 1.705 to 1.985 V in that time fails. The row runs at every corner at −40 and at 85 C. In the CI run of 192973d no output fell in any of the six runs. Five mismatch samples at ff and five at tt, both at −40 C, gave no fall either (runs/ride.md).
+Reset stays released while the supply moves anywhere inside 1.71 to 1.98 V. The `ride` bench (benches/ride.sp, row `ride_through`) powers the macro up to 1.98 V at code 16 in mission mode, lets it release, and then drops the supply to 1.71 V with edges of 10, 30, 100 and 300 ns and 1 us, holds it there for 20 us and returns it with the same edge. It also steps the supply from 1.98 to 1.80 V and from 1.80 to 1.71 V in 10 ns. Every fall of `rst_n` or `vdd_ok` below half the supply from the first event to the end of the run counts, an output that is low when the first event starts counts as a fall, and a run whose supply leaves 1.705 to 1.985 V in that time fails. The row runs at every corner at −40 and at 85 C. In the CI run of 53c0d0d no output fell in any of the six runs. Five mismatch samples at ff and five at tt, both at −40 C, gave no fall either, and the detector's node `lost` peaked at 0.071 V (runs/ride.md, on the circuits of 1f45fe7, which are those of 53c0d0d).
 
-The bias-loss detector's sink is two bias units. With one unit, its lvt pull-up carried 0.62 of the sink at ff, −40 C against 0.23 at tt, 85 C, because the lvt device's current rises at cold while the Widlar current falls, and a fall from 1.98 to 1.71 V in 10 to 300 ns starved the Widlar mirror for about 200 ns and asserted reset for the full delay (failure log). The pull-up now carries 0.09 (ss, 85 C) to 0.31 (ff, −40 C) of the sink. These shares are nominal, from decks written for the purpose on the extracted bias, and not a bench of the project. The detector trips on a slow fall below 0.756 V (ff_hot), 0.880 V (tt) and 1.038 V (ss_cold) (model bench, CI run of 192973d), where it was 0.949 V at tt before.
+The bias-loss detector's sink is two bias units. With one unit, its lvt pull-up carried 0.62 of the sink at ff, −40 C against 0.23 at tt, 85 C, because the lvt device's current rises at cold while the Widlar current falls, and a fall from 1.98 to 1.71 V in 10 to 300 ns starved the Widlar mirror for about 200 ns and asserted reset for the full delay (failure log). The pull-up now carries 0.09 (ss, 85 C) to 0.31 (ff, −40 C) of the sink. These shares are nominal, from decks written for the purpose on the extracted bias, and not a bench of the project.
 
-On a fall below the bias-loss level the Widlar loop stops within about 1 us and `pbias` reaches 0 V, but only M1's own subthreshold current discharges `nbias`, which keeps the two sink units on for several microseconds. A headroom leg therefore also drives `lost`. MPU, a regular 5/2 PMOS with its gate on `vss`, works against MNU, one bias unit on `nbias`, and their node `headroom` falls once the supply can no longer carry a bias unit through a regular PMOS, below which the loop cannot run. It then turns on MPB, an lvt 0.42/1 pull-up on `lost`. Inside the supply range `headroom` sits at the supply and MPB is off, so the leg leaves the ride-through margins as they were.
+On a fall below the bias-loss level the Widlar loop stops within about 1 us and `pbias` reaches 0 V, but only M1's own subthreshold current discharges `nbias`, which keeps the two sink units on for several microseconds. A headroom leg therefore also drives `lost`. MPU, a regular 5/2 PMOS with its gate on `vss`, works against MNU, one bias unit on `nbias`, and their node `headroom` falls once the supply can no longer carry a bias unit through a regular PMOS, below which the loop cannot run. It then turns on MPB, an lvt 0.42/1 pull-up on `lost`. Inside the supply range `headroom` sits at the supply and MPB is off. On a slow fall the detector trips below 0.907 V (ff_hot), 1.000 V (tt) and 1.113 V (ss_cold), set by the headroom leg (model bench, CI run of 53c0d0d). The leg draws one bias unit, and the quiescent current at tt is 3.776 uA.
 
-The `bias_loss` bench (benches/bias_loss.sp, row `bias_loss_falls`) drops the supply at code 16 to 0.85 and 0.80 V in 1.2, 1.6 and 2.2 us, holds it 20 us and returns it in 1 us, once from the corner's supply and once from 1.98 V (1.71 V at ff_hot), each run with its own power-up and full delay. Reset and `vdd_ok` must be held from 5 us after the supply passes the threshold less 50 mV until it is back, judged down to 0.75 V so that the plateau at 0.80 V counts, and released once after the full delay. A `signoff sim` of the bench at ss_cold held all 12 falls. The planted fault headroom_leg puts MPB's gate on `vdd`, and the bench then misses 8 of the 12 falls at ss_cold. The `brownout` bench also holds falls of 1.5 and 2 us to 0.9 V.
+The `bias_loss` bench (benches/bias_loss.sp, row `bias_loss_falls`) drops the supply at code 16 to 0.85 and 0.80 V in 1.2, 1.6 and 2.2 us, holds it 20 us and returns it in 1 us, once from the corner's supply and once from 1.98 V (1.71 V at ff_hot), each run with its own power-up and full delay. Reset and `vdd_ok` must be held from 5 us after the supply passes the threshold less 50 mV until it is back, judged down to 0.75 V so that the plateau at 0.80 V counts, and released once after the full delay. In the CI run of 53c0d0d the bench held every fall at every corner. The planted fault headroom_leg puts MPB's gate on `vdd`, and the bench then misses 8 of the 12 falls at ss_cold. The `brownout` bench also holds falls of 1.5 and 2 us to 0.9 V.
 
 ### Threshold noise
 
@@ -126,6 +127,8 @@ One run of each bench at tt on 696fd07, user time including ngspice, four benche
 | reset | 1.2 s | logic (Verilator build included) | 51.7 s |
 | ride (192973d, one temperature) | 33.6 s | | |
 
+The reference bench has taken steps of at most 20 ns since 53c0d0d. In the CI run of 53c0d0d its runs took 181 to 191 s of wall time and the bias_loss bench's 46 to 61 s, both under the CI's load, against the reference bench's 47.9 s of CPU time at 100 ns above.
+
 The model bench grew from 50 s to 316 s, of which the comparator's resolve steps through the divider take about 150 s and the dip at steps of at most 5 ns about 75 s. The brownout bench grew from 52 s to 146 s with its grid, and one trim sample from 50 s to 84 s.
 
 ## Model
@@ -143,12 +146,12 @@ The `model` bench (benches/model.tcl) measures the parameters on the blocks at i
 | divider tap's lag, supply kick | 0.185 us, 12.5 mV/V | 0.228 us, −0.58 mV/V | 0.152 us, 15.6 mV/V |
 | I_ch, C, V_ST | 235 nA, 5.44 pF, 1.378 V | 166 nA, 6.09 pF, 1.092 V | 319 nA, 4.82 pF, 1.731 V |
 | propagation from `ok` to `rst_n` | 2.7 ns | 3.3 ns | 2.2 ns |
-| delay, model against delay block | 31.87 against 31.97 us | 40.09 against 40.21 us | 26.21 against 26.30 us |
-| assertion after the dip bench's step, model against macro | 0.835 against 0.790 us | 0.835 against 0.820 us | 0.845 against 0.750 us |
-| bias-loss level, slow fall | 0.880 V | 1.038 V | 0.756 V |
-| CPU time of the bench (run_s, under the CI's load) | 403 s | 380 s | 374 s |
+| delay, model against delay block | 31.87 against 31.97 us | 40.09 against 40.21 us | 26.19 against 26.28 us |
+| assertion after the dip bench's step, model against macro | 0.835 against 0.795 us | 0.835 against 0.825 us | 0.845 against 0.755 us |
+| bias-loss level, slow fall | 1.000 V | 1.113 V | 0.907 V |
+| CPU time of the bench (run_s, under the CI's load) | 382 s | 372 s | 324 s |
 
-The figures are those of the model bench in the CI run of 192973d. The comparator's resolve time is measured on steps that the divider makes at code 16, and τ and the swing are fitted with the model's tap lag in front, because on the tap's slow approach the comparator leaves its saturated state sooner than on a step from an ideal source. The supply kick is measured on the comparator alone, with a steady supply and with the supply falling to the dip's level in 100 ns. The model's assertion is still 12.7 % late at ff_hot, where the dip starts with the tap about 220 mV above the trip while the resolve steps start 100 mV above it. The planted fault trim_bus_reversed wires the top level's trim bus to the divider in reverse bit order, so code 16 on the pins selects the divider's code 1 and lies one thirty-first of the way from code 0 to code 31, and the trim_order row of the hysteresis bench fails on it. The model bench runs under Gear, as the macro's harness does, because trapezoidal steps of 20 ns flipped the delay's discharge latch (failure log).
+The figures are those of the model bench in the CI run of 53c0d0d. The comparator's resolve time is measured on steps that the divider makes at code 16, and τ and the swing are fitted with the model's tap lag in front, because on the tap's slow approach the comparator leaves its saturated state sooner than on a step from an ideal source. The supply kick is measured on the comparator alone, with a steady supply and with the supply falling to the dip's level in 100 ns. The model's assertion is still 11.9 % late at ff_hot, where the dip starts with the tap about 220 mV above the trip while the resolve steps start 100 mV above it. The planted fault trim_bus_reversed wires the top level's trim bus to the divider in reverse bit order, so code 16 on the pins selects the divider's code 1 and lies one thirty-first of the way from code 0 to code 31, and the trim_order row of the hysteresis bench fails on it. The model bench runs under Gear, as the macro's harness does, because trapezoidal steps of 20 ns flipped the delay's discharge latch (failure log).
 
 ## Temperature and yield
 

@@ -1,6 +1,6 @@
 # tafmon datasheet
 
-tafmon is a brown-out and power-on-reset hard macro for the 1.8 V domain of a SKY130 image-sensor readout chip. It holds `rst_n` low while its supply is below a falling threshold of 1.620 V and releases it a fixed delay after the supply has risen past the threshold plus its hysteresis. The threshold is set by a 5-bit trim code, which the trim logic finds on the tester at 27 C and which is then kept in fuses. The macro draws 3.0 uA at 1.8 V.
+tafmon is a brown-out and power-on-reset hard macro for the 1.8 V domain of a SKY130 image-sensor readout chip. It holds `rst_n` low while its supply is below a falling threshold of 1.620 V and releases it a fixed delay after the supply has risen past the threshold plus its hysteresis. The threshold is set by a 5-bit trim code, which the trim logic finds on the tester at 27 C and which is then kept in fuses. The macro draws 3.8 uA at 1.8 V.
 
 A self-biased Widlar current source in weak inversion biases the comparator and the reset delay. A res_high_po divider puts a trimmed fraction of the supply on the comparator's input, and a hysteresis segment at the bottom of the string is shorted while the supply is low, which gives the rising threshold. The comparator has an nfet_01v8_lvt input pair against the chip's 1.000 V reference. The delay charges a 5.4 pF MIM capacitor from a copy of the Widlar current until it is a PMOS Vsg below the supply, where a sense stage drives a Schmitt trigger, and any trip of the comparator empties the capacitor at once, so every recovery waits the full delay. A bias-loss detector asserts reset directly on falls that take the supply below the bias-loss level in the table below, where the Widlar bias collapses and the comparator can no longer decide. Its headroom leg acts as soon as the supply can no longer carry a bias unit through a regular PMOS, without waiting for `nbias` to decay, so that falls of 1.2 to 2.2 us to 0.80 and 0.85 V hold reset from 5 us after the supply passes the threshold less 50 mV. It does not act on falls that stay inside 1.71 to 1.98 V, down to edges of 10 ns.
 
@@ -89,10 +89,10 @@ The thresholds are the macro's transistors with the comparator and the Widlar bi
 | reset delay | after the rising trip, 0 to 1.8 V in 100 us | 21.5 | 32.9 | 50.9 | us | CI |
 | reset delay | supply step to the corner's supply, −40 to 85 C, 3 seeds a corner | 22.3 | 33.0 | 49.4 | us | temperature |
 | reset held | 0 to 1.8 V in 100 us, from | | | 0.5 | V | CI |
-| bias-loss level | slow fall, the detector trips below, delay schematic | 0.756 | 0.880 | 1.038 | V | ride CI (model bench) |
-| reset and vdd_ok falls | supply from 1.98 to 1.71 V in 10 ns to 1 us and back, and 1.98 to 1.80 and 1.80 to 1.71 V in 10 ns, −40 and 85 C | | 0 | 0 | | ride CI |
+| bias-loss level | slow fall, the detector trips below, delay schematic | 0.907 | 1.000 | 1.113 | V | detector CI (model bench) |
+| reset and vdd_ok falls | supply from 1.98 to 1.71 V in 10 ns to 1 us and back, and 1.98 to 1.80 and 1.80 to 1.71 V in 10 ns, −40 and 85 C | | 0 | 0 | | detector CI |
 | Widlar current settling | 10 us after a 100 us ramp, error | | 0.0035 | 0.0052 | % | CI |
-| quiescent current | 1.8 V, 27 C, released | | 3.008 | | uA | CI |
+| quiescent current | 1.8 V, 27 C, released | | 3.776 | | uA | detector CI |
 | threshold noise | rms, 1 Hz to 1 GHz, referred to the supply | 0.103 | 0.113 | 0.130 | mV | noise |
 | comparator offset | at its input, 30 seeds a corner, sigma 1.1 mV | −1.85 | 0.33 | 3.15 | mV | mismatch |
 | model against transistors | falling threshold at code 16, no mismatch | 0.005 | 0.015 | 0.074 | mV | yield (model bench) |
@@ -110,14 +110,14 @@ The runs:
 | run | what | netlists | record |
 |---|---|---|---|
 | CI | `.ci/run` on a clean clone of 9f9f3d4, `signoff run` of every row at the three corners, ten seeds a corner for the trim rows | extracted core | README, Results |
-| ride CI | `.ci/run` on a clean clone of 192973d, with the bias-loss detector's sink of two bias units, the model bench and the `ride` bench (each corner at −40 and 85 C) | extracted core | README, Results |
+| detector CI | `.ci/run` on a clean clone of 53c0d0d, with the bias-loss detector's headroom leg, the model, `ride` (each corner at −40 and 85 C), `bias_loss` and `iq` benches | extracted core | README, Results |
 | mismatch | `make mismatch` on 44a6854, 30 seeds a corner of the trim, comparator and divider benches and of the release bench at ss_cold and ff_hot | extracted core | runs/mismatch.md |
 | temperature | `make sweeps` on e9745cc, −40 to 85 C in 15 C steps, three seeds a corner, trim at 27 C held | extracted core | runs/temperature.md, runs/temperature.csv |
 | yield | `make yield` on 8cda2ff, the model bench at each corner, then 2000 model samples a corner | model, parameters from the extracted core | runs/yield.md, runs/codes.csv |
 | noise | `.noise` at the falling threshold, one run a corner on c131dfb | extracted core | README, Threshold noise |
 | plots | `make plots`, the waveforms bench at tt for the reset timing | extracted core | doc/reset_timing.png |
 
-The circuits of 5291393, e9745cc and c131dfb are those of 9f9f3d4: the commits between them changed benches, the model, the logic's benches and the documents, not a device. The mismatch record of 44a6854 is on the circuits that added the centring segment, the reference guard and the sense stage, before the sense keeper of 479e1a3. The rows that name the ride CI run are on the present circuits and those that name the mismatch run on the circuits of 44a6854. The other rows, the curves and the temperature and yield records are on the circuits of 9f9f3d4, before those changes, and are not yet remade on the present circuits; the README's Results give the CI run of 192973d on them.
+The circuits of 5291393, e9745cc and c131dfb are those of 9f9f3d4: the commits between them changed benches, the model, the logic's benches and the documents, not a device. The mismatch record of 44a6854 is on the circuits that added the centring segment, the reference guard and the sense stage, before the sense keeper of 479e1a3. The rows that name the detector CI run are on the present circuits and those that name the mismatch run on the circuits of 44a6854. The other rows, the curves and the temperature and yield records are on the circuits of 9f9f3d4, before those changes, and are not yet remade on the present circuits; the README's Results give the CI run of 53c0d0d on them.
 
 ## Errors before and after trim
 
