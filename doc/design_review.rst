@@ -342,7 +342,7 @@ added P4-1 to P4-5. No limit of the specification was eased for any of them.
      - Datasheet, Operating conditions and Electrical characteristics.
    * - R5-3
      - At ss, −40 C, falls to 0.80 and 0.85 V in 1.2 to 2.2 us asserted reset
-       after up to 8.8 us: ``nbias`` kept the detector's sink on after the
+       after up to 8.9 us: ``nbias`` kept the detector's sink on after the
        bias stopped.
      - serious
      - Headroom leg on ``lost``.

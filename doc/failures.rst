@@ -172,20 +172,23 @@ False reset on fast falls inside the supply range at ff, −40 C
 
 Reset late on falls to 0.80 to 0.85 V at ss, −40 C
    Falls from 1.71 or 1.98 V to 0.80 or 0.85 V in 1.2 to 2.2 us asserted
-   ``rst_n`` 5.1 to 8.8 us after the supply passed the threshold less 50 mV.
-   The comparator lost its bias before it decided. The Widlar loop stopped
-   with ``pbias`` at 0 V within 1 us, but only M1's own current discharged
-   ``nbias``, which fell from 0.57 to 0.48 V and then by about 10 mV/us, and
-   the detector's two sink units outweighed its pull-up at 0.8 V until
-   ``nbias`` was near 0.43 V. A foot gated by ``pbias`` under one sink unit
-   still left a fall to 0.75 V at 6.9 us, because one unit ties the pull-up
-   there, and a foot under both units moved the slow-fall trip to 1.57 V. A
-   headroom leg now raises ``lost``: MPU, a regular PMOS with its gate on
-   ``vss``, against one bias unit (MNU) gives ``headroom``, which falls once
-   the supply can no longer carry a bias unit through a regular PMOS, and
-   turns on the lvt pull-up MPB. Scratch decks on the whole macro at ss,
-   −40 C gave at most 2.0 us over falls of 0.8 to 5 us to 0.75 to 0.95 V.
-   Bias-loss bench at every corner.
+   ``rst_n`` 5.1 to 8.9 us after the supply passed the threshold less 50 mV
+   (scratch decks on the whole macro, extracted comparator and bias,
+   schematic divider and delay, ss, −40 C, circuits of e0a5b02; the
+   bias_loss bench missed 8 of its 12 falls at ss_cold). The comparator lost
+   its bias before it decided. The Widlar loop stopped with ``pbias`` at 0 V
+   within 1 us, but only M1's own current discharged ``nbias``, which fell
+   from 0.57 to 0.48 V during the fall and then to 0.44 V over the next 3.5
+   us, and the detector's two sink units outweighed its pull-up at 0.8 V
+   until ``nbias`` was near 0.43 V. A foot gated by ``pbias`` under one sink
+   unit still left a fall to 0.75 V at 6.9 us, because one unit ties the
+   pull-up there, and a foot under both units moved the slow-fall trip to
+   1.57 V. A headroom leg now raises ``lost``: MPU, a regular PMOS with its
+   gate on ``vss``, against one bias unit (MNU) gives ``headroom``, which
+   falls once the supply can no longer carry a bias unit through a regular
+   PMOS, and turns on the lvt pull-up MPB. The same scratch decks gave at
+   most 2.0 us over falls of 0.8 to 5 us to 0.75 to 0.95 V, and the
+   bias_loss bench held every fall at every corner in the CI run of 53c0d0d.
 
 Benches and measurements
 ------------------------

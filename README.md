@@ -99,9 +99,9 @@ Reset stays released while the supply moves anywhere inside 1.71 to 1.98 V. The 
 
 The bias-loss detector's sink is two bias units. With one unit, its lvt pull-up carried 0.62 of the sink at ff, −40 C against 0.23 at tt, 85 C, because the lvt device's current rises at cold while the Widlar current falls, and a fall from 1.98 to 1.71 V in 10 to 300 ns starved the Widlar mirror for about 200 ns and asserted reset for the full delay (failure log). The pull-up now carries 0.09 (ss, 85 C) to 0.31 (ff, −40 C) of the sink. These shares are nominal, from decks written for the purpose on the extracted bias, and not a bench of the project.
 
-On a fall below the bias-loss level the Widlar loop stops within about 1 us and `pbias` reaches 0 V, but only M1's own subthreshold current discharges `nbias`, which keeps the two sink units on for several microseconds. A headroom leg therefore also drives `lost`. MPU, a regular 5/2 PMOS with its gate on `vss`, works against MNU, one bias unit on `nbias`, and their node `headroom` falls once the supply can no longer carry a bias unit through a regular PMOS, below which the loop cannot run. It then turns on MPB, an lvt 0.42/1 pull-up on `lost`. Inside the supply range `headroom` sits at the supply and MPB is off. On a slow fall the detector trips below 0.907 V (ff_hot), 1.000 V (tt) and 1.113 V (ss_cold), set by the headroom leg (model bench, CI run of 53c0d0d). The leg draws one bias unit, and the quiescent current at tt is 3.776 uA.
+On a fall below the bias-loss level the Widlar loop stops within about 1 us and `pbias` reaches 0 V, but only M1's own subthreshold current discharges `nbias`, which keeps the two sink units on for several microseconds. A headroom leg therefore also drives `lost`. MPU, a regular 5/2 PMOS with its gate on `vss`, works against MNU, one bias unit on `nbias`, and their node `headroom` falls once the supply can no longer carry a bias unit through a regular PMOS, below which the loop cannot run. It then turns on MPB, an lvt 0.42/1 pull-up on `lost`. Inside the supply range `headroom` sits at the supply and MPB is off. On a slow fall the detector trips below 0.907 V (ff_hot), 1.000 V (tt) and 1.113 V (ss_cold), set by the headroom leg (model bench on the delay schematic and the extracted bias, CI run of 53c0d0d). The leg draws about one bias unit, and the quiescent current at tt is 3.776 uA (`iq` bench, same run).
 
-The `bias_loss` bench (benches/bias_loss.sp, row `bias_loss_falls`) drops the supply at code 16 to 0.85 and 0.80 V in 1.2, 1.6 and 2.2 us, holds it 20 us and returns it in 1 us, once from the corner's supply and once from 1.98 V (1.71 V at ff_hot), each run with its own power-up and full delay. Reset and `vdd_ok` must be held from 5 us after the supply passes the threshold less 50 mV until it is back, judged down to 0.75 V so that the plateau at 0.80 V counts, and released once after the full delay. In the CI run of 53c0d0d the bench held every fall at every corner. The planted fault headroom_leg puts MPB's gate on `vdd`, and the bench then misses 8 of the 12 falls at ss_cold. The `brownout` bench also holds falls of 1.5 and 2 us to 0.9 V.
+The `bias_loss` bench (benches/bias_loss.sp, row `bias_loss_falls`) drops the supply at code 16 to 0.85 and 0.80 V in 1.2, 1.6 and 2.2 us, holds it 20 us and returns it in 1 us, once from the corner's supply and once from 1.98 V (1.71 V at ff_hot), each run with its own power-up and full delay. Reset and `vdd_ok` must be held from 5 us after the supply passes the threshold less 50 mV until it is back, judged down to 0.75 V so that the plateau at 0.80 V counts, and released once after the full delay. In the CI run of 53c0d0d (schematic divider and delay, extracted comparator and bias) the bench held every fall at every corner. The planted fault headroom_leg puts MPB's gate on `vdd`, and the bench then misses 8 of the 12 falls at ss_cold. The `brownout` bench also holds falls of 1.5 and 2 us to 0.9 V.
 
 ### Threshold noise
 
